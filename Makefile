@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile    gigrx build, run and test
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/gigrx.toml
+CELLS    := gigrx_bias gigrx_reference gigrx_tia_core gigrx_tia_replica \
+            gigrx_slicer gigrx_injector
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists test clean
+
+all: netlists
+	signoff sim $(CONFIG) prbs --corner tt
+	signoff sim $(CONFIG) tia_ac --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem leaves the top cell commented out, so the subcircuit lines are
+# restored and the trailing .end dropped for use as an include
+build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem/raw \
+	    --tcl 'set undo_type memory' $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/xschem/raw/$*.spice > $@
+
+build/xschem $(HOME)/.xschem:
+	mkdir -p $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
