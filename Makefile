@@ -11,12 +11,20 @@ CONFIG   := signoff/gigrx.toml
 CELLS    := gigrx_bias gigrx_reference gigrx_tia_core gigrx_tia_replica \
             gigrx_slicer gigrx_injector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQUENCER := build/rtl/gigrx_seq.vvp
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test clean
+.PHONY: all build netlists design test clean
 
-all: netlists
+# ----------------------------------------------------------------------------
+# Receiver at typical
+# ----------------------------------------------------------------------------
+
+all: build
 	signoff sim $(CONFIG) prbs --corner tt
 	signoff sim $(CONFIG) tia_ac --corner tt
+
+build: netlists $(SEQUENCER)
 
 netlists: $(NETLISTS)
 
@@ -28,12 +36,22 @@ build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    build/xschem/raw/$*.spice > $@
 
-build/xschem $(HOME)/.xschem:
+$(SEQUENCER): rtl/gigrx_seq.sv | build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/xschem build/rtl $(HOME)/.xschem:
 	mkdir -p $@
 
-test: netlists
+# ----------------------------------------------------------------------------
+# Design script and tests
+# ----------------------------------------------------------------------------
+
+design: build
+	signoff sim $(CONFIG) design --corner tt
+
+test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

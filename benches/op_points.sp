@@ -1,0 +1,72 @@
+gigrx op_points: core and replica operating points, dark and at 1 uA
+* ============================================================================
+* op_points.sp    core and replica levels from a transient
+* ============================================================================
+
+.include $ROOT/spice/gigrx.spice
+
+* supplies ramp up with the bias
+Vdda    vdda  0  pwl(0 0 5u {vdd})
+Vddd    vddd  0  pwl(0 0 5u {vddd})
+Ibias   0 ibias  pwl(0 0 5u 2u)
+
+* dark until 30 us, then a 1 uA DC peak
+Iph     pdi 0    pwl(0 0 30u 0 30.02u 1u)
+Cpd     pdi 0    5p
+Rpd     pdi pd   100
+
+* test inputs held low through their drivers' impedance
+Vtest   test_d 0 0
+Rtest   test_d test 1k
+Vinj    inj_d 0  0
+Rinj    inj_d inj 1k
+Crx     rx 0     5f
+
+Xrx     pd ibias test inj rx vdda vddd 0 gigrx
+
+.control
+set num_threads=1
+set cells = ( xcore xrep )
+set nmos = ( xmt xm1 xm2 xm5 xmb2 )
+set pmos = ( xm4 xm6 )
+save xrx.vref
+foreach cell $cells
+  save xrx.$cell.x xrx.$cell.d
+  foreach dev $nmos
+    save @n.xrx.$cell.$dev.nsg13_lv_nmos[ids] @n.xrx.$cell.$dev.nsg13_lv_nmos[vds] @n.xrx.$cell.$dev.nsg13_lv_nmos[vdss]
+  end
+  foreach dev $pmos
+    save @n.xrx.$cell.$dev.nsg13_lv_pmos[ids] @n.xrx.$cell.$dev.nsg13_lv_pmos[vds] @n.xrx.$cell.$dev.nsg13_lv_pmos[vdss]
+  end
+end
+
+tran 20n 50u 0 20n
+
+* levels at the end of the dark and of the light interval
+foreach state dark light
+  if $state eq 'dark'
+    set at = 29.9u
+  else
+    set at = 49.9u
+  end
+  meas tran vref_$state find v(xrx.vref) at=$at
+  foreach cell $cells
+    meas tran gap_{$cell}_$state find v(xrx.$cell.x) at=$at
+    meas tran d_{$cell}_$state find v(xrx.$cell.d) at=$at
+    let gap = gap_{$cell}_$state - d_{$cell}_$state
+    echo "gap_{$cell}_$state = $&gap"
+    foreach dev $nmos
+      meas tran i_{$cell}_{$dev}_$state find @n.xrx.$cell.$dev.nsg13_lv_nmos[ids] at=$at
+      let margin = @n.xrx.$cell.$dev.nsg13_lv_nmos[vds] - @n.xrx.$cell.$dev.nsg13_lv_nmos[vdss]
+      meas tran margin_{$cell}_{$dev}_$state find margin at=$at
+    end
+    foreach dev $pmos
+      meas tran i_{$cell}_{$dev}_$state find @n.xrx.$cell.$dev.nsg13_lv_pmos[ids] at=$at
+      let margin = abs(@n.xrx.$cell.$dev.nsg13_lv_pmos[vds]) - abs(@n.xrx.$cell.$dev.nsg13_lv_pmos[vdss])
+      meas tran margin_{$cell}_{$dev}_$state find margin at=$at
+    end
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,35 @@
+gigrx prbs: 64 bits of PRBS7 at 2 Mb/s through the whole channel
+* ============================================================================
+* prbs.sp    PRBS7 channel transient from the supply ramp
+* ============================================================================
+
+.include $ROOT/spice/gigrx.spice
+
+* supplies ramp up with the bias, then 20 us of dark
+Vdda    vdda  0  pwl(0 0 5u {vdd})
+Vddd    vddd  0  pwl(0 0 5u {vddd})
+Ibias   0 ibias  pwl(0 0 5u 2u)
+
+* photodiode with 1 uA PRBS7 peaks from 25 us
+.include $ROOT/benches/prbs_source.inc
+Cpd     pdi 0    5p
+Rpd     pdi pd   100
+
+* test inputs held low through their drivers' impedance
+Vtest   test_d 0 0
+Rtest   test_d test 1k
+Vinj    inj_d 0  0
+Rinj    inj_d inj 1k
+Crx     rx 0     5f
+
+Xrx     pd ibias test inj rx vdda vddd 0 gigrx
+
+.control
+set num_threads=1
+save rx xrx.out xrx.thr
+
+tran 5n 58.5u 0 5n
+wrdata prbs_rx.txt v(rx)
+.endc
+
+.end

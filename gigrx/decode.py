@@ -1,0 +1,154 @@
+# ============================================================================
+# decode.py    bit errors and pulse widths of the rx output
+# ============================================================================
+
+import argparse
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import prbs, spice
+from .spice import BenchError
+
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+
+def read_rx(path):
+    """Time and v(rx) from a two-column wrdata file, with or without its name line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if lines and lines[0][0][:1].isalpha():
+        lines = lines[1:]
+    if not lines:
+        raise BenchError(f"{path} holds no samples")
+
+    values = []
+    for number, words in enumerate(lines, 1):
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            row = []
+        if len(row) != 2 or not all(map(math.isfinite, row)):
+            raise BenchError(f"{path}: sample line {number} is not two finite numbers: {' '.join(words)[:80]}")
+        values.append(row)
+    data = np.array(values)
+    if data.shape[0] < 2 or np.any(np.diff(data[:, 0]) < 0):
+        raise BenchError(f"{path}: time must ascend over at least two samples")
+    return data[:, 0], data[:, 1]
+
+
+# ----------------------------------------------------------------------------
+# Decoding
+# ----------------------------------------------------------------------------
+
+def crossings(time, voltage, threshold):
+    """(time, rising) of every threshold crossing, interpolated between samples."""
+    high = voltage > threshold
+    found = []
+    for k in np.nonzero(high[:-1] != high[1:])[0]:
+        share = (threshold - voltage[k]) / (voltage[k + 1] - voltage[k])
+        found.append((float(time[k] + share * (time[k + 1] - time[k])), bool(high[k + 1])))
+    return found
+
+
+def decode(time, voltage, threshold, start, ui, sent):
+    """Errors, worst pulse-width error in UI and latency of rx against the sent bits.
+
+    The latency is the first rising edge after start, so the pattern must
+    begin with a 1 and rx must be low before it. Each bit is sampled at its
+    centre plus the latency.
+    """
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    sent = [int(bit) for bit in sent]
+    if not sent or sent[0] != 1:
+        raise BenchError("the sent pattern must start with a 1, because its first rising edge gives the latency")
+    if not (math.isfinite(threshold) and math.isfinite(start) and math.isfinite(ui) and ui > 0):
+        raise BenchError("threshold, start and unit interval must be finite, with a positive unit interval")
+    if time[0] > start:
+        raise BenchError(f"rx starts at {time[0]:.4g} s, after the pattern ({start:.4g} s)")
+    if np.interp(start, time, voltage) > threshold:
+        raise BenchError("rx is high when the pattern starts, so its polarity or its dark level is wrong")
+
+    # latency
+    edges = crossings(time, voltage, threshold)
+    rising = [moment for moment, up in edges if up and moment >= start]
+    if not rising:
+        raise BenchError("rx never rises after the pattern starts")
+    latency = rising[0] - start
+    if latency > 2 * ui:
+        raise BenchError(f"latency {latency:.4g} s lies outside 0 to 2 UI ({2 * ui:.4g} s)")
+    end = start + len(sent) * ui + latency
+    if time[-1] < end + ui / 2:
+        raise BenchError(f"rx ends at {time[-1]:.4g} s, before the last bit has been seen ({end + ui / 2:.4g} s)")
+
+    # bit errors at the bit centres
+    centres = start + (np.arange(len(sent)) + 0.5) * ui + latency
+    received = (np.interp(centres, time, voltage) > threshold).astype(int)
+    errors = int(np.sum(received != np.array(sent)))
+
+    # expected edges, the last one only where the pattern ends high
+    levels = sent + [0]
+    boundaries = {k: bool(levels[k]) for k in range(len(sent) + 1) if levels[k] != (levels[k - 1] if k else 0)}
+    window = [(moment, up) for moment, up in edges if start + latency - ui / 2 <= moment <= end + ui / 2]
+    matched, used = {}, set()
+    for k, up in boundaries.items():
+        expected = start + k * ui + latency
+        near = [(abs(moment - expected), n) for n, (moment, direction) in enumerate(window)
+                if direction == up and abs(moment - expected) < ui / 2 and n not in used]
+        if near:
+            n = min(near)[1]
+            used.add(n)
+            matched[k] = window[n][0]
+
+    # pulse width of every run against the sent run
+    worst = 0.0
+    for level, first, length in prbs.runs(sent):
+        last = first + length
+        if last not in boundaries:
+            continue
+        if first in matched and last in matched:
+            error = abs((matched[last] - matched[first]) - length * ui) / ui
+        else:
+            error = float(length)
+        glitch = any(start + first * ui + latency < window[n][0] < start + last * ui + latency
+                     for n in range(len(window)) if n not in used)
+        worst = max(worst, float(length) if glitch else error)
+    return {"errors": errors, "bits": len(sent), "duty_error_ui": worst, "latency_s": latency}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m gigrx.decode", description="decode the rx output of the prbs bench")
+    parser.add_argument("file", type=Path, help="wrdata file of v(rx); a relative path is taken in $SIGNOFF_DIR")
+    parser.add_argument("--start", type=float, default=prbs.START_S)
+    parser.add_argument("--ui", type=float, default=prbs.UI_S)
+    parser.add_argument("--bits", type=int, default=prbs.BITS)
+    parser.add_argument("--threshold", type=float, help="volts; default half of $SIGNOFF_VDDD")
+    options = parser.parse_args()
+
+    path = options.file
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    time, voltage = read_rx(path)
+
+    threshold = options.threshold
+    if threshold is None:
+        try:
+            threshold = float(os.environ["SIGNOFF_VDDD"]) / 2
+        except (KeyError, ValueError):
+            raise BenchError("no threshold: give --threshold or set SIGNOFF_VDDD") from None
+    result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
+    spice.print_figures(result)
+
+
+if __name__ == "__main__":
+    spice.main_guard(main)

@@ -1,0 +1,241 @@
+# ============================================================================
+# design.py    sizing of the delay capacitor C_D
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import flatness, measure, spice
+from .measure import positive_number
+from .spice import BenchError
+
+CELL           = "gigrx_tia_core"
+RESISTOR       = "XRF"
+CAPACITOR      = "XCD"
+DESIGN_FACTOR  = 0.9
+TONE_HZ        = 2e6
+TONE_A         = 20e-9
+TONE_PERIODS   = 12
+FIT_PERIODS    = 6
+TRIAL_SIDE_UM  = 10.0
+MIM_SIDES_UM   = (10.0, 30.0)
+AC_SWEEP       = "dec 50 1k 1g"
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+def loop_parameters(frequency, loop_gain):
+    """Loop gain G at low frequency and the open-loop pole p1 in rad/s."""
+    gain = measure.low_frequency_value(frequency, loop_gain)
+    pole = 2 * math.pi * measure.bandwidth_3db(frequency, loop_gain)
+    return positive_number("loop gain G", gain), positive_number("open-loop pole p1", pole)
+
+
+def solve_delay(gain, pole, intrinsic_delay, tone_hz=TONE_HZ, factor=DESIGN_FACTOR):
+    """Target delay from the flatness condition, with phi = tau_i / tau at its fixed point.
+
+    pole is p1 in rad/s and every delay is in seconds. Both delays must stay
+    within a quarter of the tone's period, because they are measured on it.
+    """
+    gain = positive_number("loop gain G", gain)
+    pole = positive_number("open-loop pole p1", pole)
+    intrinsic_delay = positive_number("intrinsic delay tau_i", intrinsic_delay)
+    quarter = 0.25 / positive_number("tone frequency", tone_hz)
+    factor = positive_number("design factor", factor)
+    if intrinsic_delay >= quarter:
+        raise ValueError(f"intrinsic delay {intrinsic_delay:.4g} s is not below a quarter of the tone's period ({quarter:.4g} s)")
+
+    phi = 0.0
+    for _ in range(200):
+        delta = factor * flatness.delta_star(gain, phi)
+        tau = delta / pole
+        updated = intrinsic_delay / tau
+        if not 0 < updated < 1:
+            raise ValueError(f"phi = tau_i / tau = {updated:.4g} lies outside (0, 1): the intrinsic delay "
+                             f"{intrinsic_delay:.4g} s is not below the target delay {tau:.4g} s")
+        if abs(updated - phi) < 1e-12:
+            break
+        phi = updated
+    else:
+        raise ValueError("phi did not settle to a fixed point")
+
+    if tau >= quarter:
+        raise ValueError(f"target delay {tau:.4g} s is not below a quarter of the tone's period ({quarter:.4g} s)")
+    return {"delta": delta, "delta_star": flatness.delta_star(gain, phi), "tau": tau, "phi": phi}
+
+
+def size_capacitor(target_delay, intrinsic_delay, trial_delay, trial_capacitance):
+    """C_D for the target delay, taking the delay as linear in C_D through the trial point.
+
+    Returns the capacitance per second of added delay and C_D in farads.
+    """
+    target_delay = positive_number("target delay", target_delay)
+    intrinsic_delay = positive_number("intrinsic delay tau_i", intrinsic_delay)
+    trial_delay = positive_number("delay with the trial C_D", trial_delay)
+    trial_capacitance = positive_number("trial C_D", trial_capacitance)
+    if trial_delay <= intrinsic_delay:
+        raise ValueError(f"the trial C_D gave {trial_delay:.4g} s, no more than the {intrinsic_delay:.4g} s without it")
+    if target_delay <= intrinsic_delay:
+        raise ValueError(f"the target delay {target_delay:.4g} s is not above the intrinsic delay {intrinsic_delay:.4g} s")
+    per_delay = trial_capacitance / (trial_delay - intrinsic_delay)
+    return per_delay, per_delay * (target_delay - intrinsic_delay)
+
+
+def refine_capacitor(target_delay, first, second):
+    """One secant step through two (C_D, delay) points, for the delay's curvature in C_D."""
+    target_delay = positive_number("target delay", target_delay)
+    (c1, tau1), (c2, tau2) = [(positive_number("C_D", c), positive_number("delay", delay)) for c, delay in (first, second)]
+    if c1 == c2 or (tau2 - tau1) / (c2 - c1) <= 0:
+        raise ValueError("the delay does not grow with C_D between the two runs")
+    return positive_number("refined C_D", c2 + (target_delay - tau2) * (c2 - c1) / (tau2 - tau1))
+
+
+def mim_constants(small, large, sides=MIM_SIDES_UM):
+    """Area (F/um2) and edge (F/um) capacitance of cap_cmim from two square plates."""
+    small = positive_number("small MIM capacitance", small)
+    large = positive_number("large MIM capacitance", large)
+    matrix = np.array([[side * side, 4 * side] for side in sides])
+    area, edge = np.linalg.solve(matrix, [small, large])
+    if not area > 0 or not math.isfinite(edge):
+        raise ValueError(f"MIM plates of {small:.4g} F and {large:.4g} F give no sensible area capacitance")
+    return float(area), float(edge)
+
+
+def mim_capacitance(side_um, area, edge):
+    return area * side_um**2 + 4 * edge * side_um
+
+
+def square_side_um(capacitance, area, edge):
+    """Side of the square cap_cmim with this capacitance, to 0.01 um."""
+    capacitance = positive_number("C_D", capacitance)
+    area = positive_number("MIM area capacitance", area)
+    side = (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * capacitance)) / (2 * area)
+    return round(positive_number("C_D side", side), 2)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def tone_source():
+    return f"DC 0 SIN(0 {TONE_A:g} {TONE_HZ:g})"
+
+
+def tone_control(name):
+    stop = TONE_PERIODS / TONE_HZ
+    return f"tran 0.5n {stop:g} 0 1n\nwrdata {name}.txt v(in) v(out)"
+
+
+def read_tone_delay(folder, name):
+    """Delay from v(in) to -v(out) over the last periods, since the core inverts."""
+    path = Path(folder) / f"{name}.txt"
+    data = spice.read_wrdata(path)
+    time = spice.column(data, "time", path)
+    keep = time >= time[-1] - FIT_PERIODS / TONE_HZ
+    return measure.tone_delay(time[keep], spice.column(data, "v(in)", path)[keep],
+                              -spice.column(data, "v(out)", path)[keep], TONE_HZ)
+
+
+def capacitor_side(text, side_um):
+    return spice.set_parameters(text, CELL, CAPACITOR, w=f"{side_um:.2f}e-6", l=f"{side_um:.2f}e-6")
+
+
+class Design:
+    def __init__(self, setup):
+        self.setup = setup
+        self.folder = setup.folder
+        self.text = setup.netlist.read_text(errors="replace")
+        spice.instance_nodes(self.text, CELL, CAPACITOR)
+        if spice.instance_nodes(self.text, CELL, RESISTOR)[:1] != ["out"]:
+            raise BenchError(f"{RESISTOR} in {CELL} does not start on node out")
+        self.no_capacitor = spice.remove_instance(self.text, CELL, CAPACITOR)
+
+    def netlist(self, name, text):
+        path = self.folder / f"{name}.cells.spice"
+        path.write_text(text)
+        return path
+
+    def run(self, name, text, body, control, outputs):
+        deck = spice.deck_text(f"gigrx design: {name}", self.setup.header, self.netlist(name, text), body, control)
+        spice.run_ngspice(self.folder, name, deck, outputs)
+
+    def open_loop(self):
+        """G and p1 by Tian's probe with C_D removed, and the MIM constants of this corner."""
+        mim = "\n".join(f"Vmim{k} mim{k} 0 DC 0 AC 1\nXmim{k} mim{k} 0 cap_cmim w={side:g}e-6 l={side:g}e-6"
+                        for k, side in enumerate(MIM_SIDES_UM))
+        body = "\n".join([spice.core_fixture(probe=True), spice.probe_sources(), mim])
+        self.run("open_loop", spice.with_probe(self.no_capacitor, CELL), body,
+                 spice.tian_control(AC_SWEEP, "open_loop", "i(vmim0) i(vmim1)"), ["open_loop_v.txt", "open_loop_i.txt"])
+
+        frequency, loop = spice.tian_from_files(self.folder, "open_loop")
+        data = spice.read_wrdata(self.folder / "open_loop_v.txt", complex_data=True)
+        # a source's current is counted into its positive node, so a capacitor draws -j w C
+        plates = [float(np.median(-np.imag(spice.column(data, f"i(vmim{k})")) / (2 * math.pi * frequency))) for k in range(2)]
+        return loop_parameters(frequency, loop), mim_constants(*plates)
+
+    def tone_delay(self, name, text):
+        body = spice.core_fixture(source=tone_source())
+        self.run(name, text, body, tone_control(name), [f"{name}.txt"])
+        return read_tone_delay(self.folder, name)
+
+    def closed_loop(self, name, text):
+        body = spice.core_fixture(source="DC 0 AC 1")
+        self.run(name, text, body, f"ac {AC_SWEEP}\nwrdata {name}.txt v(out)", [f"{name}.txt"])
+        path = self.folder / f"{name}.txt"
+        data = spice.read_wrdata(path, complex_data=True)
+        frequency, response = spice.column(data, "frequency", path), spice.column(data, "v(out)", path)
+        return (measure.low_frequency_value(frequency, response), measure.bandwidth_3db(frequency, response),
+                measure.peaking_db(frequency, response))
+
+
+def main():
+    design = Design(spice.setup())
+    figures = {}
+
+    # open loop and intrinsic delay
+    (gain, pole), (area, edge) = design.open_loop()
+    intrinsic = design.tone_delay("tone_no_cd", design.no_capacitor)
+    figures.update(g_loop=gain, p1_hz=pole / (2 * math.pi), tau_i_s=intrinsic)
+
+    # flat point
+    solution = solve_delay(gain, pole, intrinsic)
+    figures.update(design_factor=DESIGN_FACTOR, delta_star=solution["delta_star"], delta=solution["delta"],
+                   phi=solution["phi"], tau_s=solution["tau"])
+
+    # delay per unit C_D
+    trial_capacitance = mim_capacitance(TRIAL_SIDE_UM, area, edge)
+    trial_delay = design.tone_delay("tone_trial_cd", capacitor_side(design.text, TRIAL_SIDE_UM))
+    per_delay, capacitance = size_capacitor(solution["tau"], intrinsic, trial_delay, trial_capacitance)
+    side = square_side_um(capacitance, area, edge)
+    figures.update(mim_area_f_um2=area, mim_edge_f_um=edge, tau_trial_s=trial_delay, cd_per_delay=per_delay,
+                   cd_f=capacitance, cd_side_um=side)
+
+    # secant step when the first sizing misses by more than 2 %
+    sized = capacitor_side(design.text, side)
+    sized_delay = design.tone_delay("tone_sized_cd", sized)
+    if abs(sized_delay / solution["tau"] - 1) > 0.02:
+        capacitance = refine_capacitor(solution["tau"], (trial_capacitance, trial_delay),
+                                       (mim_capacitance(side, area, edge), sized_delay))
+        side = square_side_um(capacitance, area, edge)
+        sized = capacitor_side(design.text, side)
+        sized_delay = design.tone_delay("tone_refined_cd", sized)
+        figures.update(cd_f=capacitance, cd_side_um=side)
+    figures["tau_sized_s"] = sized_delay
+
+    # confirmation at the sized C_D
+    zt, bandwidth, peaking = design.closed_loop("closed_loop", sized)
+    figures.update(zt_ohm=zt, bw_hz=bandwidth, peaking_db=peaking)
+
+    # the netlist's own C_D at this corner
+    netlist_delay = design.tone_delay("tone_netlist_cd", design.text)
+    figures.update(tau_netlist_s=netlist_delay, delta_ratio=netlist_delay * pole / solution["delta_star"])
+
+    spice.print_figures(figures)
+
+
+if __name__ == "__main__":
+    spice.main_guard(main)

@@ -1,0 +1,395 @@
+# ============================================================================
+# spice.py    netlist edits and ngspice runs for the command benches
+# ============================================================================
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+
+class BenchError(Exception):
+    """A bench that cannot give a trustworthy figure."""
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Setup:
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def environment_path(variable, folder=False):
+    value = os.environ.get(variable, "").strip()
+    if not value:
+        raise BenchError(f"{variable} is not set; run this bench through signoff")
+    path = Path(value)
+    if folder and not path.is_dir():
+        raise BenchError(f"{variable} names {path}, which is not a folder")
+    if not folder and not path.is_file():
+        raise BenchError(f"{variable} names {path}, which does not exist")
+    return path.resolve()
+
+
+def setup():
+    return Setup(environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"),
+                 environment_path("SIGNOFF_DIR", folder=True))
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+# ----------------------------------------------------------------------------
+# Netlist statements
+# ----------------------------------------------------------------------------
+# A statement is one element or control line with its '+' continuations,
+# kept as the indices of its physical lines so that untouched lines are
+# copied exactly.
+
+TOKEN = re.compile(r"""(?:[^\s{}'"]+|\{[^}]*\}|'[^']*'|"[^"]*")+""")
+NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "m": 4, "e": 4, "g": 4}
+
+
+def _statements(lines):
+    statements = []
+    for number, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped.startswith("+") and any(kind == "code" for kind, _ in statements):
+            last = max(k for k, (kind, _) in enumerate(statements) if kind == "code")
+            statements[last][1].append(number)
+        elif not stripped or stripped.startswith("*"):
+            statements.append(("comment", [number]))
+        else:
+            statements.append(("code", [number]))
+    return statements
+
+
+def _joined(lines, numbers):
+    parts = []
+    for k, number in enumerate(numbers):
+        text = re.sub(r"\s(\$|;).*$", "", lines[number]).strip()
+        parts.append(text[1:].strip() if k and text.startswith("+") else text)
+    return re.sub(r"\s*=\s*", "=", " ".join(parts))
+
+
+def tokens(statement_text):
+    return TOKEN.findall(statement_text)
+
+
+def _subckt_range(lines, statements, subckt):
+    """Indices into statements of the first definition of subckt, from .subckt to .ends."""
+    start = None
+    for k, (kind, numbers) in enumerate(statements):
+        if kind != "code":
+            continue
+        words = tokens(_joined(lines, numbers))
+        first = words[0].lower()
+        if start is None and first == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            start = k
+        elif start is not None and first == ".ends":
+            return start, k
+        elif start is not None and first == ".subckt":
+            raise BenchError(f"subcircuit {subckt} holds a nested .subckt, which these edits do not handle")
+    if start is None:
+        raise BenchError(f"the netlist holds no subcircuit {subckt}")
+    raise BenchError(f"subcircuit {subckt} has no .ends")
+
+
+def _find(text, subckt, instance):
+    lines = text.split("\n")
+    statements = _statements(lines)
+    start, end = _subckt_range(lines, statements, subckt)
+    found = [k for k in range(start + 1, end)
+             if statements[k][0] == "code" and tokens(_joined(lines, statements[k][1]))[0].lower() == instance.lower()]
+    if not found:
+        raise BenchError(f"subcircuit {subckt} holds no instance {instance}")
+    if len(found) > 1:
+        raise BenchError(f"subcircuit {subckt} holds instance {instance} more than once")
+    return lines, statements, found[0]
+
+
+def _replace(lines, numbers, new_line):
+    return "\n".join(lines[:numbers[0]] + [new_line] + [line for k, line in enumerate(lines)
+                                                         if k > numbers[0] and k not in numbers])
+
+
+def _node_count(words):
+    kind = words[0][0].lower()
+    if kind == "x":
+        named = [k for k, word in enumerate(words) if "=" in word]
+        last = (named[0] if named else len(words)) - 1
+        return last - 1
+    if kind in NODE_COUNT:
+        return NODE_COUNT[kind]
+    raise BenchError(f"instance {words[0]} is of a kind whose nodes are not known here")
+
+
+def instance_nodes(text, subckt, instance):
+    lines, statements, k = _find(text, subckt, instance)
+    words = tokens(_joined(lines, statements[k][1]))
+    return words[1:1 + _node_count(words)]
+
+
+def instance_parameters(text, subckt, instance):
+    lines, statements, k = _find(text, subckt, instance)
+    words = tokens(_joined(lines, statements[k][1]))
+    return {word.split("=", 1)[0].lower(): word.split("=", 1)[1] for word in words if "=" in word}
+
+
+# ----------------------------------------------------------------------------
+# Netlist edits
+# ----------------------------------------------------------------------------
+
+def remove_instance(text, subckt, instance):
+    lines, statements, k = _find(text, subckt, instance)
+    dropped = set(statements[k][1])
+    return "\n".join(line for number, line in enumerate(lines) if number not in dropped)
+
+
+def rename_node(text, subckt, instance, old, new):
+    """Connect one terminal of an instance to another node, in that subcircuit alone."""
+    lines, statements, k = _find(text, subckt, instance)
+    words = tokens(_joined(lines, statements[k][1]))
+    count = _node_count(words)
+    places = [n for n in range(1, 1 + count) if words[n].lower() == old.lower()]
+    if len(places) != 1:
+        raise BenchError(f"instance {instance} in {subckt} has {len(places)} terminals on node {old}, not one")
+    words[places[0]] = new
+    return _replace(lines, statements[k][1], " ".join(words))
+
+
+def set_parameters(text, subckt, instance, **values):
+    lines, statements, k = _find(text, subckt, instance)
+    words = tokens(_joined(lines, statements[k][1]))
+    for name, value in values.items():
+        places = [n for n, word in enumerate(words) if word.split("=", 1)[0].lower() == name.lower() and "=" in word]
+        if places:
+            words[places[0]] = f"{words[places[0]].split('=', 1)[0]}={value}"
+        else:
+            words.append(f"{name}={value}")
+    return _replace(lines, statements[k][1], " ".join(words))
+
+
+def add_port(text, subckt, port):
+    lines = text.split("\n")
+    statements = _statements(lines)
+    start, _ = _subckt_range(lines, statements, subckt)
+    words = tokens(_joined(lines, statements[start][1]))
+    named = [k for k, word in enumerate(words) if "=" in word or word.lower() == "params:"]
+    at = named[0] if named else len(words)
+    if port.lower() in (word.lower() for word in words[2:at]):
+        raise BenchError(f"subcircuit {subckt} already has a port {port}")
+    return _replace(lines, statements[start][1], " ".join(words[:at] + [port] + words[at:]))
+
+
+def subckt_ports(text, subckt):
+    lines = text.split("\n")
+    statements = _statements(lines)
+    start, _ = _subckt_range(lines, statements, subckt)
+    words = tokens(_joined(lines, statements[start][1]))
+    named = [k for k, word in enumerate(words) if "=" in word or word.lower() == "params:"]
+    return words[2:named[0] if named else len(words)]
+
+
+def with_probe(text, subckt, resistor="XRF", node="out", probe_node="rfp"):
+    """Open the loop at the driven end of the feedback resistor and bring that end out as a port."""
+    text = rename_node(text, subckt, resistor, node, probe_node)
+    return add_port(text, subckt, probe_node)
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+ERROR_LINE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|timestep too small|simulation\(s\) aborted|"
+                        r"interrupted due to error|no such vector|unable to open|^too (few|many) parameters for subcircuit",
+                        re.I)
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi '{osdi / name}'" for name in OSDI_MODELS]
+    path = Path(folder) / ".spiceinit"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck_text(title, header, netlist, body, control):
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "", body.strip(), "",
+                      ".control", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end", ""])
+
+
+def run_ngspice(folder, name, deck, outputs=(), minutes=10):
+    """Run one deck in batch mode in folder and return its log, or raise on any sign of failure."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(deck)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    try:
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                  stdout=log, stderr=subprocess.STDOUT, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {name} within {minutes} minutes; see {log_path}") from None
+    except OSError as error:
+        raise BenchError(f"ngspice did not start: {error}") from None
+
+    text = log_path.read_text(errors="replace")
+    errors = [line.strip() for line in text.split("\n") if ERROR_LINE.search(line)]
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}: {errors[0] if errors else 'no message'}; see {log_path}")
+    if errors:
+        raise BenchError(f"ngspice reported '{errors[0]}' on {name}; see {log_path}")
+    for output in outputs:
+        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
+            raise BenchError(f"ngspice wrote no {output} on {name}; see {log_path}")
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(text):
+    """Lines 'name = number' as a dictionary, the last value of each name."""
+    figures = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise BenchError(f"figure {match[1]} is not a number: {match[2]}") from None
+    return figures
+
+
+def read_wrdata(path, complex_data=False):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} does not exist")
+    rows = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds no data")
+
+    names = [name.lower() for name in rows[0]]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchError(f"{path} holds a line that is not numbers") from None
+    if any(len(row) != len(names) for row in rows[1:]) or data.ndim != 2:
+        raise BenchError(f"{path} has lines of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds NaN or infinite values")
+
+    columns = {names[0]: data[:, 0]}
+    if complex_data:
+        if (len(names) - 1) % 2 or any(names[k] != names[k + 1] for k in range(1, len(names), 2)):
+            raise BenchError(f"{path} is not complex data in pairs of columns")
+        for k in range(1, len(names), 2):
+            columns[names[k]] = data[:, k] + 1j * data[:, k + 1]
+    else:
+        for k in range(1, len(names)):
+            columns[names[k]] = data[:, k]
+    return columns
+
+
+def column(columns, name, path="the results"):
+    if name.lower() not in columns:
+        raise BenchError(f"{path}: no vector {name}")
+    return columns[name.lower()]
+
+
+# ----------------------------------------------------------------------------
+# Receiver fixtures
+# ----------------------------------------------------------------------------
+# The photodiode is a current out of pdi, 5 pF and 100 ohm in series with
+# the TIA input. Outputs of the bias cell that a bench does not use are left
+# on their own nodes.
+
+def photodiode(source="DC 0"):
+    return "\n".join([f"Iph pdi 0 {source}", "Cpd pdi 0 5p", "Rpd pdi in 100"])
+
+
+def supplies(half_sink="ihalf"):
+    return "\n".join(["Vdda vdda 0 {vdd}", "Ibias vdda ibias DC 2u",
+                      f"Xbias ibias iref icore irep {half_sink} islc iinj vdda 0 gigrx_bias",
+                      "Xref vref iref vdda 0 gigrx_reference"])
+
+
+def core_fixture(cell="gigrx_tia_core", source="DC 0", probe=False):
+    ports = "in vref out icore vdda 0" + " rfp" * probe
+    return "\n".join([supplies(), photodiode(source), f"Xdut {ports} {cell}", "Cslicer out 0 20f"])
+
+
+def replica_fixture(cell="gigrx_tia_replica", probe=False):
+    """Replica with its input on the half-peak sink and an extra DC sink for light."""
+    ports = "in vref out irep vdda 0" + " rfp" * probe
+    return "\n".join([supplies(half_sink="in"), "Ilight in 0 DC 0", f"Xdut {ports} {cell}", "Cslicer out 0 20f"])
+
+
+def probe_sources():
+    """Tian's probe at the RF node: voltage in series, current into the RF side."""
+    return "\n".join(["Vprobe rfp out DC 0 AC 1", "Iprobe 0 rfp DC 0 AC 0"])
+
+
+def tian_control(sweep, prefix, extra=""):
+    return "\n".join([f"ac {sweep}", f"wrdata {prefix}_v.txt v(out) v(rfp) {extra}".rstrip(),
+                      "alter vprobe acmag=0", "alter iprobe acmag=1",
+                      f"ac {sweep}", f"wrdata {prefix}_i.txt i(vprobe)",
+                      "alter vprobe acmag=1", "alter iprobe acmag=0"])
+
+
+def tian_from_files(folder, prefix):
+    voltage = read_wrdata(Path(folder) / f"{prefix}_v.txt", complex_data=True)
+    current = read_wrdata(Path(folder) / f"{prefix}_i.txt", complex_data=True)
+    frequency = column(voltage, "frequency")
+    other = column(current, "frequency")
+    if frequency.shape != other.shape or not np.allclose(frequency, other, rtol=1e-9):
+        raise BenchError(f"the two injection runs of {prefix} have different frequencies")
+
+    # ngspice counts a source's current from its positive node, here the RF side
+    loop = measure.tian_loop_gain(column(voltage, "v(out)"), column(voltage, "v(rfp)"), -column(current, "i(vprobe)"))
+    return frequency, loop
+
+
+# ----------------------------------------------------------------------------
+# Entry points
+# ----------------------------------------------------------------------------
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main_guard(function):
+    """Run a bench's main and turn every refusal into a message and exit code 1."""
+    try:
+        function()
+    except (BenchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
