@@ -31,12 +31,12 @@ set nmos = ( xmt xm1 xm2 xm5 xmb2 )
 set pmos = ( xm4 xm6 )
 save xrx.vref
 foreach cell $cells
-  save xrx.$cell.x xrx.$cell.d
+  save xrx.{$cell}.x xrx.{$cell}.d
   foreach dev $nmos
-    save @n.xrx.$cell.$dev.nsg13_lv_nmos[ids] @n.xrx.$cell.$dev.nsg13_lv_nmos[vds] @n.xrx.$cell.$dev.nsg13_lv_nmos[vdss]
+    save @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[ids] @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vds] @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
   end
   foreach dev $pmos
-    save @n.xrx.$cell.$dev.nsg13_lv_pmos[ids] @n.xrx.$cell.$dev.nsg13_lv_pmos[vds] @n.xrx.$cell.$dev.nsg13_lv_pmos[vdss]
+    save @n.xrx.{$cell}.{$dev}.nsg13_lv_pmos[ids] @n.xrx.{$cell}.{$dev}.nsg13_lv_pmos[vds] @n.xrx.{$cell}.{$dev}.nsg13_lv_pmos[vdss]
   end
 end
 
@@ -51,18 +51,18 @@ foreach state dark light
   end
   meas tran vref_$state find v(xrx.vref) at=$at
   foreach cell $cells
-    meas tran gap_{$cell}_$state find v(xrx.$cell.x) at=$at
-    meas tran d_{$cell}_$state find v(xrx.$cell.d) at=$at
+    meas tran gap_{$cell}_$state find v(xrx.{$cell}.x) at=$at
+    meas tran d_{$cell}_$state find v(xrx.{$cell}.d) at=$at
     let gap = gap_{$cell}_$state - d_{$cell}_$state
     echo "gap_{$cell}_$state = $&gap"
     foreach dev $nmos
-      meas tran i_{$cell}_{$dev}_$state find @n.xrx.$cell.$dev.nsg13_lv_nmos[ids] at=$at
-      let margin = @n.xrx.$cell.$dev.nsg13_lv_nmos[vds] - @n.xrx.$cell.$dev.nsg13_lv_nmos[vdss]
+      meas tran i_{$cell}_{$dev}_$state find @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[ids] at=$at
+      let margin = @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
       meas tran margin_{$cell}_{$dev}_$state find margin at=$at
     end
     foreach dev $pmos
-      meas tran i_{$cell}_{$dev}_$state find @n.xrx.$cell.$dev.nsg13_lv_pmos[ids] at=$at
-      let margin = abs(@n.xrx.$cell.$dev.nsg13_lv_pmos[vds]) - abs(@n.xrx.$cell.$dev.nsg13_lv_pmos[vdss])
+      meas tran i_{$cell}_{$dev}_$state find @n.xrx.{$cell}.{$dev}.nsg13_lv_pmos[ids] at=$at
+      let margin = abs(@n.xrx.{$cell}.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xrx.{$cell}.{$dev}.nsg13_lv_pmos[vdss])
       meas tran margin_{$cell}_{$dev}_$state find margin at=$at
     end
   end
