@@ -15,6 +15,9 @@ Iph     pdi 0    pwl(0 0 30u 0 30.02u 1u)
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
 
+* the replica's share of the same peak, at quarter scale, on its input net
+Irep    xrx.inr 0 pwl(0 0 30u 0 30.02u 0.25u)
+
 * test inputs held low through their drivers' impedance
 Vtest   test_d 0 0
 Rtest   test_d test 1k
@@ -43,17 +46,16 @@ end
 tran 20n 50u 0 20n
 
 * levels at the end of the dark and of the light interval
-foreach state dark light
-  if $state eq 'dark'
-    set at = 29.9u
-  else
-    set at = 49.9u
+foreach at 29.9u 49.9u
+  set state = dark
+  if $at = 49.9u
+    set state = light
   end
   meas tran vref_$state find v(xrx.vref) at=$at
   foreach cell $cells
-    meas tran gap_{$cell}_$state find v(xrx.{$cell}.x) at=$at
+    meas tran x_{$cell}_$state find v(xrx.{$cell}.x) at=$at
     meas tran d_{$cell}_$state find v(xrx.{$cell}.d) at=$at
-    let gap = gap_{$cell}_$state - d_{$cell}_$state
+    let gap = x_{$cell}_$state - d_{$cell}_$state
     echo "gap_{$cell}_$state = $&gap"
     foreach dev $nmos
       meas tran i_{$cell}_{$dev}_$state find @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[ids] at=$at
