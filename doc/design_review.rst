@@ -34,23 +34,24 @@ that test exists in the project yet.
        1.41 MHz at ss_hot.
      - high
      - R1 = 79 kohm rppd; the first-stage node resistance is R1/2.
-     - design script prints G and p1 (yes, tt); tia_ac at ff_hot and ss_hot
-       (yes, not yet met at every corner)
+     - design script prints G and p1 (yes); tia_ac at ff_hot and ss_hot
+       (yes, met)
    * - R3
      - The delay stage starved at ss_cold with a 1 uA peak when its current
        came only through RC.
      - high
      - The stage takes 3 uA from a PMOS source mirrored from the bias cell
        beside RC.
-     - tia_loop worst of dark and 1 uA (yes); prbs duty at ss_cold (yes);
-       operating-point table (yes)
+     - tia_loop worst of dark and 1 uA (yes, unmet at ss_cold); prbs duty
+       at ss_cold (yes, unmet); operating-point table (yes)
    * - R4
      - The delay device left saturation at ff_hot in the dark because RE's
        drop approached VREF.
      - high
      - RE is 25 kohm with I RE about 0.14 V at tt, and headroom is a row at
        every corner.
-     - tia_ac headroom_v, project row (yes)
+     - tia_ac headroom_v, project row (yes, unmet at ss_cold, ss_hot and
+       ff_hot)
    * - R5
      - Driven from R1/2, the delay stage is a lag-lead, so a C_D sized from
        the all-pass formula leaves the delay short.
@@ -93,14 +94,15 @@ that test exists in the project yet.
        the bcs MIM corner.
      - medium
      - C_IN,REP is a 1.55 pF MIM.
-     - replica_loop phase margin at every corner (yes)
+     - replica_loop phase margin at every corner (yes, unmet at ss_cold)
    * - R11
      - The noise budget left out the delay stage and the mirror's flicker
        noise, and named the wrong worst corner.
      - medium
      - Mirror long and in moderate inversion; the delay-stage source has low
-       gm; ff_hot is the worst corner.
-     - tia_noise at every corner (yes)
+       gm and the core's bias lines are filtered; ff_hot is the worst corner.
+     - tia_noise at every corner (yes, met at tt and ff_cold, unmet at ss_cold, ss_hot
+       and ff_hot)
    * - R12
      - The drawn core cannot be judged for DRC, LVS and extraction by the
        models configuration alone.

@@ -1,0 +1,108 @@
+=====================
+gigrx Design Failures
+=====================
+
+1 Notes
+=======
+
+Each failure met while the first transistor version of the receiver was
+built is listed below with its cause and its fix. Figures are from the
+schematic at tt unless another corner is named.
+
+1.1 First-stage level gap
+-------------------------
+
+The first core had the delay gate at 0.79 V and the mirror's diode node at
+0.65 V. The 0.14 V gap drove 1.7 uA through R1 and split the pair 10 to
+6.4 uA, which cut the first-stage gain. The delay device was made smaller
+(1u/2u, VGS 0.51 V) and RE cut to 25 kohm, so both nodes sit within 20 mV
+at tt. The gap still moves with supply and process (see the operating-point
+table).
+
+1.2 Loop gain read from the closed loop
+---------------------------------------
+
+The ratio v(out)/v(in) in the closed loop read 8.5 and was first taken as
+the loop gain. It is not, because the delay stage's output resistance
+(about 200 kohm) and RF share the photocurrent. Tian's probe at the RF node
+gives 20, which with Zt = (RF T - Ro)/(1 + T) agrees with the measured
+transimpedance. The design script uses the probe.
+
+1.3 Delay-stage source noise
+----------------------------
+
+The delay stage's PMOS source (6u/2u at 3 uA) fed its channel noise straight
+into the output node, where it is referred to the input almost one to one
+near the top of the band. The input noise read 1.81 nA. The source was made
+long (12 um) with low gm, and the mirror made long (4 um), which gave
+1.36 nA with an ideal bias.
+
+1.4 Bias noise through the mirrors
+----------------------------------
+
+With the real bias cell the noise rose to 2.11 nA, because the noise of the
+mirrored bias current reached the tail and, through the PMOS source, the
+output node. Two 296 kohm rhigh and 1.4 pF MIM filters on the core's bias
+and PMOS gate lines brought it to 1.41 nA.
+
+1.5 PMOS source out of saturation
+---------------------------------
+
+With a 1 uA peak at tt the output rose to 0.77 V and the 3u/12u source kept
+only -14 mV above its saturation voltage. It is now 6u/12u with its diode at
+4u/12u (+83 mV). The earlier 1u/12u diode had put its gate 0.08 V above
+ground at ss_cold.
+
+1.6 Delay stage starving at ss_cold
+-----------------------------------
+
+At ss_cold with a 1 uA peak the output rises to 0.96 V on a 1.08 V supply,
+so the PMOS source and RC both lose their headroom and the delay device
+falls from 3.8 to 0.95 uA. The loop gain falls below one, and the pulse
+width error reaches 0.30 UI. This is not fixed. It needs a lower output
+level or a different share of current between RC and the source.
+
+1.7 Bias feed current
+---------------------
+
+The first bias cell fed its PMOS diode 13% high, because the lv NMOS in weak
+inversion changes its current by about 27% per volt of VDS even at 8 um
+length. A stacked diode input with a matched cascode on the feed device
+brought the error under 1.5%.
+
+1.8 Reference filter time constant
+----------------------------------
+
+The reference's diode stack puts 57 to 81 kohm of 1/gm in series with the
+filter resistor, so the time constant came out 1.7 times R_f C_f. R_f was
+cut to 46 kohm and the time constant measured directly (1.44 us at tt,
+1.70 us at ss_cold).
+
+1.9 Reference noise
+-------------------
+
+The reference adds 0.52 nA at the input at tt against 0.25 nA in the plan,
+because the bias current noise flows through the diode stack's 68 kohm.
+This is not fixed.
+
+1.10 Injector leakage
+---------------------
+
+The pd switch first followed data alone, so the off sink's leakage (about
+100 pA) flowed from pd with en low and data high. The pd switch is now gated
+with en and data, and the dump switch stays on while en is low.
+
+1.11 Slicer hysteresis
+----------------------
+
+A 7:6 cross-coupled to diode ratio gave only +-1.9 mV, because the latch
+flips when its loop gain reaches one, before the ratio alone predicts.
+The ratio was set to 4:3 from simulation (+5.1/-4.6 mV).
+
+1.12 Co-simulation path case
+----------------------------
+
+ngspice lowers the case of d_cosim's sim_args, so a path with capitals
+names a missing file and Icarus stops. Under signoff the compiled sequencer
+is reached through a link in the run folder, so only hand runs of the
+channel bench need a lower-case path.
