@@ -22,32 +22,20 @@ from . import measure
 # ----------------------------------------------------------------------------
 
 def check_gain(gain):
-    try:
-        gain = float(gain)
-    except (TypeError, ValueError):
-        raise ValueError(f"loop gain is not a number: {gain!r}") from None
-    if not math.isfinite(gain) or gain <= 0:
-        raise ValueError(f"loop gain must be finite and above zero, not {gain}")
-    return gain
+    return measure.positive_number("loop gain", gain)
 
 
 def check_phi(phi):
-    try:
-        phi = float(phi)
-    except (TypeError, ValueError):
-        raise ValueError(f"intrinsic share phi is not a number: {phi!r}") from None
-    if not math.isfinite(phi) or not 0 <= phi < 1:
+    phi = measure.finite_number("intrinsic share phi", phi)
+    if not 0 <= phi < 1:
         raise ValueError(f"intrinsic share phi must lie in [0, 1), not {phi}")
     return phi
 
 
 def check_delta(delta):
-    try:
-        delta = float(delta)
-    except (TypeError, ValueError):
-        raise ValueError(f"pole-delay product is not a number: {delta!r}") from None
-    if not math.isfinite(delta) or delta < 0:
-        raise ValueError(f"pole-delay product must be finite and not negative, not {delta}")
+    delta = measure.finite_number("pole-delay product", delta)
+    if delta < 0:
+        raise ValueError(f"pole-delay product must not be negative, not {delta}")
     return delta
 
 

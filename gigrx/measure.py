@@ -34,12 +34,19 @@ def sweep(frequency, response, allow_complex=True):
     return frequency, response
 
 
-def positive_number(name, value):
+def finite_number(name, value):
     try:
-        value = float(value)
+        number = float(value)
     except (TypeError, ValueError):
         raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, not {number}")
+    return number
+
+
+def positive_number(name, value):
+    value = finite_number(name, value)
+    if value <= 0:
         raise ValueError(f"{name} must be finite and above zero, not {value}")
     return value
 
