@@ -5,9 +5,6 @@ gigrx sequencer through the receiver channel
 
 .include $ROOT/spice/gigrx.spice
 
-.param vdd  = 1.2
-.param vddd = 1.2
-
 * ----------------------------------------------------------------------------
 * Supplies, bias and photodiode
 * ----------------------------------------------------------------------------
@@ -35,7 +32,8 @@ Xrx pd ibias test inj rx vdda vddd vss gigrx
 * run starts at reset release and its 20 us hold covers the reference filter.
 Vclk   clk    0    PULSE(0 {vddd} 0 2n 2n 29.25n 62.5n)
 Vrst   rst_n  0    PWL(0 0 5u 0 5.002u {vddd})
-Vtest  test   0    PWL(0 0 5u {vddd})
+Vtest  test_src 0  PWL(0 0 5u {vddd})
+Rtest  test_src test 1k
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -43,7 +41,7 @@ Vtest  test   0    PWL(0 0 5u {vddd})
 
 * Both thresholds sit at vddd/2, because an input between them reads X and
 * Icarus would count a clock edge through X twice.
-Aadc   [clk rst_n test rx] [clk_d rst_d test_d rx_d] to_logic
+Aadc   [clk rst_n test_src rx] [clk_d rst_d test_d rx_d] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 Aseq   [clk_d rst_d test_d rx_d] [inj_d pass_d done_d err_d5 err_d4 err_d3 err_d2 err_d1 err_d0] sequencer
@@ -54,6 +52,7 @@ Adac   [inj_d pass_d done_d err_d5 err_d4 err_d3 err_d2 err_d1 err_d0]
 .model to_level dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=2n t_fall=2n
 
 Rinj   inj_seq inj 1k
+Crx    rx     0    5f
 
 * ----------------------------------------------------------------------------
 * Run and result
