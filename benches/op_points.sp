@@ -18,14 +18,8 @@ Rpd     pdi pd   100
 * the replica's share of the same peak, at quarter scale, on its input net
 Irep    xrx.inr 0 pwl(0 0 30u 0 30.02u 0.25u)
 
-* test inputs held low through their drivers' impedance
-Vtest   test_d 0 0
-Rtest   test_d test 1k
-Vinj    inj_d 0  0
-Rinj    inj_d inj 1k
-Crx     rx 0     5f
-
-Xrx     pd ibias test inj rx vdda vddd 0 gigrx
+* receiver, test inputs low
+.include $ROOT/benches/receiver.inc
 
 .control
 set num_threads=1

@@ -15,18 +15,12 @@ Ibias   0 ibias  pwl(0 0 5u 2u)
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
 
-* test inputs held low through their drivers' impedance
-Vtest   test_d 0 0
-Rtest   test_d test 1k
-Vinj    inj_d 0  0
-Rinj    inj_d inj 1k
-Crx     rx 0     5f
-
-Xrx     pd ibias test inj rx vdda vddd 0 gigrx
+* receiver, test inputs low
+.include $ROOT/benches/receiver.inc
 
 .control
 set num_threads=1
-save rx xrx.out xrx.thr
+save rx
 
 tran 5n 58.5u 0 5n
 wrdata prbs_rx.txt v(rx)

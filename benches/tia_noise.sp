@@ -15,14 +15,8 @@ Iph     pdi 0    dc 0 ac 1
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
 
-* test inputs held low through their drivers' impedance
-Vtest   test_d 0 0
-Rtest   test_d test 1k
-Vinj    inj_d 0  0
-Rinj    inj_d inj 1k
-Crx     rx 0     5f
-
-Xrx     pd ibias test inj rx vdda vddd 0 gigrx
+* receiver, test inputs low
+.include $ROOT/benches/receiver.inc
 
 .control
 set num_threads=1

@@ -6,18 +6,10 @@ from . import measure, spice
 
 CELL      = "gigrx_tia_core"
 CAPACITOR = "XCD"
-AC_SWEEP  = "dec 50 1k 1g"
 
 
 def bandwidth(setup, name, text):
-    netlist = setup.folder / f"{name}.cells.spice"
-    netlist.write_text(text)
-    deck = spice.deck_text(f"gigrx closed loop, {name}", setup.header, netlist,
-                           spice.core_fixture(CELL, source="DC 0 AC 1"), f"ac {AC_SWEEP}\nwrdata {name}.txt v(out)")
-    spice.run_ngspice(setup.folder, name, deck, [f"{name}.txt"])
-    path = setup.folder / f"{name}.txt"
-    data = spice.read_wrdata(path, complex_data=True)
-    return measure.bandwidth_3db(spice.column(data, "frequency", path), spice.column(data, "v(out)", path))
+    return measure.bandwidth_3db(*spice.closed_loop_response(setup, name, text, CELL))
 
 
 def main():

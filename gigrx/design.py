@@ -21,7 +21,6 @@ TONE_PERIODS   = 12
 FIT_PERIODS    = 6
 TRIAL_SIDE_UM  = 10.0
 MIM_SIDES_UM   = (10.0, 30.0)
-AC_SWEEP       = "dec 50 1k 1g"
 
 
 # ----------------------------------------------------------------------------
@@ -169,7 +168,7 @@ class Design:
                         for k, side in enumerate(MIM_SIDES_UM))
         body = "\n".join([spice.core_fixture(probe=True), spice.probe_sources(), mim])
         self.run("open_loop", spice.with_probe(self.no_capacitor, CELL), body,
-                 spice.tian_control(AC_SWEEP, "open_loop", "i(vmim0) i(vmim1)"), ["open_loop_v.txt", "open_loop_i.txt"])
+                 spice.tian_control(spice.AC_SWEEP, "open_loop", "i(vmim0) i(vmim1)"), ["open_loop_v.txt", "open_loop_i.txt"])
 
         frequency, loop = spice.tian_from_files(self.folder, "open_loop")
         data = spice.read_wrdata(self.folder / "open_loop_v.txt", complex_data=True)
@@ -183,14 +182,9 @@ class Design:
         return read_tone_delay(self.folder, name)
 
     def closed_loop(self, name, text):
-        body = spice.core_fixture(source="DC 0 AC 1")
-        self.run(name, text, body, f"ac {AC_SWEEP}\nwrdata {name}.txt v(out)", [f"{name}.txt"])
-        path = self.folder / f"{name}.txt"
-        data = spice.read_wrdata(path, complex_data=True)
-        frequency, response = spice.column(data, "frequency", path), spice.column(data, "v(out)", path)
+        frequency, response = spice.closed_loop_response(self.setup, name, text, CELL)
         return (measure.low_frequency_value(frequency, response), measure.bandwidth_3db(frequency, response),
                 measure.peaking_db(frequency, response))
-
 
 def main():
     design = Design(spice.setup())

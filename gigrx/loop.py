@@ -9,7 +9,6 @@ from .spice import BenchError
 
 CELLS     = ("gigrx_tia_core", "gigrx_tia_replica")
 RESISTOR  = "XRF"
-AC_SWEEP  = "dec 50 1k 1g"
 LIGHT_A   = 1e-6
 
 # The replica is a quarter of the core, so the 1 uA peak is 0.25 uA at its
@@ -36,8 +35,8 @@ def main():
     netlist.write_text(spice.with_probe(text, cell))
 
     fixture, light_source, light = bench_body(cell)
-    control = "\n".join([spice.tian_control(AC_SWEEP, "dark"), f"alter {light_source} dc={light:g}",
-                         spice.tian_control(AC_SWEEP, "light")])
+    control = "\n".join([spice.tian_control(spice.AC_SWEEP, "dark"), f"alter {light_source} dc={light:g}",
+                         spice.tian_control(spice.AC_SWEEP, "light")])
     deck = spice.deck_text(f"gigrx loop gain of {cell}", setup.header, netlist,
                            "\n".join([fixture, spice.probe_sources()]), control)
     spice.run_ngspice(setup.folder, "loop", deck, ["dark_v.txt", "dark_i.txt", "light_v.txt", "light_i.txt"])

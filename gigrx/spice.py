@@ -321,6 +321,9 @@ def column(columns, name, path="the results"):
     return columns[name.lower()]
 
 
+AC_SWEEP = "dec 50 1k 1g"
+
+
 # ----------------------------------------------------------------------------
 # Receiver fixtures
 # ----------------------------------------------------------------------------
@@ -347,6 +350,18 @@ def replica_fixture(cell="gigrx_tia_replica", probe=False):
     """Replica with its input on the half-peak sink and an extra DC sink for light."""
     ports = "in vref out irep vdda 0" + " rfp" * probe
     return "\n".join([supplies(half_sink="in"), "Ilight in 0 DC 0", f"Xdut {ports} {cell}", "Cslicer out 0 20f"])
+
+
+def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEEP):
+    """Frequency and v(out) of the core's closed loop with 1 A AC from the photodiode."""
+    netlist = setup.folder / f"{name}.cells.spice"
+    netlist.write_text(text)
+    deck = deck_text(f"gigrx closed loop, {name}", setup.header, netlist,
+                     core_fixture(cell, source="DC 0 AC 1"), f"ac {sweep}\nwrdata {name}.txt v(out)")
+    run_ngspice(setup.folder, name, deck, [f"{name}.txt"])
+    path = setup.folder / f"{name}.txt"
+    data = read_wrdata(path, complex_data=True)
+    return column(data, "frequency", path), column(data, "v(out)", path)
 
 
 def probe_sources():
