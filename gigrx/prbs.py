@@ -59,10 +59,10 @@ def include_text(bits, start=START_S, ui=UI_S, edge=EDGE_S, peak=PEAK_A):
         "* " + "=" * 76,
         f"* PRBS7 (x^7 + x^6 + 1, seed all ones), first {len(bits)} bits at {1 / ui / 1e6:g} Mb/s",
         f"* from {start * 1e6:g} us, {peak * 1e6:g} uA peaks, {edge * 1e9:g} ns edges (0 to 100 %).",
-        "* The current flows out of pdi, the photodiode node, for light.",
+        "* Light pushes the current into pdi, the photodiode anode.",
         "* Pattern, first bit on the left:",
         f"* {pattern}",
-        "Iph pdi 0 PWL(",
+        "Iph 0 pdi PWL(",
     ]
     lines += [f"+ {time:.9g} {current:.9g}" for time, current in pwl_points(bits, start, ui, edge, peak)]
     lines += ["+ )", ""]

@@ -133,7 +133,7 @@ def test_replica_takes_the_half_peak_sink():
 def test_core_takes_the_photodiode():
     body, source, light = loop.bench_body("gigrx_tia_core")
     assert source == "iph" and light == pytest.approx(1e-6)
-    assert re.search(r"(?m)^Iph pdi 0 DC 0$", body) and re.search(r"(?m)^Rpd pdi in 100$", body)
+    assert re.search(r"(?m)^Iph 0 pdi DC 0$", body) and re.search(r"(?m)^Rpd pdi in 100$", body)
     assert re.search(r"(?m)^Xdut in vref out icore vdda 0 rfp gigrx_tia_core$", body)
     ports = spice.subckt_ports(spice.with_probe((CASES / "core_netlist.spice").read_text(), "gigrx_tia_core"), "gigrx_tia_core")
     assert len(ports) == len(re.search(r"(?m)^Xdut (.*) gigrx_tia_core$", body)[1].split())
