@@ -22,38 +22,69 @@ Rpd     pdi pd   100
 set num_threads=1
 save xrx.out
 
-* core headroom, dark then at a 1 uA DC peak
+* saturated devices of the core
+set nmos = ( xmt xm1 xm2 xm5 xmb2 )
+set pmos = ( xm4 xm6 )
+
+* DC photocurrent of each state. The rows take the worst of dark and the
+* 1 uA peak (judged = 1); 1.5 uA is the peak with 50 % margin and is
+* printed under its own names.
+set states = ( dark lit peak15 )
+set lights = ( 0 1u 1.5u )
+set judged = ( 1 1 0 )
+
 set headroom = 10
-foreach light 0 1u
+set zt_worst = 1e30
+set bw_worst = 1e30
+set peaking_worst = 0
+let k = 0
+foreach state $states
+  let k = k + 1
+  set light = $lights[$&k]
+  set use = $judged[$&k]
   alter iph dc=$light
+
+  * operating point margins
   op
   let headroom = $headroom
-  foreach dev xmt xm1 xm2 xm5 xmb2
+  foreach dev $nmos
     let margin = @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vdss]
     let headroom = (headroom + margin - abs(headroom - margin)) / 2
-    echo "margin_{$dev}_{$light} = $&margin"
+    echo "margin_{$dev}_{$state} = $&margin"
   end
-  foreach dev xm4 xm6
+  foreach dev $pmos
     let margin = abs(@n.xrx.xcore.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xrx.xcore.{$dev}.nsg13_lv_pmos[vdss])
     let headroom = (headroom + margin - abs(headroom - margin)) / 2
-    echo "margin_{$dev}_{$light} = $&margin"
+    echo "margin_{$dev}_{$state} = $&margin"
   end
   set headroom = $&headroom
-end
-alter iph dc=0
 
-* transimpedance
-ac dec 50 1k 100meg
-let zt = mag(v(xrx.out))
-meas ac zt_ohm find zt at=10k
-meas ac zt_max max zt
-let zt_3db = zt_ohm / sqrt(2)
-meas ac bw_hz when zt=zt_3db fall=last
-let peaking = 20 * log10(zt_max / zt_ohm)
-let peaking_db = (peaking + abs(peaking)) / 2
-echo "zt_ohm = $&zt_ohm"
-echo "bw_hz = $&bw_hz"
-echo "peaking_db = $&peaking_db"
+  * transimpedance
+  ac dec 50 1k 100meg
+  let zt = mag(v(xrx.out))
+  meas ac zt_{$state}_ohm find zt at=10k
+  meas ac zt_{$state}_max max zt
+  let zt_3db = zt_{$state}_ohm / sqrt(2)
+  meas ac bw_{$state}_hz when zt=zt_3db fall=last
+  let rise = 20 * log10(zt_{$state}_max / zt_{$state}_ohm)
+  let peaking = (rise + abs(rise)) / 2
+  echo "peaking_{$state}_db = $&peaking"
+
+  * worst of the judged states
+  let lower = zt_{$state}_ohm lt $zt_worst
+  let zt_min = $use * lower * zt_{$state}_ohm + (1 - $use * lower) * $zt_worst
+  let lower = bw_{$state}_hz lt $bw_worst
+  let bw_min = $use * lower * bw_{$state}_hz + (1 - $use * lower) * $bw_worst
+  let higher = peaking gt $peaking_worst
+  let peaking_max = $use * higher * peaking + (1 - $use * higher) * $peaking_worst
+  set zt_worst = $&zt_min
+  set bw_worst = $&bw_min
+  set peaking_worst = $&peaking_max
+end
+
+echo "zt_ohm = $zt_worst"
+echo "bw_hz = $bw_worst"
+echo "peaking_db = $peaking_worst"
 echo "headroom_v = $headroom"
 .endc
 
