@@ -1,56 +1,72 @@
 # ============================================================================
-# loop.py    phase margin of the TIA loops, dark and lit
+# loop.py    phase margin of the TIA loops at their operating states
 # ============================================================================
 
 import argparse
+import sys
 
 from . import measure, spice
 from .spice import BenchError
 
-CELLS     = ("gigrx_tia_core", "gigrx_tia_replica")
-RESISTOR  = "XRF"
-LIGHT_A   = 1e-6
+RESISTOR = "XRF"
+PROBE_NETS = ("rfp", "rfd")
 
-# The replica is a quarter of the core, so the 1 uA peak is 0.25 uA at its
-# input, on top of the half-peak sink that it always takes.
-REPLICA_SCALE = 0.25
+# States as (name, DC photocurrent into pd, judged). pm_deg is the worst of
+# the judged states. The core is judged dark and at the 1 uA peak, and the
+# 1.5 uA peak (50 % margin) is printed alone. The replica only ever takes the
+# half-peak current, so its loop has one operating point. The photocurrent
+# on the core moves only the slicer, which loads the replica's output
+# differently with rx low and high.
+STATES = {
+    "gigrx_tia_core":    (("dark", 0.0, True), ("lit", 1e-6, True), ("peak15", 1.5e-6, False)),
+    "gigrx_tia_replica": (("rx_low", 0.0, True), ("rx_high", 1e-6, True)),
+}
 
 
-def bench_body(cell):
-    if cell == "gigrx_tia_replica":
-        return spice.replica_fixture(cell, probe=True), "ilight", LIGHT_A * REPLICA_SCALE
-    return spice.core_fixture(cell, probe=True), "iph", LIGHT_A
+def control(states, driver):
+    steps = []
+    for name, light, _ in states:
+        steps += [f"alter iph dc={light:g}", spice.tian_control(spice.AC_SWEEP, name, driver=driver)]
+    return "\n".join(steps)
+
+
+def margins(folder, states, driver):
+    """Loop gain and phase margin of each state, and pm_deg over the judged ones."""
+    figures, judged = {}, []
+    for name, _, counted in states:
+        frequency, loop_gain = spice.tian_from_files(folder, name, driver)
+        figures[f"g_{name}"] = measure.low_frequency_value(frequency, loop_gain)
+        try:
+            margin = measure.phase_margin_deg(frequency, loop_gain)
+        except ValueError as error:
+            if counted:
+                raise BenchError(f"{name}: {error} (low-frequency |T| = {abs(loop_gain[0]):.3g})") from None
+            print(f"note: {name} has no phase margin: {error}", file=sys.stderr)
+            continue
+        figures[f"pm_{name}_deg"] = margin
+        if counted:
+            judged.append(margin)
+    figures["pm_deg"] = measure.worst(judged, lowest=True)
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m gigrx.loop", description="loop phase margin by Tian's method")
-    parser.add_argument("--cell", required=True, choices=CELLS)
+    parser.add_argument("--cell", required=True, choices=sorted(STATES))
     cell = parser.parse_args().cell
+    states = STATES[cell]
 
     setup = spice.setup()
-    text = setup.netlist.read_text(errors="replace")
-    if spice.instance_nodes(text, cell, RESISTOR)[:1] != ["out"]:
-        raise BenchError(f"{RESISTOR} in {cell} does not start on node out")
+    text, added, driven = spice.open_loop(setup.netlist.read_text(errors="replace"), cell, RESISTOR)
     netlist = setup.folder / "loop.cells.spice"
-    netlist.write_text(spice.with_probe(text, cell))
+    netlist.write_text(text)
 
-    fixture, light_source, light = bench_body(cell)
-    control = "\n".join([spice.tian_control(spice.AC_SWEEP, "dark"), f"alter {light_source} dc={light:g}",
-                         spice.tian_control(spice.AC_SWEEP, "light")])
+    fixture, nets = spice.receiver_fixture(text, cell, PROBE_NETS[:len(added)])
+    driver = nets[driven]
     deck = spice.deck_text(f"gigrx loop gain of {cell}", setup.header, netlist,
-                           "\n".join([fixture, spice.probe_sources()]), control)
-    spice.run_ngspice(setup.folder, "loop", deck, ["dark_v.txt", "dark_i.txt", "light_v.txt", "light_i.txt"])
-
-    margins = {}
-    for case in ("dark", "light"):
-        frequency, loop_gain = spice.tian_from_files(setup.folder, case)
-        try:
-            margins[f"g_{case}"] = measure.low_frequency_value(frequency, loop_gain)
-            margins[f"pm_{case}_deg"] = measure.phase_margin_deg(frequency, loop_gain)
-        except ValueError as error:
-            raise BenchError(f"{cell}, {case}: {error} (low-frequency |T| = {abs(loop_gain[0]):.3g})") from None
-    margins["pm_deg"] = measure.worst([margins["pm_dark_deg"], margins["pm_light_deg"]], lowest=True)
-    spice.print_figures(margins)
+                           "\n".join([fixture, spice.probe_sources(driver)]), control(states, driver))
+    spice.run_ngspice(setup.folder, "loop", deck, [f"{name}_{part}.txt" for name, _, _ in states for part in "vi"])
+    spice.print_figures(margins(setup.folder, states, driver))
 
 
 if __name__ == "__main__":

@@ -209,6 +209,27 @@ def with_probe(text, subckt, resistor="XRF", node="out", probe_node="rfp"):
     return add_port(text, subckt, probe_node)
 
 
+def open_loop(text, subckt, resistor="XRF", input_node="in", probe_node="rfp", driven_port="rfd"):
+    """Open the loop at the driven end of the feedback resistor, the end away from input_node.
+
+    Returns the netlist, the ports that the subcircuit gains (the probe
+    node first) and the port on the driven side. A driven end that is an
+    inner node, for example ahead of an output filter, becomes a port too.
+    """
+    ends = [node.lower() for node in instance_nodes(text, subckt, resistor)[:2]]
+    if ends.count(input_node.lower()) != 1:
+        raise BenchError(f"{resistor} in {subckt} has no single end on {input_node}: {' '.join(ends)}")
+    driven = ends[1] if ends[0] == input_node.lower() else ends[0]
+    ports = [port.lower() for port in subckt_ports(text, subckt)]
+
+    text = add_port(rename_node(text, subckt, resistor, driven, probe_node), subckt, probe_node)
+    if driven in ports:
+        return text, [probe_node], driven
+    if driven in ("0", "gnd"):
+        raise BenchError(f"{resistor} in {subckt} is driven from ground")
+    return add_port(text, subckt, driven), [probe_node, driven], driven
+
+
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------
@@ -331,8 +352,8 @@ AC_SWEEP = "dec 50 1k 1g"
 # the TIA input. Outputs of the bias cell that a bench does not use are left
 # on their own nodes.
 
-def photodiode(source="DC 0"):
-    return "\n".join([f"Iph 0 pdi {source}", "Cpd pdi 0 5p", "Rpd pdi in 100"])
+def photodiode(source="DC 0", node="in"):
+    return "\n".join([f"Iph 0 pdi {source}", "Cpd pdi 0 5p", f"Rpd pdi {node} 100"])
 
 
 def supplies(half_sink="ihalf"):
@@ -346,10 +367,60 @@ def core_fixture(cell="gigrx_tia_core", source="DC 0", probe=False):
     return "\n".join([supplies(), photodiode(source), f"Xdut {ports} {cell}", "Cslicer out 0 20f"])
 
 
-def replica_fixture(cell="gigrx_tia_replica", probe=False):
-    """Replica with its input on the half-peak sink and an extra DC sink for light."""
-    ports = "in vref out irep vdda 0" + " rfp" * probe
-    return "\n".join([supplies(half_sink="in"), "Ilight in 0 DC 0", f"Xdut {ports} {cell}", "Cslicer out 0 20f"])
+# The receiver fixture takes its instances and wire loads from the top level,
+# so every block sees its real neighbours. The injector and the pin buffers
+# are left out, which drops well under 1 fF from pd and a buffer input from
+# slc.
+
+TOP_LEVEL       = Path(__file__).resolve().parent.parent / "spice" / "gigrx.spice"
+TOP_CELL        = "gigrx"
+TOP_INSTANCES   = ("Xbias", "Xref", "Xcore", "Xrep", "Xslc")
+
+
+def statements_of(text, subckt):
+    """Words of every element line inside subckt."""
+    lines = text.split("\n")
+    statements = _statements(lines)
+    start, end = _subckt_range(lines, statements, subckt)
+    return [tokens(_joined(lines, statements[k][1])) for k in range(start + 1, end) if statements[k][0] == "code"]
+
+
+def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=None):
+    """Bias, reference, core on the photodiode, replica and slicer as wired in the top level.
+
+    probed names the cell whose instance gains the nets in added (the
+    probe ports of open_loop). Returns the fixture and, for a probed cell,
+    the net of each of its ports by port name.
+    """
+    if top_text is None:
+        if not TOP_LEVEL.is_file():
+            raise BenchError(f"the top level {TOP_LEVEL} does not exist")
+        top_text = TOP_LEVEL.read_text(errors="replace")
+    ground = {"vss": "0", "gnd": "0"}
+    elements = {words[0].lower(): words for words in statements_of(top_text, TOP_CELL)}
+
+    lines, probed_nets = ["Vdda vdda 0 {vdd}", "Ibias vdda ibias DC 2u", photodiode(source, "pd")], {}
+    for name in TOP_INSTANCES:
+        words = elements.get(name.lower())
+        if words is None:
+            raise BenchError(f"the top level holds no instance {name}")
+        cell = words[-1]
+        nodes = [ground.get(node.lower(), node) for node in words[1:-1]]
+        ports = [port.lower() for port in subckt_ports(cells_text, cell)]
+        if cell.lower() == (probed or "").lower():
+            probed_nets = dict(zip(ports, nodes + list(added)))
+            nodes = nodes + list(added)
+        if len(nodes) != len(ports):
+            raise BenchError(f"{name} in the top level has {len(nodes)} nodes, but {cell} has {len(ports)} ports")
+        lines.append(" ".join([name] + nodes + [cell]))
+    if probed and not probed_nets:
+        raise BenchError(f"the top level holds no instance of {probed}")
+
+    # estimated wire loads
+    for words in elements.values():
+        if words[0][0].lower() == "c":
+            lines.append(" ".join([words[0]] + [ground.get(node.lower(), node) for node in words[1:3]] + words[3:]))
+    return "\n".join(lines), probed_nets
 
 
 def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEEP):
@@ -364,19 +435,19 @@ def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEE
     return column(data, "frequency", path), column(data, "v(out)", path)
 
 
-def probe_sources():
+def probe_sources(driver="out"):
     """Tian's probe at the RF node: voltage in series, current into the RF side."""
-    return "\n".join(["Vprobe rfp out DC 0 AC 1", "Iprobe 0 rfp DC 0 AC 0"])
+    return "\n".join([f"Vprobe rfp {driver} DC 0 AC 1", "Iprobe 0 rfp DC 0 AC 0"])
 
 
-def tian_control(sweep, prefix, extra=""):
-    return "\n".join([f"ac {sweep}", f"wrdata {prefix}_v.txt v(out) v(rfp) {extra}".rstrip(),
+def tian_control(sweep, prefix, extra="", driver="out"):
+    return "\n".join([f"ac {sweep}", f"wrdata {prefix}_v.txt v({driver}) v(rfp) {extra}".rstrip(),
                       "alter vprobe acmag=0", "alter iprobe acmag=1",
                       f"ac {sweep}", f"wrdata {prefix}_i.txt i(vprobe)",
                       "alter vprobe acmag=1", "alter iprobe acmag=0"])
 
 
-def tian_from_files(folder, prefix):
+def tian_from_files(folder, prefix, driver="out"):
     voltage = read_wrdata(Path(folder) / f"{prefix}_v.txt", complex_data=True)
     current = read_wrdata(Path(folder) / f"{prefix}_i.txt", complex_data=True)
     frequency = column(voltage, "frequency")
@@ -385,7 +456,7 @@ def tian_from_files(folder, prefix):
         raise BenchError(f"the two injection runs of {prefix} have different frequencies")
 
     # ngspice counts a source's current from its positive node, here the RF side
-    loop = measure.tian_loop_gain(column(voltage, "v(out)"), column(voltage, "v(rfp)"), -column(current, "i(vprobe)"))
+    loop = measure.tian_loop_gain(column(voltage, f"v({driver})"), column(voltage, "v(rfp)"), -column(current, "i(vprobe)"))
     return frequency, loop
 
 

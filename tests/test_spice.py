@@ -49,6 +49,34 @@ def test_probe_adds_port():
     assert spice.subckt_ports(text, "gigrx_tia_replica") == ["in", "vref", "out", "bias", "vdda", "vss"]
 
 
+def test_open_loop_on_an_output_port():
+    text, added, driven = spice.open_loop(NETLIST, "gigrx_tia_core")
+    assert (added, driven) == (["rfp"], "out")
+    assert spice.instance_nodes(text, "gigrx_tia_core", "XRF") == ["rfp", "in", "vss"]
+    assert spice.subckt_ports(text, "gigrx_tia_core")[-1] == "rfp"
+
+
+def test_open_loop_with_the_resistor_reversed():
+    reversed_rf = NETLIST.replace("XRF out in vss rhigh w=1e-6 l = 118e-6", "XRF in out vss rhigh w=1e-6 l = 118e-6")
+    text, added, driven = spice.open_loop(reversed_rf, "gigrx_tia_core")
+    assert (added, driven) == (["rfp"], "out")
+    assert spice.instance_nodes(text, "gigrx_tia_core", "XRF") == ["in", "rfp", "vss"]
+
+
+def test_open_loop_on_an_inner_node():
+    inner = NETLIST.replace("XRF out in vss rhigh w=1e-6 l=472e-6", "XRF early in vss rhigh w=1e-6 l=472e-6")
+    text, added, driven = spice.open_loop(inner, "gigrx_tia_replica")
+    assert (added, driven) == (["rfp", "early"], "early")
+    assert spice.subckt_ports(text, "gigrx_tia_replica") == ["in", "vref", "out", "bias", "vdda", "vss", "rfp", "early"]
+
+
+@pytest.mark.parametrize("nodes", ["out x", "in in"])
+def test_open_loop_needs_one_end_on_the_input(nodes):
+    with pytest.raises(BenchError, match="XRF"):
+        spice.open_loop(NETLIST.replace("XRF out in vss rhigh w=1e-6 l = 118e-6", f"XRF {nodes} vss rhigh w=1e-6 l = 118e-6"),
+                        "gigrx_tia_core")
+
+
 def test_set_parameters_keeps_the_rest():
     text = spice.set_parameters(NETLIST, "gigrx_tia_core", "XCD", w="14.26e-6", l="14.26e-6")
     assert spice.instance_parameters(text, "gigrx_tia_core", "XCD") == {"w": "14.26e-6", "l": "14.26e-6", "m": "1"}

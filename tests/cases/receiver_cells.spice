@@ -1,0 +1,29 @@
+* ============================================================================
+* receiver_cells.spice    leaf cells cut down for the loop fixtures
+* ============================================================================
+.subckt gigrx_bias ibias iref icore irep ihalf islc iinj vdda vss
+XMN1 ibias ibias vss vss sg13_lv_nmos w=8u l=8u ng=4
+XMP5 half1 pgate vdda vdda sg13_lv_pmos w=10u l=4u ng=2
+.ends
+
+.subckt gigrx_reference vref bias vdda vss
+XR0 bias vref vss rhigh w=1u l=32u b=0
+.ends
+
+.subckt gigrx_tia_core in vref out bias vdda vss
+XM1 d in tail vss sg13_lv_nmos w=40u l=2u ng=4 m=1
+XCD x out cap_cmim w=9.65e-6 l=9.65e-6 m=1
+XRF out in vss rhigh w=1e-6 l=113e-6 m=1 b=0
+.ends
+
+.subckt gigrx_tia_replica in vref out bias vdda vss
+XM1 d in tail vss sg13_lv_nmos w=10u l=2u ng=1 m=1
+XCD x out cap_cmim w=4.83e-6 l=4.83e-6 m=1
+XRF out in vss rhigh w=1e-6 l=452e-6 m=1 b=0
+XCIN in vss cap_cmim w=32e-6 l=32e-6 m=1
+.ends
+
+.subckt gigrx_slicer inp inn out bias vdda vss
+XMN2 nega inp tail vss sg13_lv_nmos w=10u l=1u ng=2
+XMN3 negb inn tail vss sg13_lv_nmos w=10u l=1u ng=2
+.ends
