@@ -10,7 +10,8 @@ Vdda    vdda  0  pwl(0 0 5u {vdd})
 Vddd    vddd  0  pwl(0 0 5u {vddd})
 Ibias   0 ibias  pwl(0 0 5u 2u)
 
-* photodiode with 1 uA PRBS7 peaks from 25 us
+* photodiode with 1 uA PRBS7 peaks from 25 us, then a slow ramp to 1 uA and
+* back from 58 us to 75 us for the threshold
 .include $ROOT/benches/prbs_source.inc
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
@@ -20,10 +21,11 @@ Rpd     pdi pd   100
 
 .control
 set num_threads=1
-save rx
+save rx xrx.out
 
-tran 5n 58.5u 0 5n
+tran 5n 75.5u 0 5n
 wrdata prbs_rx.txt v(rx)
+wrdata prbs_out.txt v(xrx.out)
 .endc
 
 .end

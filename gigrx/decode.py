@@ -123,6 +123,62 @@ def decode(time, voltage, threshold, start, ui, sent):
 
 
 # ----------------------------------------------------------------------------
+# Threshold on the slow ramp
+# ----------------------------------------------------------------------------
+
+def _one_crossing(edges, first, last, rising, what):
+    found = [moment for moment, up in edges if first <= moment <= last]
+    if len(found) != 1 or [up for moment, up in edges if first <= moment <= last] != [rising]:
+        raise BenchError(f"rx must {'rise' if rising else 'fall'} exactly once on the {what} ramp "
+                         f"({first:.4g} to {last:.4g} s), not {len(found)} times that way")
+    return found[0]
+
+
+def ramp_threshold(time, rx, out_time, out, level, start, ramp, hold, peak):
+    """Threshold of the channel from a slow ramp of photocurrent, 0 to peak, a hold, and back.
+
+    rx rises while the current ramps up and falls while it ramps down.
+    The mean of the two switching currents, less half the peak, is the
+    threshold offset, and the transimpedance from dark to the hold refers
+    it to volts at out. Positive offsets lie toward the peak, so they
+    shorten the pulses. The slicer delay moves both switching currents
+    apart alike and leaves the mean.
+    """
+    time, rx = np.asarray(time, dtype=float), np.asarray(rx, dtype=float)
+    out_time, out = np.asarray(out_time, dtype=float), np.asarray(out, dtype=float)
+    for name, value in (("start", start), ("ramp", ramp), ("hold", hold), ("peak", peak), ("level", level)):
+        if not math.isfinite(value):
+            raise BenchError(f"the ramp's {name} must be finite")
+    if min(ramp, hold, peak) <= 0:
+        raise BenchError("the ramp, its hold and its peak must be above zero")
+    top, end = start + ramp, start + 2 * ramp + hold
+    if time[0] > start - hold or out_time[0] > start - hold or time[-1] < end or out_time[-1] < end:
+        raise BenchError(f"the records must span {start - hold:.4g} to {end:.4g} s, the ramp and the dark before it")
+
+    # switching currents, read from the ramp at the crossings
+    edges = crossings(time, rx, level)
+    up = _one_crossing(edges, start, top + hold, True, "rising")
+    down = _one_crossing(edges, top + hold, end + hold, False, "falling")
+    if up > top or down > end:
+        raise BenchError("rx switched only after its ramp had ended, so the threshold lies beyond the peak")
+    current_up = peak * (up - start) / ramp
+    current_down = peak * (end - down) / ramp
+
+    # transimpedance from dark to the hold, over the last half of each
+    dark = out[(out_time >= start - hold / 2) & (out_time <= start)]
+    held = out[(out_time >= top + hold / 2) & (out_time <= top + hold)]
+    if dark.size == 0 or held.size == 0:
+        raise BenchError("the out record holds no sample in the dark or in the hold")
+    transimpedance = (float(np.mean(dark)) - float(np.mean(held))) / peak
+    if transimpedance <= 0:
+        raise BenchError(f"out does not fall with light (transimpedance {transimpedance:.4g} ohm)")
+
+    offset = (current_up + current_down) / 2 - peak / 2
+    return {"threshold_up_a": current_up, "threshold_down_a": current_down, "threshold_offset_a": offset,
+            "zt_ramp_ohm": transimpedance, "threshold_offset_v": offset * transimpedance}
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -133,12 +189,15 @@ def main():
     parser.add_argument("--ui", type=float, default=prbs.UI_S)
     parser.add_argument("--bits", type=int, default=prbs.BITS)
     parser.add_argument("--threshold", type=float, help="volts; default half of $SIGNOFF_VDDD")
+    parser.add_argument("--level", type=Path, help="wrdata file of v(out) over the slow ramp, for the threshold figures")
     options = parser.parse_args()
 
-    path = options.file
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-    time, voltage = read_rx(path)
+    def located(path):
+        if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+            return Path(os.environ["SIGNOFF_DIR"]) / path
+        return path
+
+    time, voltage = read_rx(located(options.file))
 
     threshold = options.threshold
     if threshold is None:
@@ -147,6 +206,10 @@ def main():
         except (KeyError, ValueError):
             raise BenchError("no threshold: give --threshold or set SIGNOFF_VDDD") from None
     result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
+    if options.level is not None:
+        out_time, out = read_rx(located(options.level))
+        result.update(ramp_threshold(time, voltage, out_time, out, threshold, prbs.RAMP_START_S,
+                                     prbs.RAMP_S, prbs.RAMP_HOLD_S, prbs.PEAK_A))
     spice.print_figures(result)
 
 

@@ -114,10 +114,10 @@ def write_rx(path, time, voltage, header=True):
     path.write_text("\n".join(lines) + "\n")
 
 
-def command(path, tmp_path):
+def command(path, tmp_path, *more):
     environment = dict(os.environ, SIGNOFF_VDDD=str(VDDD), SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "gigrx.decode", str(path), "--start", "25e-6", "--ui", "500e-9", "--bits", "64"],
-                          capture_output=True, text=True, env=environment, cwd=ROOT)
+    return subprocess.run([sys.executable, "-m", "gigrx.decode", str(path), "--start", "25e-6", "--ui", "500e-9", "--bits", "64",
+                           *more], capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
 def test_command_prints_figures(tmp_path):
@@ -135,3 +135,96 @@ def test_command_fails_without_figures(tmp_path, name):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "error" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Threshold on the slow ramp
+# ----------------------------------------------------------------------------
+
+RAMP = dict(start=prbs.RAMP_START_S, ramp=prbs.RAMP_S, hold=prbs.RAMP_HOLD_S, peak=prbs.PEAK_A)
+ZT   = 150e3
+
+
+def ramp_current(time):
+    points = np.array(prbs.ramp_points(**RAMP))
+    return np.interp(time, points[:, 0], points[:, 1], left=0, right=0)
+
+
+def ramp_waves(up, down, delay=150e-9, rising=True, dark=0.64):
+    """rx and out over the ramp: rx switches delay after the current passes up and down."""
+    time = np.arange(prbs.RAMP_START_S - 3e-6, prbs.ramp_end() + 2e-6, 2e-9)
+    current = ramp_current(time)
+    out = dark - ZT * current
+    top = RAMP["start"] + RAMP["ramp"]
+    t_up = RAMP["start"] + RAMP["ramp"] * up / RAMP["peak"] + delay
+    t_down = prbs.ramp_end() - RAMP["ramp"] * down / RAMP["peak"] + delay
+    high = (time > t_up) & (time < t_down)
+    if not rising:
+        high = ~high
+    assert t_up < top and t_down > top + RAMP["hold"]
+    return time, VDDD * high.astype(float), time, out
+
+
+def threshold(time, rx, out_time, out):
+    return decode.ramp_threshold(time, rx, out_time, out, VDDD / 2, **RAMP)
+
+
+def test_threshold_above_half_peak():
+    result = threshold(*ramp_waves(0.58e-6, 0.46e-6))
+    assert result["threshold_up_a"] == pytest.approx(0.58e-6 + 150e-9 * 1e-6 / prbs.RAMP_S, abs=1e-9)
+    assert result["threshold_down_a"] == pytest.approx(0.46e-6 - 150e-9 * 1e-6 / prbs.RAMP_S, abs=1e-9)
+    assert result["threshold_offset_a"] == pytest.approx(0.02e-6, abs=1e-9)
+    assert result["zt_ramp_ohm"] == pytest.approx(ZT, rel=1e-3)
+    assert result["threshold_offset_v"] == pytest.approx(3e-3, abs=0.15e-3)
+
+
+def test_threshold_below_half_peak_is_negative():
+    result = threshold(*ramp_waves(0.50e-6, 0.36e-6, delay=300e-9))
+    assert result["threshold_offset_a"] == pytest.approx(-0.07e-6, abs=1e-9)
+    assert result["threshold_offset_v"] == pytest.approx(-10.5e-3, abs=0.15e-3)
+
+
+def test_threshold_of_inverted_rx_refused():
+    with pytest.raises(BenchError, match="rise"):
+        threshold(*ramp_waves(0.55e-6, 0.45e-6, rising=False))
+
+
+def test_threshold_with_a_second_edge_refused():
+    time, rx, out_time, out = ramp_waves(0.55e-6, 0.45e-6)
+    rx[np.abs(time - (prbs.RAMP_START_S + 6.5e-6)) < 10e-9] = 0
+    with pytest.raises(BenchError, match="once"):
+        threshold(time, rx, out_time, out)
+
+
+def test_threshold_needs_out_falling_with_light():
+    time, rx, out_time, out = ramp_waves(0.55e-6, 0.45e-6)
+    with pytest.raises(BenchError, match="fall"):
+        threshold(time, rx, out_time, 1.28 - out)
+
+
+def test_threshold_needs_the_whole_ramp():
+    time, rx, out_time, out = ramp_waves(0.55e-6, 0.45e-6)
+    keep = time < prbs.ramp_end() - 1e-6
+    with pytest.raises(BenchError, match="span"):
+        threshold(time[keep], rx[keep], out_time, out)
+
+
+def test_command_prints_threshold_figures(tmp_path):
+    time, voltage = rx_wave(SENT)
+    ramp_time, ramp_rx, _, out = ramp_waves(0.58e-6, 0.46e-6)
+    later = ramp_time > time[-1]
+    write_rx(tmp_path / "rx.txt", np.concatenate([time, ramp_time[later]]), np.concatenate([voltage, ramp_rx[later]]))
+    out_time = np.concatenate([time, ramp_time[later]])
+    write_rx(tmp_path / "out.txt", out_time, np.concatenate([np.full(time.size, 0.64), out[later]]))
+    done = command("rx.txt", tmp_path, "--level", "out.txt")
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+    assert figures["errors"] == 0
+    assert figures["threshold_offset_v"] == pytest.approx(3e-3, abs=0.15e-3)
+
+
+@pytest.mark.parametrize("name", ["rx_empty.txt", "rx_garbled.txt", "no_such_file.txt"])
+def test_command_fails_on_a_bad_level_file(tmp_path, name):
+    write_rx(tmp_path / "rx.txt", *rx_wave(SENT))
+    done = command("rx.txt", tmp_path, "--level", str(CASES / name))
+    assert done.returncode != 0 and done.stdout == ""
