@@ -102,3 +102,23 @@ The folders are listed below.
 | signoff/ | configuration, copied limits, open items |
 | tests/ | pytest cases and their inputs |
 | doc/ | design review, failure notes, operating points |
+
+## 6 Benches
+
+Each bench is a plain ngspice deck in benches/ or a command bench in gigrx/,
+and `signoff` runs it at every corner. The benches that carry the amplifier
+and channel rows are listed below.
+
+| Bench | Method | Figures |
+|---|---|---|
+| tia_ac | AC of the whole receiver from the photodiode, dark and at 1 uA and 1.5 uA DC; operating-point margins of the core's saturated devices in each state | zt_ohm, bw_hz and peaking_db as the worst of dark and 1 uA; zt_peak15_ohm, bw_peak15_hz, peaking_peak15_db; headroom_v over all three states |
+| tia_loop | loop gain by Tian's method at the core's RF node, in the receiver as wired at the top level, dark and at 1 uA and 1.5 uA DC | pm_deg as the worst of dark and 1 uA; g_peak15, pm_peak15_deg |
+| replica_loop | the same at the replica's RF node, with the half-peak current at its input and the slicer's input and wire as its load, rx low and high | pm_deg |
+| prbs | transient from a supply ramp, 20 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; threshold_offset_a and threshold_offset_v from the ramp |
+| idle | transient, supply currents after settling, test low | ivdda_a, power_w |
+
+The threshold offset is the mean of the photocurrents at which rx switches
+on the ramp, less half the peak, and is referred to volts at out by the
+transimpedance measured on the same ramp. A positive offset lies toward the
+peak and shortens the pulses. The pulse-width error is held over 10 mismatch
+samples at tt, ff_hot and ss_hot.
