@@ -1,4 +1,4 @@
-gigrx op_points: core and replica operating points, dark and at 1 uA
+gigrx op_points: core and replica operating points, dark, at 1 uA and at 1.5 uA
 * ============================================================================
 * op_points.sp    core and replica levels from a transient
 * ============================================================================
@@ -10,13 +10,10 @@ Vdda    vdda  0  pwl(0 0 5u {vdd})
 Vddd    vddd  0  pwl(0 0 5u {vddd})
 Ibias   0 ibias  pwl(0 0 5u 2u)
 
-* dark until 30 us, then a 1 uA DC peak
-Iph     pdi 0    pwl(0 0 30u 0 30.02u 1u)
+* dark until 30 us, a 1 uA DC peak to 50 us, then 1.5 uA
+Iph     pdi 0    pwl(0 0 30u 0 30.02u 1u 50u 1u 50.02u 1.5u)
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
-
-* the replica's share of the same peak, at quarter scale, on its input net
-Irep    xrx.inr 0 pwl(0 0 30u 0 30.02u 0.25u)
 
 * receiver, test inputs low
 .include $ROOT/benches/receiver.inc
@@ -24,11 +21,11 @@ Irep    xrx.inr 0 pwl(0 0 30u 0 30.02u 0.25u)
 .control
 set num_threads=1
 set cells = ( xcore xrep )
-set nmos = ( xmt xm1 xm2 xm5 xmb2 )
-set pmos = ( xm4 xm6 )
-save xrx.vref
+set nmos = ( xmt xm1 xm2 xm6 )
+set pmos = ( xm4 xm5 )
+save xrx.vref xrx.out xrx.xrep.out xrx.thr
 foreach cell $cells
-  save xrx.{$cell}.x xrx.{$cell}.d
+  save xrx.{$cell}.x xrx.{$cell}.d xrx.{$cell}.tail
   foreach dev $nmos
     save @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[ids] @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vds] @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
   end
@@ -37,18 +34,25 @@ foreach cell $cells
   end
 end
 
-tran 20n 50u 0 20n
+tran 20n 70u 0 20n
 
 * levels at the end of the dark and of the light interval
-foreach at 29.9u 49.9u
+foreach at 29.9u 49.9u 69.9u
   set state = dark
   if $at = 49.9u
-    set state = light
+    set state = peak
+  end
+  if $at = 69.9u
+    set state = peak15
   end
   meas tran vref_$state find v(xrx.vref) at=$at
+  meas tran out_xcore_$state find v(xrx.out) at=$at
+  meas tran out_xrep_$state find v(xrx.xrep.out) at=$at
+  meas tran thr_$state find v(xrx.thr) at=$at
   foreach cell $cells
     meas tran x_{$cell}_$state find v(xrx.{$cell}.x) at=$at
     meas tran d_{$cell}_$state find v(xrx.{$cell}.d) at=$at
+    meas tran tail_{$cell}_$state find v(xrx.{$cell}.tail) at=$at
     let gap = x_{$cell}_$state - d_{$cell}_$state
     echo "gap_{$cell}_$state = $&gap"
     foreach dev $nmos

@@ -28,12 +28,12 @@ foreach light 0 1u
   alter iph dc=$light
   op
   let headroom = $headroom
-  foreach dev xmt xm1 xm2 xm5 xmb2
+  foreach dev xmt xm1 xm2 xm6
     let margin = @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vdss]
     let headroom = (headroom + margin - abs(headroom - margin)) / 2
     echo "margin_{$dev}_{$light} = $&margin"
   end
-  foreach dev xm4 xm6
+  foreach dev xm4 xm5
     let margin = abs(@n.xrx.xcore.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xrx.xcore.{$dev}.nsg13_lv_pmos[vdss])
     let headroom = (headroom + margin - abs(headroom - margin)) / 2
     echo "margin_{$dev}_{$light} = $&margin"
