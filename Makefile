@@ -13,8 +13,9 @@ CELLS    := gigrx_bias gigrx_reference gigrx_tia_core gigrx_tia_replica \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/gigrx_seq.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma    := ,
 
-.PHONY: all build netlists design test clean
+.PHONY: all build netlists design noise-budget test clean
 
 # ----------------------------------------------------------------------------
 # Receiver at typical
@@ -48,6 +49,18 @@ build/xschem build/rtl $(HOME)/.xschem:
 
 design: build
 	signoff sim $(CONFIG) design --corner tt
+
+# noise budget by block at the corners of the noise document
+NOISE_CORNERS := tt ss_hot ff_hot
+NOISE_RUNS    := build/noise/spec/tia_noise
+
+# The table is printed even when a noise row is missed, and the target then
+# keeps the simulator's exit status.
+noise-budget: build
+	status=0; \
+	signoff sim $(CONFIG) tia_noise -j 2 --out build/noise \
+	    --corner $(subst $(eval) ,$(comma),$(NOISE_CORNERS)) || status=$$?; \
+	$(PYTHON) -m gigrx.noise table $(NOISE_CORNERS:%=$(NOISE_RUNS)/%) && exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,30 +1,63 @@
 gigrx tia_noise: input-referred noise current, 1 kHz to 2 MHz
 * ============================================================================
-* tia_noise.sp    input-referred noise of the receiver
+* tia_noise.sp    input-referred noise at the decision point
 * ============================================================================
 
 .include $ROOT/spice/gigrx.spice
 
-* supplies and bias
-Vdda    vdda  0  {vdd}
-Vddd    vddd  0  {vddd}
-Ibias   0 ibias  2u
+* ----------------------------------------------------------------------------
+* Supplies, bias and photodiode
+* ----------------------------------------------------------------------------
 
-* photodiode
-Iph     pdi 0    dc 0 ac 1
-Cpd     pdi 0    5p
-Rpd     pdi pd   100
+Vdda    vdda  0    {vdd}
+Vddd    vddd  0    {vddd}
+Ibias   0     ibias 2u
 
-* receiver, test inputs low
+* light pushes current into pd
+Iph     0     pdi  DC 0 AC 1
+Cpd     pdi   0    5p
+Rpd     pdi   pd   100
+
+* ----------------------------------------------------------------------------
+* Receiver, test inputs low
+* ----------------------------------------------------------------------------
+
 .include $ROOT/benches/receiver.inc
 
+* ----------------------------------------------------------------------------
+* Noise and feedback resistance
+* ----------------------------------------------------------------------------
+
+* KLU gives wrong noise, so the default solver stays. The trailing 1 keeps
+* every device's contribution in the spectrum plot for the budget. ngspice
+* integrates only up to the last point of the sweep, so the sweep starts at
+* 957.3 Hz, which puts its last point at 2.0001 MHz and the band inside it.
 .control
 set num_threads=1
+set filetype=ascii
 
-* KLU gives wrong noise, so the default solver stays
-noise v(xrx.out) iph dec 50 1k 2meg
+* decision point, where the slicer compares out with thr
+noise v(xrx.out, xrx.thr) iph dec 50 957.3 2meg 1
+setplot noise1
+write noise_decision.raw all
 setplot noise2
 echo "in_rms_a = $&inoise_total"
+
+* amplifier output alone
+noise v(xrx.out) iph dec 50 957.3 2meg 1
+setplot noise3
+write noise_out.raw all
+setplot noise4
+echo "in_out_rms_a = $&inoise_total"
+
+* RF from a 100 nA step, the reference for its 4kT/R check
+op
+let drop = v(pd) - v(xrx.out)
+set dark_drop = "$&drop"
+alter iph dc = 100n
+op
+let rf_ohm = (v(pd) - v(xrx.out) - $dark_drop) / 100n
+echo "rf_ohm = $&rf_ohm"
 .endc
 
 .end
