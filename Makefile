@@ -12,6 +12,7 @@ CELLS    := gigrx_bias gigrx_reference gigrx_tia_core gigrx_tia_replica \
             gigrx_slicer gigrx_injector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/gigrx_seq.vvp
+SEQ_PROBE := build/rtl/gigrx_seq_probe.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma    := ,
 
@@ -25,7 +26,7 @@ all: build
 	signoff sim $(CONFIG) prbs --corner tt
 	signoff sim $(CONFIG) tia_ac --corner tt
 
-build: netlists $(SEQUENCER)
+build: netlists $(SEQUENCER) $(SEQ_PROBE)
 
 netlists: $(NETLISTS)
 
@@ -39,6 +40,11 @@ build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
 
 $(SEQUENCER): rtl/gigrx_seq.sv | build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the channel bench runs the sequencer inside a wrapper that shows its
+# compare count
+$(SEQ_PROBE): rtl/gigrx_seq_probe.sv rtl/gigrx_seq.sv | build/rtl
+	iverilog -g2012 -s gigrx_seq_probe -o $@ $^
 
 build/xschem build/rtl $(HOME)/.xschem:
 	mkdir -p $@
@@ -60,7 +66,7 @@ noise-budget: build
 	status=0; \
 	signoff sim $(CONFIG) tia_noise -j 2 --out build/noise \
 	    --corner $(subst $(eval) ,$(comma),$(NOISE_CORNERS)) || status=$$?; \
-	$(PYTHON) -m gigrx.noise table $(NOISE_CORNERS:%=$(NOISE_RUNS)/%) && exit $$status
+	$(PYTHON) -m gigrx.noise table --devices 5 $(NOISE_CORNERS:%=$(NOISE_RUNS)/%) && exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q tests

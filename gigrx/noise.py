@@ -246,23 +246,35 @@ def bench_figures(spectra_path, log_path, temperature_c):
     return figures
 
 
-def table(folders, names=("noise_decision.raw", "noise_out.raw")):
-    """reStructuredText table of the grouped budget, one column a run and point."""
-    heads, budgets = [], []
-    for folder in folders:
-        folder = Path(folder)
-        for name, point in zip(names, ("decision", "out")):
-            groups, total, _ = budget(*spectra(folder / name))
-            heads.append(f"{folder.name} {point}")
-            budgets.append(dict(groups, total=total))
+POINTS = (("decision", "noise_decision.raw"), ("out", "noise_out.raw"))
 
-    rows = [[TITLES.get(group, "total")] + [f"{values[group] * 1e9:.3f}" for values in budgets]
-            for group in list(TITLES) + ["total"]]
-    header = ["contribution (nA rms)"] + heads
+
+def simple_table(header, rows):
     widths = [max(len(row[k]) for row in rows + [header]) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
+def table(folders, devices=0):
+    """reStructuredText tables of the grouped budget and of the largest devices of each run."""
+    heads, budgets, largest = [], [], []
+    for folder in folders:
+        folder = Path(folder)
+        for point, name in POINTS:
+            groups, total, per_device = budget(*spectra(folder / name))
+            heads.append(f"{folder.name} {point}")
+            budgets.append(dict(groups, total=total))
+            largest.append(sorted(per_device.items(), key=lambda item: -item[1])[:devices])
+
+    rows = [[TITLES.get(group, "total")] + [f"{values[group] * 1e9:.3f}" for values in budgets]
+            for group in list(TITLES) + ["total"]]
+    text = simple_table(["contribution (nA rms)"] + heads, rows)
+    if devices:
+        rows = [[head, f"{rank + 1}", path, f"{value * 1e9:.3f}"]
+                for head, found in zip(heads, largest) for rank, (path, value) in enumerate(found)]
+        text += "\n\n" + simple_table(["run", "rank", "device", "nA rms"], rows)
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -278,10 +290,11 @@ def main():
     bench.add_argument("--temp", type=float, help="degrees C; default $SIGNOFF_TEMP")
     report = commands.add_parser("table", help="budget table of several tia_noise run folders")
     report.add_argument("folders", nargs="+", type=Path)
+    report.add_argument("--devices", type=int, default=0, help="also list this many of the largest devices of each run")
     options = parser.parse_args()
 
     if options.command == "table":
-        print(table(options.folders))
+        print(table(options.folders, options.devices))
         return
     temperature = options.temp
     if temperature is None:

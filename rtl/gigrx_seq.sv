@@ -4,8 +4,10 @@
 
 `timescale 1ns / 1ps
 
+// LATENCY comes from the channel latency that seq_channel prints at the five
+// corners, and puts the sample near the middle of their common eye.
 module gigrx_seq #(
-    parameter int LATENCY = 9
+    parameter int LATENCY = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,

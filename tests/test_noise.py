@@ -174,3 +174,7 @@ def test_table_lists_every_group(tmp_path):
     assert "tt decision" in text and "ff_hot out" in text
     rf_row = next(line for line in text.split("\n") if line.startswith("RF "))
     assert rf_row.split()[1:] == [f"{3e-13 * math.sqrt(BAND) * 1e9:.3f}"] * 4
+
+    listed = noise.table([tmp_path / "tt"], devices=2).split("\n")
+    ranked = [line.split() for line in listed if line.startswith("tt ")]
+    assert [row[3] for row in ranked] == ["xrx.xrep.xm4.nsg13_lv_pmos", "xrx.xcore.xm1.nsg13_lv_nmos"] * 2
