@@ -14,8 +14,8 @@ Vddd   vddd   0    PWL(0 0 5u {vddd})
 Vss    vss    0    0
 Ibias  0      ibias PWL(0 0 5u 2u)
 
-* light pushes current into pd
-Iph    0      pdi  DC 0
+* light draws current out of pd
+Iph    pdi    0    DC 0
 Cpd    pdi    0    5p
 Rpd    pdi    pd   100
 

@@ -28,7 +28,7 @@ foreach light 0 1u
   alter iph dc=$light
   op
   let headroom = $headroom
-  foreach dev xmt xm1 xm2 xm6
+  foreach dev xmt xm1 xm2
     let margin = @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vdss]
     let headroom = (headroom + margin - abs(headroom - margin)) / 2
     echo "margin_{$dev}_{$light} = $&margin"

@@ -13,8 +13,8 @@ Vdda    vdda  0    {vdd}
 Vddd    vddd  0    {vddd}
 Ibias   0     ibias 2u
 
-* light pushes current into pd
-Iph     0     pdi  DC 0 AC 1
+* light draws current out of pd
+Iph     pdi   0    DC 0 AC 1
 Cpd     pdi   0    5p
 Rpd     pdi   pd   100
 
@@ -52,11 +52,11 @@ echo "in_out_rms_a = $&inoise_total"
 
 * RF from a 100 nA step, the reference for its 4kT/R check
 op
-let drop = v(pd) - v(xrx.out)
+let drop = v(xrx.out) - v(pd)
 set dark_drop = "$&drop"
 alter iph dc = 100n
 op
-let rf_ohm = (v(pd) - v(xrx.out) - $dark_drop) / 100n
+let rf_ohm = (v(xrx.out) - v(pd) - $dark_drop) / 100n
 echo "rf_ohm = $&rf_ohm"
 .endc
 

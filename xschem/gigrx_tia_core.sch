@@ -49,9 +49,9 @@ C {lab_pin.sym} 1040 -30 0 0 {name=l7 lab=biasf}
 C {lab_pin.sym} 1040 30 0 0 {name=l8 lab=vss}
 T {1.4 pF, filter pole near 400 kHz} 1080 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=MT
-w=32u
+w=64u
 l=2u
-ng=16
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -59,68 +59,56 @@ C {lab_pin.sym} 1480 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 1480 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1440 0 2 1 {name=l11 lab=biasf}
 C {lab_pin.sym} 1480 0 0 0 {name=l12 lab=vss}
-T {tail 8x: 16 uA; wide for a low VDSAT at 0.2 V} 1500 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M6
-w=4u
+T {tail 16x: 32 uA; wide for a low VDSAT at 0.2 V} 1500 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M1
+w=64u
 l=2u
-ng=2
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l13 lab=out}
-C {lab_pin.sym} 220 290 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 180 260 2 1 {name=l15 lab=biasf}
+C {lab_pin.sym} 220 230 0 0 {name=l13 lab=d}
+C {lab_pin.sym} 220 290 0 0 {name=l14 lab=tail}
+C {lab_pin.sym} 180 260 2 1 {name=l15 lab=in}
 C {lab_pin.sym} 220 260 0 0 {name=l16 lab=vss}
-T {delay-stage sink 2 uA; RC adds about vref/RC} 240 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M1
-w=40u
+T {pair near weak inversion; its gm sets the input noise} 240 300 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M2
+w=64u
 l=2u
-ng=4
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 640 230 0 0 {name=l17 lab=d}
+C {lab_pin.sym} 640 230 0 0 {name=l17 lab=x}
 C {lab_pin.sym} 640 290 0 0 {name=l18 lab=tail}
-C {lab_pin.sym} 600 260 2 1 {name=l19 lab=in}
+C {lab_pin.sym} 600 260 2 1 {name=l19 lab=vref}
 C {lab_pin.sym} 640 260 0 0 {name=l20 lab=vss}
-T {pair, weak inversion, gm 190 uS at 8 uA; 80 um2 for flicker} 660 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M2
-w=40u
-l=2u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 0 {name=l21 lab=x}
-C {lab_pin.sym} 1060 290 0 0 {name=l22 lab=tail}
-C {lab_pin.sym} 1020 260 2 1 {name=l23 lab=vref}
-C {lab_pin.sym} 1060 260 0 0 {name=l24 lab=vss}
-T {matched to M1} 1080 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=M3
-w=18u
+T {matched to M1} 660 300 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=M3
+w=36u
 l=4u
-ng=2
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1480 290 0 0 {name=l25 lab=d}
+C {lab_pin.sym} 1060 290 0 0 {name=l21 lab=d}
+C {lab_pin.sym} 1060 230 0 0 {name=l22 lab=vdda}
+C {lab_pin.sym} 1020 260 2 1 {name=l23 lab=d}
+C {lab_pin.sym} 1060 260 0 0 {name=l24 lab=vdda}
+T {mirror diode, moderate inversion and long for flicker} 1080 300 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=M4
+w=36u
+l=4u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 290 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1480 230 0 0 {name=l26 lab=vdda}
 C {lab_pin.sym} 1440 260 2 1 {name=l27 lab=d}
 C {lab_pin.sym} 1480 260 0 0 {name=l28 lab=vdda}
-T {mirror diode, moderate inversion and long for flicker} 1500 300 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M4
-w=18u
-l=4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 220 550 0 0 {name=l29 lab=x}
-C {lab_pin.sym} 220 490 0 0 {name=l30 lab=vdda}
-C {lab_pin.sym} 180 520 2 1 {name=l31 lab=d}
-C {lab_pin.sym} 220 520 0 0 {name=l32 lab=vdda}
-T {matched to M3} 240 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 620 520 0 0 {name=R1
+T {matched to M3} 1500 300 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 200 520 0 0 {name=R1
 w=0.5e-6
 l=77e-6
 m=1
@@ -128,22 +116,22 @@ model=rppd
 spiceprefix=X
 body=vss
 b=0}
-C {lab_pin.sym} 620 490 0 0 {name=l33 lab=d}
-C {lab_pin.sym} 620 550 0 0 {name=l34 lab=x}
-T {R1 40 kohm across the mirror: A1 = gm1 R1/2, and a level gap of 0.1 V costs 5 uA of balance} 660 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=M5
+C {lab_pin.sym} 200 490 0 0 {name=l29 lab=d}
+C {lab_pin.sym} 200 550 0 0 {name=l30 lab=x}
+T {R1 40 kohm across the mirror: A1 = gm1 R1/2, and a level gap of 0.1 V costs 5 uA of balance} 240 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=M5
 w=12u
-l=1u
-ng=2
+l=0.5u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1060 550 0 0 {name=l35 lab=out}
-C {lab_pin.sym} 1060 490 0 0 {name=l36 lab=se}
-C {lab_pin.sym} 1020 520 2 1 {name=l37 lab=x}
-C {lab_pin.sym} 1060 520 0 0 {name=l38 lab=vdda}
-T {PMOS delay device: VSG5 + I5 RE tracks VSG3, so x sits at d over corners} 1080 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1460 520 0 0 {name=RE
+C {lab_pin.sym} 640 550 0 0 {name=l31 lab=out}
+C {lab_pin.sym} 640 490 0 0 {name=l32 lab=se}
+C {lab_pin.sym} 600 520 2 1 {name=l33 lab=x}
+C {lab_pin.sym} 640 520 0 0 {name=l34 lab=vdda}
+T {PMOS delay device: VSG5 + I5 RE tracks VSG3, so x sits at d over corners} 660 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1040 520 0 0 {name=RE
 w=1e-6
 l=4e-6
 m=1
@@ -151,30 +139,30 @@ model=rhigh
 spiceprefix=X
 body=vss
 b=0}
-C {lab_pin.sym} 1460 490 0 0 {name=l39 lab=vdda}
-C {lab_pin.sym} 1460 550 0 0 {name=l40 lab=se}
-T {RE about 1/gm5; small, so out can rise to 0.85 V at ss_cold} 1500 560 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 200 780 0 0 {name=RC
+C {lab_pin.sym} 1040 490 0 0 {name=l35 lab=vdda}
+C {lab_pin.sym} 1040 550 0 0 {name=l36 lab=se}
+T {RE about 1/gm5; small, so out can rise to 0.85 V at ss_cold} 1080 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1460 520 0 0 {name=RC
 w=1e-6
-l=136e-6
+l=44.0e-6
 m=1
 model=rhigh
 spiceprefix=X
 body=vss
 b=0}
-C {lab_pin.sym} 200 750 0 0 {name=l41 lab=out}
-C {lab_pin.sym} 200 810 0 0 {name=l42 lab=vss}
-T {RC to vss: its current tracks vref, not the supply} 240 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 620 780 0 0 {name=CD
-w=8.46e-6
-l=8.46e-6
+C {lab_pin.sym} 1460 490 0 0 {name=l37 lab=out}
+C {lab_pin.sym} 1460 550 0 0 {name=l38 lab=vss}
+T {RC to vss sets the delay-stage current, vref/RC, which tracks vref and not the supply} 1500 560 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CD
+w=9.0e-6
+l=9.0e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
-C {lab_pin.sym} 620 750 0 0 {name=l43 lab=x}
-C {lab_pin.sym} 620 810 0 0 {name=l44 lab=out}
-T {C_D 8.46 um square from the design script} 660 820 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1040 780 0 0 {name=RF
+C {lab_pin.sym} 200 750 0 0 {name=l39 lab=x}
+C {lab_pin.sym} 200 810 0 0 {name=l40 lab=out}
+T {C_D 9.0 um square from the design script} 240 820 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 620 780 0 0 {name=RF
 w=1e-6
 l=110e-6
 m=1
@@ -182,42 +170,42 @@ model=rhigh
 spiceprefix=X
 body=vss
 b=0}
-C {lab_pin.sym} 1040 750 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 1040 810 0 0 {name=l46 lab=in}
-T {RF 150 kohm: 95 kohm at ff_hot with RF at 0.66x} 1080 820 0 0 0.18 0.18 {}
-C {capa.sym} 1460 780 0 0 {name=CW1
+C {lab_pin.sym} 620 750 0 0 {name=l41 lab=out}
+C {lab_pin.sym} 620 810 0 0 {name=l42 lab=in}
+T {RF 150 kohm: 95 kohm at ff_hot with RF at 0.66x} 660 820 0 0 0.18 0.18 {}
+C {capa.sym} 1040 780 0 0 {name=CW1
 value=5f
 m=1}
-C {lab_pin.sym} 1460 750 0 0 {name=l47 lab=x}
-C {lab_pin.sym} 1460 810 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1040 750 0 0 {name=l43 lab=x}
+C {lab_pin.sym} 1040 810 0 0 {name=l44 lab=vss}
+T {wire load} 1080 820 0 0 0.18 0.18 {}
+C {capa.sym} 1460 780 0 0 {name=CW2
+value=3f
+m=1}
+C {lab_pin.sym} 1460 750 0 0 {name=l45 lab=d}
+C {lab_pin.sym} 1460 810 0 0 {name=l46 lab=vss}
 T {wire load} 1500 820 0 0 0.18 0.18 {}
-C {capa.sym} 200 1040 0 0 {name=CW2
-value=3f
+C {capa.sym} 200 1040 0 0 {name=CW3
+value=5f
 m=1}
-C {lab_pin.sym} 200 1010 0 0 {name=l49 lab=d}
-C {lab_pin.sym} 200 1070 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 200 1010 0 0 {name=l47 lab=out}
+C {lab_pin.sym} 200 1070 0 0 {name=l48 lab=vss}
 T {wire load} 240 1080 0 0 0.18 0.18 {}
-C {capa.sym} 620 1040 0 0 {name=CW3
+C {capa.sym} 620 1040 0 0 {name=CW4
 value=5f
 m=1}
-C {lab_pin.sym} 620 1010 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 620 1070 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 620 1010 0 0 {name=l49 lab=in}
+C {lab_pin.sym} 620 1070 0 0 {name=l50 lab=vss}
 T {wire load} 660 1080 0 0 0.18 0.18 {}
-C {capa.sym} 1040 1040 0 0 {name=CW4
-value=5f
-m=1}
-C {lab_pin.sym} 1040 1010 0 0 {name=l53 lab=in}
-C {lab_pin.sym} 1040 1070 0 0 {name=l54 lab=vss}
-T {wire load} 1080 1080 0 0 0.18 0.18 {}
-C {capa.sym} 1460 1040 0 0 {name=CW5
+C {capa.sym} 1040 1040 0 0 {name=CW5
 value=3f
 m=1}
-C {lab_pin.sym} 1460 1010 0 0 {name=l55 lab=tail}
-C {lab_pin.sym} 1460 1070 0 0 {name=l56 lab=vss}
-T {wire load} 1500 1080 0 0 0.18 0.18 {}
-C {capa.sym} 200 1300 0 0 {name=CW6
+C {lab_pin.sym} 1040 1010 0 0 {name=l51 lab=tail}
+C {lab_pin.sym} 1040 1070 0 0 {name=l52 lab=vss}
+T {wire load} 1080 1080 0 0 0.18 0.18 {}
+C {capa.sym} 1460 1040 0 0 {name=CW6
 value=2f
 m=1}
-C {lab_pin.sym} 200 1270 0 0 {name=l57 lab=se}
-C {lab_pin.sym} 200 1330 0 0 {name=l58 lab=vss}
-T {wire load} 240 1340 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1460 1010 0 0 {name=l53 lab=se}
+C {lab_pin.sym} 1460 1070 0 0 {name=l54 lab=vss}
+T {wire load} 1500 1080 0 0 0.18 0.18 {}
