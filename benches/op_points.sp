@@ -21,11 +21,11 @@ Rpd     pdi pd   100
 .control
 set num_threads=1
 set cells = ( xcore xrep )
-set nmos = ( xmt xm1 xm2 xm6 )
+set nmos = ( xmt xm1 xm2 )
 set pmos = ( xm4 xm5 )
-save xrx.vref xrx.out xrx.xrep.out xrx.thr
+save xrx.vref xrx.out xrx.xrep.out xrx.thr pd xrx.inr
 foreach cell $cells
-  save xrx.{$cell}.x xrx.{$cell}.d xrx.{$cell}.tail
+  save xrx.{$cell}.x xrx.{$cell}.d xrx.{$cell}.tail xrx.{$cell}.se
   foreach dev $nmos
     save @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[ids] @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vds] @n.xrx.{$cell}.{$dev}.nsg13_lv_nmos[vdss]
   end
@@ -49,10 +49,13 @@ foreach at 29.9u 49.9u 69.9u
   meas tran out_xcore_$state find v(xrx.out) at=$at
   meas tran out_xrep_$state find v(xrx.xrep.out) at=$at
   meas tran thr_$state find v(xrx.thr) at=$at
+  meas tran in_xcore_$state find v(pd) at=$at
+  meas tran in_xrep_$state find v(xrx.inr) at=$at
   foreach cell $cells
     meas tran x_{$cell}_$state find v(xrx.{$cell}.x) at=$at
     meas tran d_{$cell}_$state find v(xrx.{$cell}.d) at=$at
     meas tran tail_{$cell}_$state find v(xrx.{$cell}.tail) at=$at
+    meas tran se_{$cell}_$state find v(xrx.{$cell}.se) at=$at
     let gap = x_{$cell}_$state - d_{$cell}_$state
     echo "gap_{$cell}_$state = $&gap"
     foreach dev $nmos
