@@ -132,7 +132,7 @@ C {lab_pin.sym} 640 520 0 0 {name=l34 lab=vdda}
 T {a quarter of the core delay device} 660 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 1040 520 0 0 {name=RE
 w=1e-6
-l=16e-6
+l=12.0e-6
 m=1
 model=rhigh
 spiceprefix=X
@@ -153,8 +153,8 @@ C {lab_pin.sym} 1460 490 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 1460 550 0 0 {name=l38 lab=vss}
 T {RC x4} 1500 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CD
-w=4.5e-6
-l=4.5e-6
+w=4.1e-6
+l=4.1e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
