@@ -1,0 +1,134 @@
+===========================
+gigrx Level Plan of the TIA
+===========================
+
+1 Design
+========
+
+The photocurrent is drawn out of pd, so the TIA output rises with light.
+The first stage is the NMOS pair M1/M2 on a 32 uA tail with the PMOS mirror
+M3/M4 and R1 across it. The delay stage is a PMOS common-source device M5
+with RE from vdda to its source, its gate on the first-stage output x and
+its drain on out, with C_D from x to out. RC runs from out to vss and RF
+from out to in. The delay-stage current is set by RC and the photocurrent,
+I5 = v(out)/RC + Iph, so it rises with light and never starves.
+
+The levels follow from four choices.
+
+* VREF is one diode-connected sg13_lv NMOS (1u/4u at the 2 uA reference
+  current). Its VGS in strong inversion sits about 0.2 V above the pair's
+  weak-inversion VGS at every corner, so the tail keeps a margin of 58 to
+  82 mV over its saturation voltage at every corner.
+* The output sits at VREF in the dark and rises by Iph RF with light. RF
+  is rhigh at 0.66 to 1.45 times its typical 150 kohm, so at a 1.5 uA peak
+  the output swings by 0.15 V at ff_hot and 0.33 V at ss_cold.
+* The delay device is a PMOS whose source hangs from vdda through RE, like
+  the mirror's diode node. Its gate level x = vdda - VSG5 - I5 RE therefore
+  follows d = vdda - VSG3 with supply, process and temperature, and the gap
+  x - d stays within -13 to +105 mV from dark to 1.5 uA at every corner.
+* RE is small (3 um of rhigh, about 4 kohm), so M5 keeps its headroom when
+  the output rises to 0.84 V at ss_cold on a 1.08 V supply.
+
+2 Headroom conditions
+=====================
+
+The conditions below set the window for VREF at each corner. VGS1 is the
+pair's gate-source voltage, ΔV = Iph RF the output swing and se the source
+of M5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Condition
+     - Binding corner
+   * - MT (tail)
+     - VREF - VGS1 >= VDSAT,T + 50 mV
+     - ff_cold, ss_cold (dark)
+   * - M1
+     - d - (VREF - VGS1) >= VDSAT1 + 50 mV
+     - ss_hot
+   * - M2
+     - x - (VREF - VGS1) >= VDSAT2 + 50 mV
+     - ss_hot at the peak
+   * - M5
+     - v(se) - (VREF + ΔV) >= VDSAT5 + 50 mV
+     - ss_cold at the peak
+   * - M4
+     - vdda - x >= VDSAT4 + 50 mV
+     - ff_hot
+
+With an NMOS delay device and the light pushing current into pd, the same
+conditions ask for VGS5 - VDSAT5 of at least ΔV + VDSAT2 + 0.1 V - VGS1,
+about 0.25 V at ff_hot, where sg13_lv gives 0.07 to 0.23 V for the sizes
+that keep VDSAT5 low enough at ss_cold. That direction was therefore
+dropped, and the delay device became a PMOS.
+
+3 Levels over corners
+=====================
+
+The tables below come from the op_points bench (``signoff sim
+signoff/gigrx.toml op_points``, schematic netlists, commit 6d10e90). Each
+point is the end of a transient from the supply ramp, at 29.9 us in the
+dark, at 49.9 us after a 1 uA DC photocurrent and at 69.9 us after 1.5 uA.
+Voltages are in volts, I5 in microamperes, and the last five columns give
+each saturated device's margin |VDS| - |VDSAT| in millivolts. The replica
+takes only its half-peak current, so its three rows at each corner are one
+state. RF spread is included, because the corners carry the rhigh corner
+and its temperature coefficient.
+
+The core's levels are listed below.
+
+========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ====  ====  ====  ====  ====
+Corner    Light    VREF    in      out     x       d       tail    se      I5      MT    M1    M2    M4    M5  
+========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ====  ====  ====  ====  ====
+tt        dark     0.435   0.450   0.450   0.746   0.657   0.203   1.168   6.91    72    335   427   254   587 
+tt        1 uA     0.435   0.443   0.605   0.702   0.658   0.199   1.153   10.28   68    340   386   298   406 
+tt        1.5 uA   0.435   0.439   0.683   0.682   0.658   0.197   1.145   11.98   67    343   368   318   316 
+ss_cold   dark     0.482   0.492   0.492   0.558   0.490   0.168   1.046   5.20    64    227   297   357   451 
+ss_cold   1 uA     0.483   0.485   0.721   0.504   0.490   0.164   1.023   8.61    60    232   247   411   188 
+ss_cold   1.5 uA   0.483   0.481   0.836   0.478   0.490   0.162   1.012   10.32   58    235   222   437   56  
+ss_hot    dark     0.474   0.495   0.495   0.608   0.503   0.235   1.045   6.96    82    125   234   244   398 
+ss_hot    1 uA     0.475   0.486   0.663   0.558   0.503   0.230   1.029   10.32   77    131   189   294   202 
+ss_hot    1.5 uA   0.475   0.481   0.748   0.535   0.504   0.228   1.020   12.00   75    134   168   317   104 
+ff_cold   dark     0.398   0.408   0.408   0.886   0.819   0.166   1.291   7.17    62    559   628   266   775 
+ff_cold   1 uA     0.398   0.402   0.545   0.849   0.820   0.163   1.277   10.56   59    563   593   303   616 
+ff_cold   1.5 uA   0.398   0.400   0.613   0.832   0.820   0.162   1.270   12.26   58    565   577   321   536 
+ff_hot    dark     0.389   0.409   0.409   0.934   0.837   0.235   1.291   9.56    81    461   562   159   724 
+ff_hot    1 uA     0.389   0.401   0.508   0.899   0.837   0.231   1.281   12.88   77    466   531   193   605 
+ff_hot    1.5 uA   0.389   0.398   0.558   0.883   0.837   0.229   1.276   14.55   75    468   516   210   546 
+========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ====  ====  ====  ====  ====
+
+The replica's levels are listed below.
+
+========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ====  ====  ====  ====  ====
+Corner    Light    VREF    in      out     x       d       tail    se      I5      MT    M1    M2    M4    M5  
+========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ====  ====  ====  ====  ====
+tt        dark     0.435   0.447   0.528   0.724   0.650   0.198   1.162   2.15    67    331   409   271   498 
+tt        1 uA     0.435   0.447   0.528   0.724   0.650   0.198   1.162   2.15    67    331   409   271   498 
+tt        1.5 uA   0.435   0.447   0.528   0.724   0.650   0.198   1.162   2.15    67    331   409   271   498 
+ss_cold   dark     0.482   0.490   0.604   0.532   0.473   0.161   1.035   1.73    54    216   276   373   324 
+ss_cold   1 uA     0.483   0.491   0.604   0.532   0.473   0.161   1.035   1.72    54    216   277   372   324 
+ss_cold   1.5 uA   0.483   0.491   0.604   0.532   0.473   0.161   1.035   1.72    54    216   277   372   324 
+ss_hot    dark     0.474   0.492   0.580   0.583   0.490   0.228   1.038   2.17    73    118   215   261   300 
+ss_hot    1 uA     0.475   0.492   0.580   0.583   0.490   0.229   1.038   2.17    73    118   215   261   300 
+ss_hot    1.5 uA   0.475   0.492   0.580   0.583   0.490   0.229   1.038   2.17    73    118   215   261   300 
+ff_cold   dark     0.398   0.406   0.475   0.869   0.817   0.164   1.285   2.21    59    559   612   282   698 
+ff_cold   1 uA     0.398   0.406   0.475   0.869   0.817   0.164   1.285   2.21    59    559   612   282   698 
+ff_cold   1.5 uA   0.398   0.406   0.475   0.869   0.817   0.164   1.285   2.21    59    559   612   282   698 
+ff_hot    dark     0.389   0.405   0.459   0.917   0.837   0.233   1.287   2.82    79    464   547   176   665 
+ff_hot    1 uA     0.389   0.405   0.459   0.917   0.837   0.233   1.287   2.82    79    464   547   176   665 
+ff_hot    1.5 uA   0.389   0.405   0.459   0.917   0.837   0.233   1.287   2.82    79    464   547   176   665 
+========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ====  ====  ====  ====  ====
+
+4 Reading
+=========
+
+Every saturated device keeps at least 56 mV above its saturation voltage
+from the dark to a 1.5 uA peak at every corner. The smallest margins are M5
+at ss_cold with 1.5 uA (56 mV), the tail at ss_cold with 1.5 uA (58 mV) and
+the replica's tail at ss_cold (54 mV). The first-stage gap stays within
++105 mV, which unbalances the 32 uA tail by at most 5 uA through the
+40 kohm R1. The replica takes the same gap at the same density, so its
+offset follows the core's, and the threshold sits at 0.49 to 0.50 of the
+1 uA swing at every corner.
