@@ -23,8 +23,8 @@ set num_threads=1
 save xrx.out
 
 * saturated devices of the core
-set nmos = ( xmt xm1 xm2 xm5 xmb2 )
-set pmos = ( xm4 xm6 )
+set nmos = ( xmt xm1 xm2 )
+set pmos = ( xm4 xm5 )
 
 * DC photocurrent of each state. The rows take the worst of dark and the
 * 1 uA peak (judged = 1); 1.5 uA is the peak with 50 % margin and is
