@@ -97,8 +97,9 @@ replica input. Eight devices of two 5u/4u units in
 series act as one 10u/32u, a quarter of a diode unit.
 Every finger is the diode's own unit, so the ratio
 holds over corners, and the 320 um2 of gate area keeps
-the share of threshold mismatch small. At ss_cold the
-stack has 0.27 V and its bottom device 0.12 V to spare} 3400 -320 0 0 0.2 0.2 {layer=4}
+the share of threshold mismatch small (1.3 % rms at
+tt over 10 samples). At ss_cold the stack has 0.58 V
+and its bottom device 0.43 V to spare} 3400 -320 0 0 0.2 0.2 {layer=4}
 T {ihalf stack} 3400 -200 0 0 0.2 0.2 {layer=4}
 T {iinj 1.0 uA sink for the injector's PMOS diode,
 two units. The cascode holds inj_mid at nbias,

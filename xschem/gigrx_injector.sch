@@ -65,8 +65,8 @@ T {Source and its enable} -300 160 0 0 0.4 0.4 {}
 T {Select logic} 1500 -560 0 0 0.4 0.4 {}
 T {pd switch, minimum size, on while en and data are high.
 With en low its gate tunnelling and drain junction are
-the only leakage into pd (0.03 pA at tt, 0.7 pA at ff_hot),
-and a 1u/0.5u switch leaks eight times as much.
+the only leakage into pd, 0.04 pA at tt and 1.0 pA at
+ff_hot with pd at the reference level, so it is kept small.
 Its edges lag the data by under 3 ns, so no dummy is fitted} -150 -320 0 0 0.2 0.2 {layer=4}
 T {dump switch, same size as MP0. With its gate at vss
 it holds source about one VSG above vss, close to the
@@ -76,7 +76,7 @@ so MP0 is held off from both sides} 550 -320 0 0 0.2 0.2 {layer=4}
 T {iinj diode, two 5u/4u units at 0.5 uA as in the
 bias cell. It takes the 1 uA sink of the bias cell} -150 330 0 0 0.2 0.2 {layer=4}
 T {1 uA source, matches MP2. At ss_cold, with pd
-at 0.80 V, it keeps 0.15 V above saturation} 550 330 0 0 0.2 0.2 {layer=4}
+at 0.49 V, it keeps 0.26 V above saturation} 550 330 0 0 0.2 0.2 {layer=4}
 T {pass gate to the diode while en is high. Both halves
 are fitted because the diode sits near mid-supply,
 where one device alone is barely on at ss_cold} -150 680 0 0 0.2 0.2 {layer=4}
