@@ -29,35 +29,31 @@ bench also prints the compare count (bits) from the sequencer's own counter,
 which a bench-side wrapper (rtl/gigrx_seq_probe.sv) brings out through
 d_cosim.
 
-The latencies below come from ``signoff sim signoff/gigrx.toml seq_channel
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the schematic netlists
-(2026-12-23), in ns from the inj edge to the rx edge.
+The latencies below come from ``signoff sim signoff/gigrx.toml
+seq_channel`` at the five corners on the schematic netlists (2026-12-23,
+with the PMOS delay stage of the level plan), in ns from the inj edge to
+the rx edge.
 
 =======  =====  =====  ========  ========  ====  ======  ====
 Corner   Rise   Fall   Shortest  Longest   pass  errors  bits
 =======  =====  =====  ========  ========  ====  ======  ====
-tt       137.2  143.5  136.8     144.0     1     0       32
-ss_cold  214.1  305.6  208.6     375.9     1     0       32
-ss_hot   212.4  233.9  210.8     238.4     1     0       32
-ff_cold  109.3  113.8  109.3     114.0     1     0       32
-ff_hot   150.6  135.6  135.5     150.7     1     0       32
+tt       82.7   80.8   80.6      82.9      1     0       32
+ss_cold  78.6   84.6   75.4      88.5      1     0       32
+ss_hot   94.8   94.0   92.8      96.1      1     0       32
+ff_cold  69.2   66.8   66.7      69.2      1     0       32
+ff_hot   85.5   79.5   79.4      85.6      1     0       32
 =======  =====  =====  ========  ========  ====  ======  ====
 
-The pass, errors and bits columns are from the same runs with LATENCY = 8.
+The pass, errors and bits columns are from the same runs with LATENCY = 5.
 
 3 Choice
 ========
 
-The common window runs from 375.9 ns (a falling edge at ss_cold) to
-609.3 ns (500 ns after the earliest edge, at ff_cold), so its middle lies
-492.6 ns after the inj edge, or 7.9 clocks after the launching edge.
-LATENCY = 8 samples 496.6 ns after the inj edge, with 120.7 ns to the
-latest edge and 112.7 ns to the earliest edge of the next bit. The former
-value of 9 left 50 ns on the fast side.
-
-The longest delay is set by the delay stage starving at the pulse tops at
-ss_cold, which also costs that corner its pulse-width row. Once that is
-mended the latest edge would fall towards the 238 ns seen at ss_hot and
-the middle towards 7 clocks, while 8 still keeps more than 110 ns on either
-side. The figures
-should be read again from seq_channel after any change to the channel.
+The common window runs from 96.1 ns (ss_hot) to 566.7 ns (500 ns after the
+earliest edge, at ff_cold), so its middle lies 331.4 ns after the inj edge,
+or 5.4 clocks after the launching edge. LATENCY = 5 samples 309.1 ns after
+the inj edge, with 213.0 ns to the latest edge and 257.6 ns to the earliest
+edge of the next bit. LATENCY = 6 would leave 275.5 and 195.1 ns. On the
+first transistor channel, whose delay stage starved at the pulse tops, the
+latency reached 376 ns at ss_cold and LATENCY was 8. The figures should be
+read again from seq_channel after any change to the channel.

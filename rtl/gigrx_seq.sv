@@ -7,7 +7,7 @@
 // LATENCY comes from the channel latency that seq_channel prints at the five
 // corners, and puts the sample near the middle of their common eye.
 module gigrx_seq #(
-    parameter int LATENCY = 8
+    parameter int LATENCY = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
