@@ -40,14 +40,14 @@ C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=bias}
 C {lab_pin.sym} 620 30 0 0 {name=l6 lab=biasf}
 T {bias filter 296 kohm: the bias noise would reach out through M6} 660 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CB
-w=30e-6
-l=30e-6
+w=60e-6
+l=60e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l7 lab=biasf}
 C {lab_pin.sym} 1040 30 0 0 {name=l8 lab=vss}
-T {1.4 pF, filter pole near 400 kHz} 1080 40 0 0 0.18 0.18 {}
+T {filter pole near 100 kHz, below the band where the tail noise counts} 1080 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=MT
 w=64u
 l=2u
