@@ -5,68 +5,64 @@ gigrx Core and Replica Operating Points
 1 Conditions
 ============
 
-The table below comes from the op_points bench, run once at each corner
-with ``signoff sim signoff/gigrx.toml op_points --corner CORNER`` on the
-schematic netlists (2026-12-23). Each point is the end of a transient from
-the supply ramp, at 29.9 us in the dark and at 49.9 us after a 1 uA DC
-photocurrent steps on at 30 us. The replica takes its quarter-scale share
-(0.25 uA) of the same peak on its input, beside its 0.125 uA half-peak
-current. The operating point alone was not used.
+The tables below come from the op_points bench, run at the five corners
+with ``signoff sim signoff/gigrx.toml op_points`` on the schematic netlists
+(2026-12-23, C_D 8.2 um). Each point is the end of a transient from the
+supply ramp, at 29.9 us in the dark, at 49.9 us after a 1 uA DC
+photocurrent steps on at 30 us and at 69.9 us after it rises to 1.5 uA at
+50 us. The replica takes only its half-peak current, so it has one state.
+The node levels of the same runs are in the level plan of the TIA.
 
-The columns give VREF in volts, the tail and delay-device (M5) currents in
-microamperes, the first-stage level gap v(x) - v(d) in millivolts, and each
-saturated device's margin |VDS| - |VDSAT| in millivolts. A negative margin
-means the device has left saturation.
+The columns give VREF in volts, the tail, pair and delay-device (M5)
+currents in microamperes, the first-stage level gap v(x) - v(d) in
+millivolts, and each saturated device's margin |VDS| - |VDSAT| in
+millivolts. A negative margin would mean that the device has left
+saturation.
 
 2 gigrx_tia_core
 ================
 
 The core's points are listed below.
 
-=======  =====  =====  =====  ====  ====  ===  ===  ===  ===  ===  ====  ===
-Corner   Light  VREF   Tail   M5    Gap   MT   M1   M2   M4   M5   M6    MB2
-=======  =====  =====  =====  ====  ====  ===  ===  ===  ===  ===  ====  ===
-tt       dark   0.634  16.65  5.96  22    234  149  171  325  241  233   314
-tt       1 uA   0.634  16.59  4.19  -80   226  160  77   426  468  83    314
-ss_cold  dark   0.764  16.39  3.77  175   313  -57  127  256  487  12    209
-ss_cold  1 uA   0.764  16.14  0.95  -49   281  -17  -73  479  837  -177  209
-ss_hot   dark   0.658  16.61  4.63  163   240  -63  109  189  302  29    130
-ss_hot   1 uA   0.658  16.50  2.59  16    223  -42  -25  336  558  -121  130
-ff_cold  dark   0.615  16.72  7.59  -142  234  366  220  479  207  431   512
-ff_cold  1 uA   0.615  16.67  5.82  -222  228  373  144  559  403  298   512
-ff_hot   dark   0.508  16.88  9.73  -96   160  366  266  352  -26  460   439
-ff_hot   1 uA   0.508  16.83  8.03  -175  153  375  193  431  127  367   439
-=======  =====  =====  =====  ====  ====  ===  ===  ===  ===  ===  ====  ===
-
+=======  ======  =====  =====  =====  =====  =====  ===  ==  ===  ===  ===  ===
+Corner   Light   VREF   Tail   M1     M2     M5     Gap  MT  M1   M2   M4   M5
+=======  ======  =====  =====  =====  =====  =====  ===  ==  ===  ===  ===  ===
+tt       dark    0.435  30.81  17.68  13.13  6.91   88   72  335  427  254  587
+tt       1 uA    0.435  30.73  16.51  14.22  10.28  44   68  340  386  298  406
+tt       1.5 uA  0.435  30.69  15.96  14.73  11.98  24   67  343  368  318  316
+ss_cold  dark    0.482  28.03  15.62  12.41  5.20   68   64  227  297  357  451
+ss_cold  1 uA    0.483  27.96  14.31  13.65  8.61   14   60  232  247  411  188
+ss_cold  1.5 uA  0.483  27.92  13.66  14.25  10.32  -13  58  235  222  437  56
+ss_hot   dark    0.474  31.22  18.04  13.19  6.96   105  82  125  234  244  398
+ss_hot   1 uA    0.475  31.13  16.84  14.29  10.32  55   77  131  189  294  202
+ss_hot   1.5 uA  0.475  31.08  16.27  14.81  12.00  32   75  134  168  317  104
+ff_cold  dark    0.398  30.17  17.01  13.16  7.17   67   62  559  628  266  775
+ff_cold  1 uA    0.398  30.11  15.91  14.20  10.56  30   59  563  593  303  616
+ff_cold  1.5 uA  0.398  30.08  15.39  14.68  12.26  12   58  565  577  321  536
+ff_hot   dark    0.389  33.16  19.33  13.83  9.56   97   81  461  562  159  724
+ff_hot   1 uA    0.389  33.09  18.30  14.79  12.88  62   77  466  531  193  605
+ff_hot   1.5 uA  0.389  33.05  17.82  15.23  14.55  46   75  468  516  210  546
+=======  ======  =====  =====  =====  =====  =====  ===  ==  ===  ===  ===  ===
 
 3 gigrx_tia_replica
 ===================
 
 The replica's points are listed below.
 
-=======  =====  =====  ====  ====  ====  ===  ===  ====  ===  ===  ====  ===
-Corner   Light  VREF   Tail  M5    Gap   MT   M1   M2    M4   M5   M6    MB2
-=======  =====  =====  ====  ====  ====  ===  ===  ====  ===  ===  ====  ===
-tt       dark   0.634  4.44  1.42  -21   255  151  130   368  330  279   528
-tt       1 uA   0.634  4.41  0.98  -121  247  162  37    468  556  128   528
-ss_cold  dark   0.764  4.31  0.83  109   329  -50  64    323  619  8     391
-ss_cold  1 uA   0.764  4.04  0.13  -133  241  50   -124  562  905  -115  391
-ss_hot   dark   0.658  4.46  1.08  111   262  -59  59    243  397  76    363
-ss_hot   1 uA   0.658  4.41  0.59  -33   242  -33  -69   386  645  -70   363
-ff_cold  dark   0.615  4.41  1.85  -177  253  368  186   513  286  477   705
-ff_cold  1 uA   0.615  4.39  1.41  -254  247  375  112   591  481  343   705
-ff_hot   dark   0.508  4.55  2.41  -126  185  366  235   384  33   544   681
-ff_hot   1 uA   0.508  4.53  1.98  -200  179  375  166   458  184  450   681
-=======  =====  =====  ====  ====  ====  ===  ===  ====  ===  ===  ====  ===
+=======  =====  =====  ====  ====  ====  ====  ===  ==  ===  ===  ===  ===
+Corner   Light  VREF   Tail  M1    M2    M5    Gap  MT  M1   M2   M4   M5
+=======  =====  =====  ====  ====  ====  ====  ===  ==  ===  ===  ===  ===
+tt       dark   0.435  8.24  4.60  3.64  2.15  75   67  331  409  271  498
+ss_cold  dark   0.482  8.35  4.52  3.83  1.73  58   54  216  276  373  324
+ss_hot   dark   0.474  8.62  4.85  3.77  2.17  93   73  118  215  261  300
+ff_cold  dark   0.398  7.71  4.22  3.48  2.21  51   59  559  612  282  698
+ff_hot   dark   0.389  8.26  4.70  3.56  2.82  80   79  464  547  176  665
+=======  =====  =====  ====  ====  ====  ====  ===  ==  ===  ===  ===  ===
 
 4 Reading
 =========
 
-The first-stage gap follows the supply, because the mirror's diode node
-hangs from vdda while the delay gate is set by VGS5 and RE. It is within
-25 mV at tt and reaches +175 mV at ss_cold and -222 mV at ff_cold with a
-peak. The input pair leaves saturation at the slow corners (M1 -57 mV at
-ss_cold) and the PMOS source M6 at ss_cold and ss_hot with a peak, where the
-delay device keeps only a quarter of its dark current. The delay device
-itself is at its edge at ff_hot in the dark (-26 mV). These points are the
-starting data for closing the corners.
+The delay device carries 5.2 to 9.6 uA in the dark and rises with light,
+because its current is the output level over RC plus the photocurrent. The
+tail carries 28 to 33 uA and the first-stage gap stays within -13 to
++105 mV, so the lighter side of the pair keeps at least 40% of the tail. Every margin is at least 56 mV in the core and 54 mV in the replica.
