@@ -59,8 +59,8 @@ ground at ss_cold.
 At ss_cold with a 1 uA peak the output rises to 0.96 V on a 1.08 V supply,
 so the PMOS source and RC both lose their headroom and the delay device
 falls from 3.8 to 0.95 uA. The loop gain falls below one, and the pulse
-width error reaches 0.30 UI. This is not fixed. It needs a lower output
-level or a different share of current between RC and the source.
+width error reaches 0.30 UI. It was fixed by the level plan (section 2.1
+below): the delay device is now a PMOS whose current rises with light.
 
 1.7 Bias feed current
 ---------------------
@@ -83,7 +83,8 @@ cut to 46 kohm and the time constant measured directly (1.44 us at tt,
 
 The reference adds 0.52 nA at the input at tt against 0.25 nA in the plan,
 because the bias current noise flows through the diode stack's 68 kohm.
-This is not fixed.
+It was fixed with the level plan: one diode behind a 150 kohm rhigh and
+12 pF gives 0.18 nA at tt (noise budget, decision point).
 
 1.10 Injector leakage
 ---------------------
@@ -106,3 +107,75 @@ ngspice lowers the case of d_cosim's sim_args, so a path with capitals
 names a missing file and Icarus stops. Under signoff the compiled sequencer
 is reached through a link in the run folder, so only hand runs of the
 channel bench need a lower-case path.
+
+2 Notes from closing the corners
+================================
+
+The failures below were met while the receiver was closed over corners on
+the schematic. Figures are from ``signoff sim`` runs on 2026-12-23.
+
+2.1 Delay stage starving or leaving saturation
+----------------------------------------------
+
+With the NMOS delay device and light drawing current out of pd, the output
+rose to 0.96 V at ss_cold and the stage starved. With the photocurrent
+reversed the NMOS device did not starve, but a 1.5 uA peak pulled the
+output to 0.25 V at ff_hot, and the device went into triode at every
+corner (margins -0.04 to -0.19 V with a 1u/2u to 8u/1u device). The window
+needs VGS5 - VDSAT5 of about 0.25 V at ff_hot, which no sg13_lv size gives
+together with a low VDSAT at ss_cold. The delay device was made a PMOS with
+RE to vdda and RC to vss, the light again draws current out of pd, and
+every saturated device keeps at least 56 mV from the dark to 1.5 uA.
+
+2.2 Loop too fast for its intrinsic delay
+-----------------------------------------
+
+The first PMOS stage (24u/1u, RE 5.4 kohm, R1 79 kohm) had a loop gain of
+51 and 14 ns of intrinsic delay, more than the 13.9 ns that the flatness
+condition allowed, so the design script stopped with phi above 1. R1 was
+halved to 40 kohm and the device cut to 12u/0.5u, which gave a loop gain of
+23 and 5.6 ns.
+
+2.3 Noise of the first stage
+----------------------------
+
+With a 16 uA tail the input noise was 1.84 nA at ff_hot, led by the mirror,
+R1 and the pair at x and by the delay-stage sink. The tail was doubled to
+32 uA, the sink removed (RC alone sets the stage current) and the core's
+bias filter capacitor quadrupled. The noise is now 1.33 nA at ff_hot and
+1.00 nA at tt, at 62.6 uA of supply current.
+
+2.4 Replica RC scaled twice
+---------------------------
+
+The replica's RC was drawn 16 times the core's instead of 4 times, because
+the scale factor was applied to an already scaled length. Its delay device
+ran at 0.65 uA with a 164 mV level gap, and the threshold sat at 0.75 of
+the 1 uA swing at ff_hot. With RC at four times the core's, the threshold
+sits at 0.49 to 0.50 of the swing at every corner.
+
+2.5 Replica loop probed after its low-pass
+------------------------------------------
+
+Once the replica carried its output low-pass, replica_loop opened the loop
+at the filtered output, so the loop included the low-pass and read 13 to
+30 deg of margin. The probe must open the loop at RF's own end inside the
+replica, which then reads 51 to 70 deg in the dark.
+
+2.6 Design script at ff_cold
+----------------------------
+
+One run of the design bench at ff_cold started its tone transient from an
+operating point with VREF at -2.9e13 V, filled 400 MB of model warnings and
+stopped at the bench's 10 minute limit. It did not come back after the tail
+was doubled, and it was not reproduced, so nothing was changed for it.
+
+2.7 Bandwidth gain against delta at ss_cold
+-------------------------------------------
+
+The loop gain runs from 18 at ff_hot to 38 at ss_cold, so one C_D cannot
+hold delta/delta* within 0.6 to 1.0 and keep the bandwidth gain above 1.4
+with margin. C_D 9.0 um gave 1.43 with 1.08 at ss_cold before RE was cut,
+and after it 8.2 um gives 1.42 with 0.68 to 1.13. The peaking at ss_cold is
+0.13 dB. A mirror of 18u/2u cut the intrinsic delay to 5.0 ns but lowered
+the bandwidth gain to 1.35, so it was not kept.
