@@ -7,13 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flatness, measure, spice
+from . import flatness, measure, netlist, spice
 from .measure import positive_number
 from .spice import BenchError
 
 CELL           = "gigrx_tia_core"
-RESISTOR       = "XRF"
-CAPACITOR      = "XCD"
 DESIGN_FACTOR  = 0.9
 TONE_HZ        = 2e6
 TONE_A         = 20e-9
@@ -139,8 +137,15 @@ def read_tone_delay(folder, name):
                               -spice.column(data, "v(out)", path)[keep], TONE_HZ)
 
 
+def delay_devices(text):
+    """C_D and the segment of RF on out, found by their nets so that an extraction serves too."""
+    return (netlist.find_device(text, CELL, "cap_cmim", ["x", "out"]),
+            netlist.chain_segment(text, CELL, "rhigh", "out", "in"))
+
+
 def capacitor_side(text, side_um):
-    return spice.set_parameters(text, CELL, CAPACITOR, w=f"{side_um:.2f}e-6", l=f"{side_um:.2f}e-6")
+    capacitor, _ = delay_devices(text)
+    return spice.set_parameters(text, CELL, capacitor, w=f"{side_um:.2f}e-6", l=f"{side_um:.2f}e-6")
 
 
 class Design:
@@ -148,10 +153,8 @@ class Design:
         self.setup = setup
         self.folder = setup.folder
         self.text = setup.netlist.read_text(errors="replace")
-        spice.instance_nodes(self.text, CELL, CAPACITOR)
-        if spice.instance_nodes(self.text, CELL, RESISTOR)[:1] != ["out"]:
-            raise BenchError(f"{RESISTOR} in {CELL} does not start on node out")
-        self.no_capacitor = spice.remove_instance(self.text, CELL, CAPACITOR)
+        capacitor, self.resistor = delay_devices(self.text)
+        self.no_capacitor = spice.remove_instance(self.text, CELL, capacitor)
 
     def netlist(self, name, text):
         path = self.folder / f"{name}.cells.spice"
@@ -167,7 +170,7 @@ class Design:
         mim = "\n".join(f"Vmim{k} mim{k} 0 DC 0 AC 1\nXmim{k} mim{k} 0 cap_cmim w={side:g}e-6 l={side:g}e-6"
                         for k, side in enumerate(MIM_SIDES_UM))
         body = "\n".join([spice.core_fixture(probe=True), spice.probe_sources(), mim])
-        self.run("open_loop", spice.with_probe(self.no_capacitor, CELL), body,
+        self.run("open_loop", spice.with_probe(self.no_capacitor, CELL, self.resistor), body,
                  spice.tian_control(spice.AC_SWEEP, "open_loop", "i(vmim0) i(vmim1)"), ["open_loop_v.txt", "open_loop_i.txt"])
 
         frequency, loop = spice.tian_from_files(self.folder, "open_loop")

@@ -1,0 +1,74 @@
+# ============================================================================
+# test_netlist.py    core devices found by their nets
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from gigrx import netlist
+from gigrx.spice import BenchError
+
+CASES     = Path(__file__).parent / "cases"
+SCHEMATIC = (CASES / "core_netlist.spice").read_text()
+EXTRACTED = (CASES / "core_extracted.spice").read_text()
+CORE      = "gigrx_tia_core"
+
+
+# ----------------------------------------------------------------------------
+# Delay capacitor
+# ----------------------------------------------------------------------------
+
+def test_capacitor_in_schematic_and_extraction():
+    assert netlist.find_device(SCHEMATIC, CORE, "cap_cmim", ["x", "out"]) == "XCD"
+    assert netlist.find_device(EXTRACTED, CORE, "cap_cmim", ["x", "out"]) == "X7"
+
+
+def test_capacitor_plates_in_order():
+    with pytest.raises(BenchError, match="0 cap_cmim"):
+        netlist.find_device(EXTRACTED, CORE, "cap_cmim", ["out", "x"])
+
+
+def test_capacitor_on_wrong_net_fails():
+    moved = EXTRACTED.replace("X7 x out cap_cmim", "X7 d out cap_cmim")
+    with pytest.raises(BenchError, match="0 cap_cmim from x to out"):
+        netlist.find_device(moved, CORE, "cap_cmim", ["x", "out"])
+
+
+def test_two_capacitors_fail():
+    doubled = EXTRACTED.replace("X8 biasf vss", "X8 x out")
+    with pytest.raises(BenchError, match="2 cap_cmim"):
+        netlist.find_device(doubled, CORE, "cap_cmim", ["x", "out"])
+
+
+# ----------------------------------------------------------------------------
+# Feedback resistor chain
+# ----------------------------------------------------------------------------
+
+def test_feedback_resistor_in_schematic():
+    assert netlist.chain_segment(SCHEMATIC, CORE, "rhigh", "out", "in") == "XRF"
+
+
+def test_feedback_chain_in_extraction_from_either_end():
+    assert netlist.chain_segment(EXTRACTED, CORE, "rhigh", "out", "in") == "X3"
+    assert netlist.chain_segment(EXTRACTED, CORE, "rhigh", "in", "out") == "X6"
+
+
+def test_load_resistor_is_not_the_feedback_chain():
+    assert netlist.chain_segment(EXTRACTED, CORE, "rhigh", "out", "vss") == "X5"
+
+
+def test_chain_with_a_tapped_joint_fails():
+    tapped = EXTRACTED.replace("X10 d x vss rppd", "X10 d net_2_7 vss rppd")
+    with pytest.raises(BenchError, match="0 rhigh chains from out to in"):
+        netlist.chain_segment(tapped, CORE, "rhigh", "out", "in")
+
+
+def test_missing_chain_fails():
+    with pytest.raises(BenchError, match="0 rhigh chains from out to vref"):
+        netlist.chain_segment(EXTRACTED, CORE, "rhigh", "out", "vref")
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(BenchError, match="no subcircuit"):
+        netlist.find_device("* nothing here\n", CORE, "cap_cmim", ["x", "out"])
