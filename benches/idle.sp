@@ -11,7 +11,7 @@ Vddd    vddd  0  pwl(0 0 5u {vddd})
 Ibias   0 ibias  pwl(0 0 5u 2u)
 
 * dark photodiode
-Iph     0 pdi    dc 0
+Iph     pdi 0    dc 0
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
 

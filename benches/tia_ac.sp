@@ -11,7 +11,7 @@ Vddd    vddd  0  {vddd}
 Ibias   0 ibias  2u
 
 * photodiode
-Iph     0 pdi    dc 0 ac 1
+Iph     pdi 0    dc 0 ac 1
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
 

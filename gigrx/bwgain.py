@@ -2,10 +2,9 @@
 # bwgain.py    bandwidth gain of the delay capacitor
 # ============================================================================
 
-from . import measure, spice
+from . import measure, netlist, spice
 
-CELL      = "gigrx_tia_core"
-CAPACITOR = "XCD"
+CELL = "gigrx_tia_core"
 
 
 def bandwidth(setup, name, text):
@@ -15,7 +14,8 @@ def bandwidth(setup, name, text):
 def main():
     setup = spice.setup()
     text = setup.netlist.read_text(errors="replace")
-    no_capacitor = spice.remove_instance(text, CELL, CAPACITOR)
+    capacitor = netlist.find_device(text, CELL, "cap_cmim", ["x", "out"])
+    no_capacitor = spice.remove_instance(text, CELL, capacitor)
     with_capacitor = bandwidth(setup, "with_cd", text)
     without_capacitor = bandwidth(setup, "without_cd", no_capacitor)
     spice.print_figures({"bw_hz": with_capacitor, "bw_nocd_hz": without_capacitor,

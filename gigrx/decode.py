@@ -169,9 +169,9 @@ def ramp_threshold(time, rx, out_time, out, level, start, ramp, hold, peak):
     held = out[(out_time >= top + hold / 2) & (out_time <= top + hold)]
     if dark.size == 0 or held.size == 0:
         raise BenchError("the out record holds no sample in the dark or in the hold")
-    transimpedance = (float(np.mean(dark)) - float(np.mean(held))) / peak
+    transimpedance = (float(np.mean(held)) - float(np.mean(dark))) / peak
     if transimpedance <= 0:
-        raise BenchError(f"out does not fall with light (transimpedance {transimpedance:.4g} ohm)")
+        raise BenchError(f"out does not rise with light (transimpedance {transimpedance:.4g} ohm)")
 
     offset = (current_up + current_down) / 2 - peak / 2
     return {"threshold_up_a": current_up, "threshold_down_a": current_down, "threshold_offset_a": offset,

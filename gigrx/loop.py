@@ -5,10 +5,10 @@
 import argparse
 import sys
 
-from . import measure, spice
+from . import measure, netlist, spice
 from .spice import BenchError
 
-RESISTOR = "XRF"
+SCHEMATIC_RESISTOR = "XRF"
 PROBE_NETS = ("rfp", "rfd")
 
 # States as (name, DC photocurrent into pd, judged). pm_deg is the worst of
@@ -50,6 +50,17 @@ def margins(folder, states, driver):
     return figures
 
 
+def feedback_segment(text, cell):
+    """RF and its input end in a schematic, or in an extraction the segment of RF on out and its other end."""
+    if any(name.lower() == SCHEMATIC_RESISTOR.lower() for name, _, _ in netlist.subckt_instances(text, cell)):
+        return SCHEMATIC_RESISTOR, "in"
+    resistor = netlist.chain_segment(text, cell, "rhigh", "out", "in")
+    ends = [node for node in spice.instance_nodes(text, cell, resistor)[:2] if node.lower() != "out"]
+    if len(ends) != 1:
+        raise BenchError(f"{resistor} in {cell} does not run from out to another net")
+    return resistor, ends[0]
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m gigrx.loop", description="loop phase margin by Tian's method")
     parser.add_argument("--cell", required=True, choices=sorted(STATES))
@@ -57,7 +68,9 @@ def main():
     states = STATES[cell]
 
     setup = spice.setup()
-    text, added, driven = spice.open_loop(setup.netlist.read_text(errors="replace"), cell, RESISTOR)
+    text = setup.netlist.read_text(errors="replace")
+    resistor, inner = feedback_segment(text, cell)
+    text, added, driven = spice.open_loop(text, cell, resistor, input_node=inner)
     netlist = setup.folder / "loop.cells.spice"
     netlist.write_text(text)
 

@@ -81,10 +81,10 @@ def include_text(bits, start=START_S, ui=UI_S, edge=EDGE_S, peak=PEAK_A):
         f"* from {start * 1e6:g} us, {peak * 1e6:g} uA peaks, {edge * 1e9:g} ns edges (0 to 100 %),",
         f"* then a ramp to the peak over {RAMP_S * 1e6:g} us from {RAMP_START_S * 1e6:g} us, a {RAMP_HOLD_S * 1e6:g} us hold",
         "* and a ramp back to dark.",
-        "* Light pushes the current into pdi, the photodiode anode.",
+        "* Light draws the current out of pdi, the photodiode cathode.",
         "* Pattern, first bit on the left:",
         f"* {pattern}",
-        "Iph 0 pdi PWL(",
+        "Iph pdi 0 PWL(",
     ]
     lines += [f"+ {time:.9g} {current:.9g}" for time, current in points + ramp]
     lines += ["+ )", ""]

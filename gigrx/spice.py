@@ -348,12 +348,12 @@ AC_SWEEP = "dec 50 1k 1g"
 # ----------------------------------------------------------------------------
 # Receiver fixtures
 # ----------------------------------------------------------------------------
-# The photodiode is a current into pdi, 5 pF and 100 ohm in series with
+# The photodiode is a current out of pdi, 5 pF and 100 ohm in series with
 # the TIA input. Outputs of the bias cell that a bench does not use are left
 # on their own nodes.
 
 def photodiode(source="DC 0", node="in"):
-    return "\n".join([f"Iph 0 pdi {source}", "Cpd pdi 0 5p", f"Rpd pdi {node} 100"])
+    return "\n".join([f"Iph pdi 0 {source}", "Cpd pdi 0 5p", f"Rpd pdi {node} 100"])
 
 
 def supplies(half_sink="ihalf"):

@@ -12,14 +12,14 @@ Xref    vref iref vdda vss                           gigrx_reference
 Xcore   pd vref out icore vdda vss                   gigrx_tia_core
 Xrep    inr vref thr irep vdda vss                   gigrx_tia_replica
 
-* slicer and output buffer, high while out is below thr
-Xslc    thr out slc islc vdda vss                    gigrx_slicer
+* slicer and output buffer
+Xslc    out thr slc islc vdda vss                    gigrx_slicer
 Xbrx    rx slc vddd vss                              sg13g2_buf_1
 
 * test current injector
 Xbtest  en test vddd vss                             sg13g2_buf_1
 Xbinj   data inj vddd vss                            sg13g2_buf_1
-Xinj    pd vss en data iinj vdda vss                 gigrx_injector
+Xinj    pd vdda en data iinj vdda vss                gigrx_injector
 
 * estimated wire loads between the blocks
 Cw1     out  vss 10f

@@ -122,7 +122,7 @@ def test_core_margin_is_the_worse_of_dark_and_lit(bench, dark, lit):
 def test_core_states_are_set_on_the_photodiode(bench):
     figures(loop(bench, "gigrx_tia_core", dark=8, lit=6, peak15=4))
     text = deck(bench)
-    assert re.search(r"(?m)^Iph 0 pdi DC 0$", text) and re.search(r"(?m)^Rpd pdi pd 100$", text)
+    assert re.search(r"(?m)^Iph pdi 0 DC 0$", text) and re.search(r"(?m)^Rpd pdi pd 100$", text)
     assert re.search(r"(?m)^Xcore pd vref out icore vdda 0 rfp gigrx_tia_core$", text)
     assert re.search(r"(?m)^Vprobe rfp out DC 0 AC 1$", text)
     steps = re.findall(r"(?m)^alter iph dc=(\S+)\nac .*\nwrdata (\w+)_v\.txt", text)
@@ -156,7 +156,7 @@ def test_replica_drives_the_slicer_input(bench):
     figures(loop(bench, "gigrx_tia_replica", rx_low=8, rx_high=6))
     text = deck(bench)
     assert re.search(r"(?m)^Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica$", text)
-    assert re.search(r"(?m)^Xslc thr out slc islc vdda 0 gigrx_slicer$", text)
+    assert re.search(r"(?m)^Xslc out thr slc islc vdda 0 gigrx_slicer$", text)
     assert re.search(r"(?m)^Cw2 thr 0 10f$", text) and re.search(r"(?m)^Vprobe rfp thr DC 0 AC 1$", text)
     assert "wrdata rx_low_v.txt v(thr) v(rfp)" in text
 
@@ -209,7 +209,7 @@ def test_bench_fails_on_a_core_without_capacitor(bench):
     cells = Path(bench["SIGNOFF_NETLIST"])
     cells.write_text(spice.remove_instance(cells.read_text(), "gigrx_tia_core", "XCD"))
     done = command(bench, "gigrx.bwgain")
-    assert done.returncode != 0 and "XCD" in done.stderr
+    assert done.returncode != 0 and "0 cap_cmim from x to out" in done.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -218,7 +218,7 @@ def test_bench_fails_on_a_core_without_capacitor(bench):
 
 def test_core_fixture_takes_the_photodiode():
     body = spice.core_fixture(probe=True)
-    assert re.search(r"(?m)^Iph 0 pdi DC 0$", body) and re.search(r"(?m)^Rpd pdi in 100$", body)
+    assert re.search(r"(?m)^Iph pdi 0 DC 0$", body) and re.search(r"(?m)^Rpd pdi in 100$", body)
     assert re.search(r"(?m)^Xdut in vref out icore vdda 0 rfp gigrx_tia_core$", body)
     ports = spice.subckt_ports(spice.with_probe((CASES / "core_netlist.spice").read_text(), "gigrx_tia_core"), "gigrx_tia_core")
     assert len(ports) == len(re.search(r"(?m)^Xdut (.*) gigrx_tia_core$", body)[1].split())

@@ -150,11 +150,11 @@ def ramp_current(time):
     return np.interp(time, points[:, 0], points[:, 1], left=0, right=0)
 
 
-def ramp_waves(up, down, delay=150e-9, rising=True, dark=0.64):
+def ramp_waves(up, down, delay=150e-9, rising=True, dark=0.44):
     """rx and out over the ramp: rx switches delay after the current passes up and down."""
     time = np.arange(prbs.RAMP_START_S - 3e-6, prbs.ramp_end() + 2e-6, 2e-9)
     current = ramp_current(time)
-    out = dark - ZT * current
+    out = dark + ZT * current
     top = RAMP["start"] + RAMP["ramp"]
     t_up = RAMP["start"] + RAMP["ramp"] * up / RAMP["peak"] + delay
     t_down = prbs.ramp_end() - RAMP["ramp"] * down / RAMP["peak"] + delay
@@ -196,10 +196,10 @@ def test_threshold_with_a_second_edge_refused():
         threshold(time, rx, out_time, out)
 
 
-def test_threshold_needs_out_falling_with_light():
+def test_threshold_needs_out_rising_with_light():
     time, rx, out_time, out = ramp_waves(0.55e-6, 0.45e-6)
-    with pytest.raises(BenchError, match="fall"):
-        threshold(time, rx, out_time, 1.28 - out)
+    with pytest.raises(BenchError, match="does not rise"):
+        threshold(time, rx, out_time, 0.88 - out)
 
 
 def test_threshold_needs_the_whole_ramp():
@@ -215,7 +215,7 @@ def test_command_prints_threshold_figures(tmp_path):
     later = ramp_time > time[-1]
     write_rx(tmp_path / "rx.txt", np.concatenate([time, ramp_time[later]]), np.concatenate([voltage, ramp_rx[later]]))
     out_time = np.concatenate([time, ramp_time[later]])
-    write_rx(tmp_path / "out.txt", out_time, np.concatenate([np.full(time.size, 0.64), out[later]]))
+    write_rx(tmp_path / "out.txt", out_time, np.concatenate([np.full(time.size, 0.44), out[later]]))
     done = command("rx.txt", tmp_path, "--level", "out.txt")
     assert done.returncode == 0, done.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}

@@ -23,6 +23,9 @@ N 1930 -300 1910 -300 {lab=pgate}
 N 2620 -330 2620 -350 {lab=vdda}
 N 2620 -270 2620 -250 {lab=islc}
 N 2580 -300 2560 -300 {lab=pgate}
+N 3270 -330 3270 -350 {lab=vdda}
+N 3270 -270 3270 -250 {lab=iinj}
+N 3230 -300 3210 -300 {lab=pgate}
 N 20 220 20 200 {lab=ibias}
 N 20 280 20 300 {lab=nbias}
 N -20 250 -40 250 {lab=ibias}
@@ -35,40 +38,22 @@ N 630 250 610 250 {lab=ibias}
 N 670 340 670 320 {lab=fold}
 N 670 400 670 420 {lab=vss}
 N 630 370 610 370 {lab=nbias}
+N 1320 220 1320 200 {lab=ihalf}
+N 1320 280 1320 300 {lab=stack1}
+N 1280 250 1260 250 {lab=nbias}
+N 1320 340 1320 320 {lab=stack1}
+N 1320 400 1320 420 {lab=stack2}
+N 1280 370 1260 370 {lab=nbias}
+N 1320 460 1320 440 {lab=stack2}
+N 1320 520 1320 540 {lab=stack3}
+N 1280 490 1260 490 {lab=nbias}
+N 1320 580 1320 560 {lab=stack3}
+N 1320 640 1320 660 {lab=vss}
+N 1280 610 1260 610 {lab=nbias}
 N 1950 220 1950 200 {lab=pgate}
 N 1950 280 1950 300 {lab=vss}
 N 2250 220 2250 200 {lab=nbias}
 N 2250 280 2250 300 {lab=vss}
-N 3270 -330 3270 -350 {lab=vdda}
-N 3270 -270 3270 -250 {lab=half1}
-N 3230 -300 3210 -300 {lab=pgate}
-N 3270 -210 3270 -230 {lab=half1}
-N 3270 -150 3270 -130 {lab=half2}
-N 3230 -180 3210 -180 {lab=pgate}
-N 3270 -90 3270 -110 {lab=half2}
-N 3270 -30 3270 -10 {lab=half3}
-N 3230 -60 3210 -60 {lab=pgate}
-N 3270 30 3270 10 {lab=half3}
-N 3270 90 3270 110 {lab=half4}
-N 3230 60 3210 60 {lab=pgate}
-N 3270 150 3270 130 {lab=half4}
-N 3270 210 3270 230 {lab=half5}
-N 3230 180 3210 180 {lab=pgate}
-N 3270 270 3270 250 {lab=half5}
-N 3270 330 3270 350 {lab=half6}
-N 3230 300 3210 300 {lab=pgate}
-N 3270 390 3270 370 {lab=half6}
-N 3270 450 3270 470 {lab=half7}
-N 3230 420 3210 420 {lab=pgate}
-N 3270 510 3270 490 {lab=half7}
-N 3270 570 3270 590 {lab=ihalf}
-N 3230 540 3210 540 {lab=pgate}
-N 1320 220 1320 200 {lab=iinj}
-N 1320 280 1320 300 {lab=inj_mid}
-N 1280 250 1260 250 {lab=ibias}
-N 1320 340 1320 320 {lab=inj_mid}
-N 1320 400 1320 420 {lab=vss}
-N 1280 370 1260 370 {lab=nbias}
 T {Ports} -700 -520 0 0 0.4 0.4 {}
 T {PMOS outputs} 0 -520 0 0 0.4 0.4 {}
 T {IBIAS diode and NMOS mirrors} 0 120 0 0 0.4 0.4 {}
@@ -79,33 +64,25 @@ T {iref 2.0 uA, 4 units} 800 -320 0 0 0.2 0.2 {layer=4}
 T {icore 2.0 uA, 4 units} 1450 -320 0 0 0.2 0.2 {layer=4}
 T {irep 0.5 uA, 1 unit} 2100 -320 0 0 0.2 0.2 {layer=4}
 T {islc 1.0 uA, 2 units} 2750 -320 0 0 0.2 0.2 {layer=4}
+T {iinj 1.0 uA, 2 units} 3400 -320 0 0 0.2 0.2 {layer=4}
 T {upper IBIAS diode, sets the cascode gate
 one diode above nbias} 150 230 0 0 0.2 0.2 {layer=4}
 T {lower IBIAS diode, 4 units of 2u/8u
-long L for matching to the iinj sink} 150 350 0 0 0.2 0.2 {layer=4}
+long L for matching to the ihalf stack} 150 350 0 0 0.2 0.2 {layer=4}
 T {cascode, matches MN0 so that fold sits at nbias.
 A plain MN3 runs 13 % high at tt, because even
 at L = 8u its current rises 27 %/V with VDS} 800 230 0 0 0.2 0.2 {layer=4}
 T {feeds the PMOS diode, matches MN1} 800 350 0 0 0.2 0.2 {layer=4}
+T {ihalf = IBIAS/16, one unit wide, 4 high.
+The long stack needs no cascode at 0.6 V} 1450 230 0 0 0.2 0.2 {layer=4}
+T {ihalf stack, one unit} 1450 350 0 0 0.2 0.2 {layer=4}
+T {ihalf stack, one unit} 1450 470 0 0 0.2 0.2 {layer=4}
+T {ihalf stack, one unit} 1450 590 0 0 0.2 0.2 {layer=4}
 T {PMOS gate line} 1990 240 0 0 0.2 0.2 {layer=4}
 T {NMOS gate line} 2290 240 0 0 0.2 0.2 {layer=4}
 T {Junction areas and perimeters are left at zero, so the PDK MOS subcircuit
 computes them from w and ng.
 CW1 and CW2 are estimated wire loads until layout.} -700 750 0 0 0.25 0.25 {}
-T {ihalf = IBIAS/16 = 0.125 uA, sourced into the
-replica input. Eight devices of two 5u/4u units in
-series act as one 10u/32u, a quarter of a diode unit.
-Every finger is the diode's own unit, so the ratio
-holds over corners, and the 320 um2 of gate area keeps
-the share of threshold mismatch small (1.3 % rms at
-tt over 10 samples). At ss_cold the stack has 0.58 V
-and its bottom device 0.43 V to spare} 3400 -320 0 0 0.2 0.2 {layer=4}
-T {ihalf stack} 3400 -200 0 0 0.2 0.2 {layer=4}
-T {iinj 1.0 uA sink for the injector's PMOS diode,
-two units. The cascode holds inj_mid at nbias,
-as for the PMOS feed. At ss_cold the injector
-diode leaves iinj at 0.59 V, 0.11 V above saturation} 1450 230 0 0 0.2 0.2 {layer=4}
-T {matches MN1, two units} 1450 350 0 0 0.2 0.2 {layer=4}
 C {devices/ipin.sym} -700 -400 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -700 -360 0 0 {name=p2 lab=iref}
 C {devices/opin.sym} -700 -320 0 0 {name=p3 lab=icore}
@@ -170,6 +147,17 @@ C {devices/lab_pin.sym} 2620 -350 2 0 {name=l17 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2620 -250 2 0 {name=l18 sig_type=std_logic lab=islc}
 C {devices/lab_pin.sym} 2560 -300 0 0 {name=l19 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 2620 -300 2 0 {name=l20 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -300 0 0 {name=MP5
+l=4u
+w=10u
+ng=2
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 3270 -350 2 0 {name=l21 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3270 -250 2 0 {name=l22 sig_type=std_logic lab=iinj}
+C {devices/lab_pin.sym} 3210 -300 0 0 {name=l23 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 3270 -300 2 0 {name=l24 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN0
 l=8u
 w=8u
@@ -214,6 +202,50 @@ C {devices/lab_pin.sym} 670 320 2 0 {name=l37 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 670 420 2 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 610 370 0 0 {name=l39 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 670 370 2 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MN4
+l=8u
+w=2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 1320 200 2 0 {name=l41 sig_type=std_logic lab=ihalf}
+C {devices/lab_pin.sym} 1320 300 2 0 {name=l42 sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} 1260 250 0 0 {name=l43 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1320 250 2 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 370 0 0 {name=MN5
+l=8u
+w=2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 1320 320 2 0 {name=l45 sig_type=std_logic lab=stack1}
+C {devices/lab_pin.sym} 1320 420 2 0 {name=l46 sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} 1260 370 0 0 {name=l47 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1320 370 2 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 490 0 0 {name=MN6
+l=8u
+w=2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 1320 440 2 0 {name=l49 sig_type=std_logic lab=stack2}
+C {devices/lab_pin.sym} 1320 540 2 0 {name=l50 sig_type=std_logic lab=stack3}
+C {devices/lab_pin.sym} 1260 490 0 0 {name=l51 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1320 490 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 610 0 0 {name=MN7
+l=8u
+w=2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 1320 560 2 0 {name=l53 sig_type=std_logic lab=stack3}
+C {devices/lab_pin.sym} 1320 660 2 0 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 610 0 0 {name=l55 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1320 610 2 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1950 250 0 0 {name=CW1
 value=5f
 format="@name @pinlist @value"}
@@ -224,113 +256,3 @@ value=3f
 format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 2250 200 2 0 {name=l59 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2250 300 2 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -300 0 0 {name=MP5
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 -350 2 0 {name=l61 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3270 -250 2 0 {name=l62 sig_type=std_logic lab=half1}
-C {devices/lab_pin.sym} 3210 -300 0 0 {name=l63 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 -300 2 0 {name=l64 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -180 0 0 {name=MP6
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 -230 2 0 {name=l65 sig_type=std_logic lab=half1}
-C {devices/lab_pin.sym} 3270 -130 2 0 {name=l66 sig_type=std_logic lab=half2}
-C {devices/lab_pin.sym} 3210 -180 0 0 {name=l67 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 -180 2 0 {name=l68 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -60 0 0 {name=MP7
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 -110 2 0 {name=l69 sig_type=std_logic lab=half2}
-C {devices/lab_pin.sym} 3270 -10 2 0 {name=l70 sig_type=std_logic lab=half3}
-C {devices/lab_pin.sym} 3210 -60 0 0 {name=l71 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 -60 2 0 {name=l72 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 60 0 0 {name=MP8
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 10 2 0 {name=l73 sig_type=std_logic lab=half3}
-C {devices/lab_pin.sym} 3270 110 2 0 {name=l74 sig_type=std_logic lab=half4}
-C {devices/lab_pin.sym} 3210 60 0 0 {name=l75 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 60 2 0 {name=l76 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 180 0 0 {name=MP9
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 130 2 0 {name=l77 sig_type=std_logic lab=half4}
-C {devices/lab_pin.sym} 3270 230 2 0 {name=l78 sig_type=std_logic lab=half5}
-C {devices/lab_pin.sym} 3210 180 0 0 {name=l79 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 180 2 0 {name=l80 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 300 0 0 {name=MP10
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 250 2 0 {name=l81 sig_type=std_logic lab=half5}
-C {devices/lab_pin.sym} 3270 350 2 0 {name=l82 sig_type=std_logic lab=half6}
-C {devices/lab_pin.sym} 3210 300 0 0 {name=l83 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 300 2 0 {name=l84 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 420 0 0 {name=MP11
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 370 2 0 {name=l85 sig_type=std_logic lab=half6}
-C {devices/lab_pin.sym} 3270 470 2 0 {name=l86 sig_type=std_logic lab=half7}
-C {devices/lab_pin.sym} 3210 420 0 0 {name=l87 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 420 2 0 {name=l88 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3250 540 0 0 {name=MP12
-l=4u
-w=10u
-ng=2
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 3270 490 2 0 {name=l89 sig_type=std_logic lab=half7}
-C {devices/lab_pin.sym} 3270 590 2 0 {name=l90 sig_type=std_logic lab=ihalf}
-C {devices/lab_pin.sym} 3210 540 0 0 {name=l91 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 3270 540 2 0 {name=l92 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 250 0 0 {name=MN4
-l=8u
-w=4u
-ng=2
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 1320 200 2 0 {name=l93 sig_type=std_logic lab=iinj}
-C {devices/lab_pin.sym} 1320 300 2 0 {name=l94 sig_type=std_logic lab=inj_mid}
-C {devices/lab_pin.sym} 1260 250 0 0 {name=l95 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1320 250 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 370 0 0 {name=MN5
-l=8u
-w=4u
-ng=2
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 1320 320 2 0 {name=l97 sig_type=std_logic lab=inj_mid}
-C {devices/lab_pin.sym} 1320 420 2 0 {name=l98 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 370 0 0 {name=l99 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1320 370 2 0 {name=l100 sig_type=std_logic lab=vss}

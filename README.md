@@ -30,10 +30,10 @@ sequencer gigrx_seq (rtl/gigrx_seq.sv) runs beside it from vddd.
 
 | Pin | Direction | Function |
 |---|---|---|
-| pd | analog in | photodiode anode (cathode at vdda); light pushes current into it |
+| pd | analog in | photodiode cathode; light draws current out of it |
 | ibias | analog in | 2 uA bias reference into a diode-connected NMOS |
 | test | in | enables the injector |
-| inj | in | injector data from the sequencer, 1 = test current into pd |
+| inj | in | injector data from the sequencer, 1 = test current on pd |
 | rx | out | slicer data, high for light |
 | vdda, vddd, vss | supply | analog and digital 1.2 V supplies, common ground |
 
