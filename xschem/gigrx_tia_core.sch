@@ -9,7 +9,6 @@ V {}
 S {}
 E {}
 T {Junction areas: as, ad, ps and pd are left at zero, so the PDK's MOS subcircuit computes them from w and ng.} 0 -480 0 0 0.25 0.25 {}
-T {CW capacitors are estimated wire loads, to be replaced by extracted parasitics once the core is drawn.} 0 -455 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=vref}
 C {opin.sym} -200 80 0 0 {name=p3 lab=out}
@@ -185,39 +184,3 @@ b=0}
 C {lab_pin.sym} 1040 750 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 1040 810 0 0 {name=l46 lab=in}
 T {RF 150 kohm: 95 kohm at ff_hot with RF at 0.66x} 1080 820 0 0 0.18 0.18 {}
-C {capa.sym} 1460 780 0 0 {name=CW1
-value=5f
-m=1}
-C {lab_pin.sym} 1460 750 0 0 {name=l47 lab=x}
-C {lab_pin.sym} 1460 810 0 0 {name=l48 lab=vss}
-T {wire load} 1500 820 0 0 0.18 0.18 {}
-C {capa.sym} 200 1040 0 0 {name=CW2
-value=3f
-m=1}
-C {lab_pin.sym} 200 1010 0 0 {name=l49 lab=d}
-C {lab_pin.sym} 200 1070 0 0 {name=l50 lab=vss}
-T {wire load} 240 1080 0 0 0.18 0.18 {}
-C {capa.sym} 620 1040 0 0 {name=CW3
-value=5f
-m=1}
-C {lab_pin.sym} 620 1010 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 620 1070 0 0 {name=l52 lab=vss}
-T {wire load} 660 1080 0 0 0.18 0.18 {}
-C {capa.sym} 1040 1040 0 0 {name=CW4
-value=5f
-m=1}
-C {lab_pin.sym} 1040 1010 0 0 {name=l53 lab=in}
-C {lab_pin.sym} 1040 1070 0 0 {name=l54 lab=vss}
-T {wire load} 1080 1080 0 0 0.18 0.18 {}
-C {capa.sym} 1460 1040 0 0 {name=CW5
-value=3f
-m=1}
-C {lab_pin.sym} 1460 1010 0 0 {name=l55 lab=tail}
-C {lab_pin.sym} 1460 1070 0 0 {name=l56 lab=vss}
-T {wire load} 1500 1080 0 0 0.18 0.18 {}
-C {capa.sym} 200 1300 0 0 {name=CW6
-value=2f
-m=1}
-C {lab_pin.sym} 200 1270 0 0 {name=l57 lab=se}
-C {lab_pin.sym} 200 1330 0 0 {name=l58 lab=vss}
-T {wire load} 240 1340 0 0 0.18 0.18 {}
