@@ -43,6 +43,19 @@ build/xschem build/rtl $(HOME)/.xschem:
 	mkdir -p $@
 
 # ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+
+# always redrawn, because it takes seconds and a stale GDS would hide a script change
+layout: build/xschem/gigrx_tia_core.spice
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/gigrx_tia_core.py $< build/layout/gigrx_tia_core.gds
+
+# ----------------------------------------------------------------------------
 # Design script and tests
 # ----------------------------------------------------------------------------
 

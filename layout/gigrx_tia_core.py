@@ -24,6 +24,7 @@ PORTS = ["in", "vref", "out", "bias", "vdda", "vss"]
 # cut up: MOS devices into equal instances (each instance takes ng/instances
 # fingers), resistors into series segments of equal length. A resistor of one
 # segment is drawn turned, so that both of its heads face the channel below.
+# A guarded resistor sits in its own substrate ring, tied to vss.
 
 FORMS = {
     "MB1": dict(instances=1),
@@ -36,9 +37,9 @@ FORMS = {
     "M5":  dict(instances=1),
     "RB":  dict(segments=8),
     "RE":  dict(segments=1),
-    "RC":  dict(segments=4),
-    "RF":  dict(segments=4),
-    "R1":  dict(segments=2),
+    "RC":  dict(segments=6),
+    "RF":  dict(segments=4, guard=True),
+    "R1":  dict(segments=4),
 }
 
 # ----------------------------------------------------------------------------
@@ -59,7 +60,7 @@ CONNECTIONS = {
     "RB":  dict(a="bias",  b="biasf"),
     "RE":  dict(a="vdda",  b="se"),
     "RC":  dict(a="out",   b="vss"),
-    "RF":  dict(a="out",   b="in"),
+    "RF":  dict(a="out",   b="in", tap="vss"),
     "R1":  dict(a="d",     b="x"),
     "CD":  dict(top="x",     bottom="out"),
     "CB":  dict(top="biasf", bottom="vss"),
@@ -79,7 +80,8 @@ CONNECTIONS = {
 ROWS = [
     ("tail",    False, ["PT", "MT", "PT", "MT", "PT", "M6", "MB1", "PT"]),
     ("pair",    False, ["PT", "DN", "M1", "M2", "M2", "M1", "DN", "PT"]),
-    ("mirror",  True,  ["NT", "DP", "M3", "M4", "M4", "M3", "DP", "NT", "M5", "NT"]),
+    ("mirror",  True,  ["NT", "DP", "NT", "M3", "NT", "M4", "NT", "M4", "NT", "M3", "NT", "DP",
+                        "NT", "M5", "NT"]),
     ("passive", False, ["PT", "R1", "RE", "RC", "RF", "PT", "CD", "RB", "CB", "PT"]),
 ]
 
@@ -102,7 +104,7 @@ SPUR       = 0.3    # Metal3 spur and riser width
 # ----------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25), "Via4": (66, 0), "Metal5": (67, 0),
@@ -261,6 +263,35 @@ def resistor_part(drawing, kind, model, w, l, segments):
     return Part(kind, cell, terminals)
 
 
+def guard_part(drawing, inner):
+    cell = drawing.layout.create_cell("%s_guard" % inner.kind)
+    cell.insert(pya.CellInstArray(inner.cell.cell_index(), pya.Trans()))
+    box = inner.cell.dbbox()
+    x0, y0 = snap(box.left - 1.5), snap(box.bottom - 1.5)
+    x1, y1 = snap(box.right + 1.5), snap(box.top + 1.5)
+    sides = [(x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
+             (x0, y0 + 0.5, x0 + 0.5, y1 - 0.5), (x1 - 0.5, y0 + 0.5, x1, y1 - 0.5)]
+    for left, bottom, right, top in sides:
+        drawing.box(cell, "Activ", left, bottom, right, top)
+        drawing.box(cell, "Metal1", left, bottom, right, top)
+        drawing.box(cell, "pSD", left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+
+    # contacts every 0.5 um along each side, clear of the corners
+    for left, bottom, right, top in sides:
+        horizontal = right - left > top - bottom
+        length = (right - left) if horizontal else (top - bottom)
+        count = int((length - 0.5) / 0.5)
+        for k in range(count):
+            offset = snap((length - (count - 1) * 0.5) / 2 + k * 0.5)
+            x = left + offset if horizontal else snap((left + right) / 2)
+            y = snap((bottom + top) / 2) if horizontal else bottom + offset
+            drawing.box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    terminals = dict(inner.terminals)
+    terminals["tap"] = (snap((x0 + x1) / 2), snap(y0 + 0.25), "Metal1", "down")
+    return Part(inner.kind, cell, terminals)
+
+
 def mim_part(drawing, kind, w, l):
     pcell = drawing.pcell("cmim", dict(w=size(w), l=size(l)))
     cell = drawing.layout.create_cell("%s_cmim" % kind)
@@ -308,6 +339,8 @@ def build_parts(drawing, devices):
             dummy["DN" if kind == "nmos" else "DP"] = (kind, w / ng, l)
         else:
             parts[name] = resistor_part(drawing, name, model, w, l, form["segments"])
+            if form.get("guard"):
+                parts[name] = guard_part(drawing, parts[name])
     for name, device in devices.items():
         if device["model"] == "cap_cmim":
             params = device["params"]
@@ -417,9 +450,11 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
     metal3, metal4 = {}, {}
 
     # terminal stacks and spurs
-    for wire in wires:
+    landed = {}
+    for wire in sorted(wires, key=lambda w: w["x"]):
         x, y, net = wire["x"], wire["y"], wire["net"]
-        ty = track_y[(wire["channel"], net)]
+        track = (wire["channel"], net)
+        ty = track_y[track]
         if wire["layer"] == "Metal1":
             drawing.cut(top, "Via1", x, y)
             drawing.box(top, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -427,7 +462,16 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
             drawing.cut(top, "Via2", x, y)
         metal3.setdefault(net, []).append(drawing.box(
             top, "Metal3", x - SPUR / 2, min(y, ty) - 0.15, x + SPUR / 2, max(y, ty) + 0.15))
+
+        # Two spurs of one net that land close together on a track are
+        # bridged and share a via, to avoid a Metal3 notch and a via gap.
+        last = landed.get(track)
+        if last is not None and x - last < SPUR + 0.21:
+            metal3[net].append(drawing.box(top, "Metal3", last, ty - 0.15, x, ty + 0.15))
+            if x - last < 0.41:
+                continue
         drawing.cut(top, "Via3", x, ty)
+        landed[track] = x
 
     # tracks
     for (channel, net), ty in track_y.items():
@@ -454,6 +498,9 @@ def check_spacing(drawing, layer, shapes, space):
     regions = {net: pya.Region([b.to_itype(dbu) for b in boxes]) for net, boxes in shapes.items()}
     nets = sorted(regions)
     clashes = []
+    for net in nets:
+        for pair in regions[net].merged().space_check(int(round(space / dbu))).each():
+            clashes.append("%s: %s has a notch at %s" % (layer, net, pair.bbox().to_dtype(dbu).center()))
     for i, first in enumerate(nets):
         for second in nets[i + 1:]:
             grow = int(round(space / 2 / dbu))
