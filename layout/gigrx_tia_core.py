@@ -93,6 +93,11 @@ SIDES = {
     ("NT", "tap"): "up",
 }
 
+# Tracks and risers of these pairs never lie side by side: a vss track runs
+# between them, because coupling from x to out adds straight to C_D.
+SHIELDS = [("x", "out")]
+SHIELD  = "vss"
+
 GAP        = 1.0    # between parts in a row
 MARGIN     = 1.0    # between a row and the nearest track
 PITCH      = 0.9    # Metal4 tracks and Metal3 risers
@@ -392,8 +397,16 @@ def plan_channels(parts):
             if spur["channel"] == channel:
                 reach.setdefault(spur["net"], set()).add(spur["source"])
         group = lambda net: 0 if reach[net] == {"below"} else 2 if reach[net] == {"above"} else 1
-        tracks[channel] = sorted(reach, key=lambda net: (group(net), NET_ORDER.index(net)))
+        tracks[channel] = shielded(sorted(reach, key=lambda net: (group(net), NET_ORDER.index(net))))
     return spurs, tracks
+
+
+def shielded(order):
+    for first, second in SHIELDS:
+        if first in order and second in order:
+            order = [net for net in order if net != SHIELD]
+            order.insert(min(order.index(first), order.index(second)) + 1, SHIELD)
+    return order
 
 
 def place(drawing, top, parts, tracks):
@@ -444,7 +457,7 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
     spread = {}
     for (channel, net) in track_y:
         spread.setdefault(net, []).append(channel)
-    risers = [net for net in NET_ORDER if len(spread.get(net, [])) > 1]
+    risers = shielded([net for net in NET_ORDER if len(spread.get(net, [])) > 1])
     riser_x = {net: snap(-MARGIN - SPUR / 2 - k * PITCH) for k, net in enumerate(risers)}
 
     metal3, metal4 = {}, {}
