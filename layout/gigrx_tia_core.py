@@ -200,16 +200,20 @@ class Part:
         self.kind, self.cell, self.terminals = kind, cell, terminals
 
 
-def mos_part(drawing, kind, device, model, w, l, ng):
+def mos_part(drawing, kind, model, w, l, ng):
+    finger = w / ng
+
+    # The PCell draws a finger under 0.3 um off the 10 nm grid without contacts.
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError("%s: finger width %g um would be drawn broken" % (kind, finger))
     pcell = drawing.pcell(model, dict(w=size(w), l=size(l), ng=str(ng)))
     cell = drawing.layout.create_cell("%s_%s" % (kind, model))
     cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
-    finger = w / ng
     stripes = drawing.shapes(pcell, "Metal1")
     gates = drawing.shapes(pcell, "GatPoly")
     if len(stripes) != ng + 1 or len(gates) != ng:
         raise RuntimeError("%s: PCell drew %d stripes and %d gates for ng=%d"
-                           % (device, len(stripes), len(gates), ng))
+                           % (kind, len(stripes), len(gates), ng))
     centre = (stripes[0].left + stripes[-1].right) / 2
 
     # gate bar
@@ -249,6 +253,8 @@ def resistor_part(drawing, kind, model, w, l, segments):
     if segments > 1 and segments % 2:
         raise ValueError("%s: an odd number of segments leaves a head on top" % kind)
     length = snap(l / segments)
+    if abs(length * segments - l) > 1e-3 * l:
+        raise ValueError("%s: %d segments of %g um miss l = %g um" % (kind, segments, length, l))
     params = dict(w=size(w), l=size(length), b="0")
     if segments > 1:
         params.update(NumberOfSegments=segments, SegmentConnection="Serial")
@@ -256,9 +262,10 @@ def resistor_part(drawing, kind, model, w, l, segments):
     cell = drawing.layout.create_cell("%s_%s" % (kind, model))
     turn = pya.DTrans(pya.DTrans.R90) if segments == 1 else pya.DTrans()
     cell.insert(pya.DCellInstArray(pcell.cell_index(), turn))
-    heads = [turn * box for box in drawing.shapes(pcell, "Metal1") if box.height() < 0.5]
-    heads = [box for box in heads if box.width() < w + 0.01] if segments > 1 else \
-            [box for box in (turn * b for b in drawing.shapes(pcell, "Metal1"))]
+    heads = [turn * box for box in drawing.shapes(pcell, "Metal1")]
+    if segments > 1:
+        # the joins between segments are wider than one strip
+        heads = [box for box in heads if box.width() < w and box.top < 0]
     heads.sort(key=lambda b: (b.left, b.bottom))
     first, last = heads[0], heads[-1]
     terminals = {}
@@ -330,7 +337,7 @@ def tap_part(drawing, kind):
 
 
 def build_parts(drawing, devices):
-    parts, dummy = {}, {}
+    parts = {}
     for name, form in FORMS.items():
         device = devices[name]
         model, params = device["model"], device["params"]
@@ -340,8 +347,7 @@ def build_parts(drawing, devices):
             if ng % count:
                 raise ValueError("%s: ng=%d does not split into %d instances" % (name, ng, count))
             kind = model.split("_")[-1]
-            parts[name] = mos_part(drawing, name, name, kind, w / count, l, ng // count)
-            dummy["DN" if kind == "nmos" else "DP"] = (kind, w / ng, l)
+            parts[name] = mos_part(drawing, name, kind, w / count, l, ng // count)
         else:
             parts[name] = resistor_part(drawing, name, model, w, l, form["segments"])
             if form.get("guard"):
@@ -350,11 +356,11 @@ def build_parts(drawing, devices):
         if device["model"] == "cap_cmim":
             params = device["params"]
             parts[name] = mim_part(drawing, name, to_um(params["w"]), to_um(params["l"]))
-    finger = {"DN": ("M1", "nmos"), "DP": ("M3", "pmos")}
-    for kind, (neighbour, model) in finger.items():
+    # end dummies take one finger of the devices beside them
+    for kind, (neighbour, model) in {"DN": ("M1", "nmos"), "DP": ("M3", "pmos")}.items():
         params = devices[neighbour]["params"]
         ng = int(params.get("ng", "1"))
-        parts[kind] = mos_part(drawing, kind, kind, model, to_um(params["w"]) / ng,
+        parts[kind] = mos_part(drawing, kind, model, to_um(params["w"]) / ng,
                                to_um(params["l"]), 1)
     parts["PT"] = tap_part(drawing, "PT")
     parts["NT"] = tap_part(drawing, "NT")
@@ -434,7 +440,7 @@ def place(drawing, top, parts, tracks):
                                pya.DVector(snap(indent + offset), snap(info["shift"])))
             top.insert(pya.DCellInstArray(parts[name].cell.cell_index(), trans))
             placed.append(((row, slot), name, trans))
-    return placed, rows, widest
+    return placed, rows
 
 
 def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
@@ -486,11 +492,13 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
         drawing.cut(top, "Via3", x, ty)
         landed[track] = x
 
-    # tracks
+    # tracks, a shield as long as the pair it parts
     for (channel, net), ty in track_y.items():
-        xs = [w["x"] for w in wires if w["net"] == net and w["channel"] == channel]
-        if net in riser_x:
-            xs.append(riser_x[net])
+        covered = {net}
+        if net == SHIELD:
+            covered |= {n for pair in SHIELDS if set(pair) <= set(tracks[channel]) for n in pair}
+        xs = [w["x"] for w in wires if w["net"] in covered and w["channel"] == channel]
+        xs += [riser_x[n] for n in covered if n in riser_x]
         metal4.setdefault(net, []).append(drawing.box(
             top, "Metal4", min(xs) - 0.25, ty - TRUNK / 2, max(xs) + 0.25, ty + TRUNK / 2))
 
@@ -564,7 +572,7 @@ def main(netlist, gds):
     parts = build_parts(drawing, devices)
     top = drawing.layout.create_cell(CELL)
     spurs, tracks = plan_channels(parts)
-    placed, rows, widest = place(drawing, top, parts, tracks)
+    placed, rows = place(drawing, top, parts, tracks)
     track_y, metal4 = draw_wires(drawing, top, parts, placed, rows, spurs, tracks)
     draw_wells(drawing, top, placed, parts, rows)
     draw_ports(drawing, top, track_y, metal4)
