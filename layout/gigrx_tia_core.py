@@ -224,8 +224,6 @@ def mos_part(drawing, kind, model, w, l, ng):
     for k in range(contacts):
         drawing.box(cell, "Cont", start + k * 0.36 - 0.08, finger + 0.29,
                     start + k * 0.36 + 0.08, finger + 0.45)
-    drawing.box(cell, "Metal1", x0, finger + 0.24, x1, finger + 0.50)
-    gate_x = snap((gates[0].left + gates[0].right) / 2)
 
     # source bar
     sources = stripes[0::2]
@@ -243,6 +241,17 @@ def mos_part(drawing, kind, model, w, l, ng):
         drawing.cut(cell, "Via1", x, drain_y)
     drawing.box(cell, "Metal2", drains[0] - 0.2, drain_y - 0.2, drains[-1] + 0.2, drain_y + 0.2)
     drain_x = min(drains, key=lambda x: abs(x - centre))
+
+    # gate spur over the first finger, or off the bar's far end when short fingers
+    # would put it beside the drain spur
+    gate_x = snap((gates[0].left + gates[0].right) / 2)
+    if abs(gate_x - drain_x) < 0.55:
+        if drain_x >= centre:
+            gate_x = min(snap(x0 + 0.15), drain_x - 0.55)
+        else:
+            gate_x = max(snap(x1 - 0.15), drain_x + 0.55)
+    drawing.box(cell, "Metal1", min(x0, gate_x - 0.15), finger + 0.24,
+                max(x1, gate_x + 0.15), finger + 0.50)
 
     return Part(kind, cell, dict(g=(gate_x, finger + 0.37, "Metal1", "up"),
                                  d=(drain_x, drain_y, "Metal2", "up"),
@@ -479,18 +488,29 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
             drawing.box(top, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         if wire["layer"] in ("Metal1", "Metal2"):
             drawing.cut(top, "Via2", x, y)
+        wire["span"] = (min(y, ty) - 0.15, max(y, ty) + 0.15)
         metal3.setdefault(net, []).append(drawing.box(
-            top, "Metal3", x - SPUR / 2, min(y, ty) - 0.15, x + SPUR / 2, max(y, ty) + 0.15))
+            top, "Metal3", x - SPUR / 2, wire["span"][0], x + SPUR / 2, wire["span"][1]))
 
-        # Two spurs of one net that land close together on a track are
-        # bridged and share a via, to avoid a Metal3 notch and a via gap.
+        # close vias on one track would break the via spacing, so they share one
         last = landed.get(track)
-        if last is not None and x - last < SPUR + 0.21:
-            metal3[net].append(drawing.box(top, "Metal3", last, ty - 0.15, x, ty + 0.15))
-            if x - last < 0.41:
-                continue
+        if last is not None and x - last < 0.41:
+            continue
         drawing.cut(top, "Via3", x, ty)
         landed[track] = x
+
+    # Spurs of one net closer than the Metal3 space are filled in between, to
+    # avoid a notch.
+    for first in wires:
+        for second in wires:
+            gap = second["x"] - first["x"]
+            if first["net"] != second["net"] or not 0 < gap < SPUR + 0.21:
+                continue
+            low = max(first["span"][0], second["span"][0])
+            high = min(first["span"][1], second["span"][1])
+            if high > low:
+                metal3[first["net"]].append(
+                    drawing.box(top, "Metal3", first["x"], low, second["x"], high))
 
     # tracks, a shield as long as the pair it parts
     for (channel, net), ty in track_y.items():
