@@ -78,11 +78,12 @@ CONNECTIONS = {
 # gate side unless SIDES sends them the other way (up or down).
 
 ROWS = [
+    ("filter",  False, ["PT", "RB", "PT", "CB", "PT"]),
     ("tail",    False, ["PT", "MT", "PT", "MT", "PT", "M6", "MB1", "PT"]),
     ("pair",    False, ["PT", "DN", "M1", "M2", "M2", "M1", "DN", "PT"]),
     ("mirror",  True,  ["NT", "DP", "NT", "M3", "NT", "M4", "NT", "M4", "NT", "M3", "NT", "DP",
                         "NT", "M5", "NT"]),
-    ("passive", False, ["PT", "R1", "RE", "RC", "RF", "PT", "CD", "RB", "CB", "PT"]),
+    ("passive", False, ["PT", "R1", "RE", "RC", "RF", "PT", "CD", "PT"]),
 ]
 
 SIDES = {
@@ -99,6 +100,7 @@ SHIELDS = [("x", "out")]
 SHIELD  = "vss"
 
 GAP        = 1.0    # between parts in a row
+SEGMENT_GAP = 0.9   # between resistor segments, clear of the SalBlock space
 MARGIN     = 1.0    # between a row and the nearest track
 PITCH      = 0.9    # Metal4 tracks and Metal3 risers
 TRUNK      = 0.4    # Metal4 track width
@@ -266,7 +268,8 @@ def resistor_part(drawing, kind, model, w, l, segments):
         raise ValueError("%s: %d segments of %g um miss l = %g um" % (kind, segments, length, l))
     params = dict(w=size(w), l=size(length), b="0")
     if segments > 1:
-        params.update(NumberOfSegments=segments, SegmentConnection="Serial")
+        params.update(NumberOfSegments=segments, SegmentConnection="Serial",
+                      SegmentSpacing=size(w + SEGMENT_GAP))
     pcell = drawing.pcell(model, params)
     cell = drawing.layout.create_cell("%s_%s" % (kind, model))
     turn = pya.DTrans(pya.DTrans.R90) if segments == 1 else pya.DTrans()
