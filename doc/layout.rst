@@ -1,0 +1,177 @@
+=========================
+gigrx_tia_core Layout
+=========================
+
+1 Floorplan
+===========
+
+The core is drawn by one KLayout script, layout/gigrx_tia_core.py, from the
+PDK's SG13_dev PCells. The script reads every device size from the core's
+netlist (build/xschem/gigrx_tia_core.spice), so a resized schematic is
+redrawn without editing the script. Parts are placed left to right in five
+rows from the bounding boxes of their PCells, and each row is centred on the
+widest. The rows are listed below from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Row
+     - Parts
+     - Notes
+   * - filter
+     - RB (8 segments), CB
+     - low-pass on the bias of MT and M6
+   * - tail
+     - MT (two halves of 8 fingers), M6, MB1
+     - substrate taps between the groups
+   * - pair
+     - dummy, M1, M2, M2, M1, dummy
+     - common centroid, one finger pair per slot
+   * - mirror
+     - dummy, M3, M4, M4, M3, dummy, M5
+     - flipped, so its gates face the pair; one NWell with a tap between
+       every two devices
+   * - passive
+     - R1 (4 segments), RE (turned), RC (6 segments), RF (4 segments, in
+       a substrate ring), C_D
+     - every head faces the channel below
+
+The layout measures 68.1 um by 119.3 um (8126 um2, the figure
+gigrx_tia_core.area_um2 of the sign-off run in section 5). Figure
+doc/gigrx_tia_core_layout.png shows it. The picture is written from the
+GDS by layout/plot_layout.py and is not drawn by hand.
+
+2 Matching
+==========
+
+M1 and M2 are each cut into two instances of two 10 um fingers and placed
+in the order M1 M2 M2 M1, so both devices share one centroid. An NMOS dummy
+of one finger, with every terminal on vss, closes each end of the row. The
+mirror is placed in the same way, M3 M4 M4 M3, with one-finger PMOS dummies
+tied to vdda. The taps between the mirror's devices keep every P+ region
+within the 20 um latch-up distance and stand symmetrically about the
+centre.
+
+RF sits in its own substrate ring, tied to vss, which holds the substrate
+under its whole length at one potential. The tracks of x and out are never adjacent.
+A vss track and a vss riser run between them in every channel where both
+appear, because any coupling from x to out adds directly to C_D. The
+extracted coupling from x to out is 2.0 fF, against about 107 fF for C_D.
+
+3 Wiring
+========
+
+Each terminal climbs to Metal3 at one point and runs straight up or down as
+a spur to its net's Metal4 track, in the channel beside its row. A net that
+has tracks in more than one channel joins them with a Metal3 riser left of
+the rows. Device bars stay inside each part. Gates are joined by a poly bar
+with a Metal1 strap, sources by a Metal1 bar, and drains by a Metal2 bar.
+The C_D and CB plates reach Metal3 through their own via stacks, the top
+plate through a TopMetal1 tab onto a Metal5 island. The script refuses to
+write a layout in which spurs or tracks of two nets come closer than the
+metal space, and it fills the gap between close spurs of one net.
+
+The ports are labelled in the top cell, with a Metal4 pin shape (50/2) and
+text on 50/2 and 50/25 at the left end of each port's lowest track. The
+table below gives the channel of that track.
+
+======  =========
+Port    Track in
+======  =========
+in      channel 3
+vref    channel 3
+out     channel 2
+bias    channel 0
+vdda    channel 4
+vss     channel 0
+======  =========
+
+Channel k lies below row k, counted from the filter row as row 0.
+
+4 Rebuilding
+============
+
+The layout is never committed. It is rebuilt and checked with the commands
+below, from the project's root.
+
+::
+
+    make layout                                         # build/layout/gigrx_tia_core.gds
+    signoff extract signoff/gigrx_tia_core.toml gigrx_tia_core
+    signoff run signoff/gigrx_tia_core.toml
+    python3 layout/plot_layout.py build/layout/gigrx_tia_core.gds doc/gigrx_tia_core_layout.png
+
+`make layout` runs the script with $PYTHON_EXE (or python3) and needs the
+klayout Python module. The form of each device (instances, segments, ring)
+is set in the table FORMS, the connections in CONNECTIONS and the floorplan
+in ROWS, all at the top of the script.
+
+5 Results
+=========
+
+The figures in this section come from `signoff run
+signoff/gigrx_tia_core.toml` (2026-12-23), which ended in SIGNOFF PASS. The
+checks and their results are listed below.
+
+=======  =================================================================
+Check    Result
+=======  =================================================================
+drc      no violation in the PDK's KLayout deck (density and antenna
+         rules not run)
+lvs      15 devices and 6 ports match
+pex      290.6 fF of wiring capacitance, capacitance only
+faults   core_pair_drain caught by lvs
+=======  =================================================================
+
+The wiring capacitance of the signal nets, summed over every coupling in
+build/extracted/gigrx_tia_core.spice, is given below.
+
+======  ========
+Net     Wiring
+======  ========
+in      25.5 fF
+d       39.4 fF
+x       36.7 fF
+out     38.3 fF
+tail    22.3 fF
+se      9.7 fF
+======  ========
+
+The core_ac bench drives the core alone: the 5 pF photodiode with 100 ohm in
+series on in, 2 uA into bias with 100 Mohm and 50 fF beside it, VREF from a
+1 um by 4 um NMOS diode at 2 uA behind 200 kohm and 12 pF, and 30 fF on out
+for the slicer's input and its wire. The extracted figures come from the
+same sign-off run. The schematic figures come from `signoff sim
+signoff/gigrx_tia_core.toml core_ac --corner CORNER --schematic` and have no
+wire loads, because the estimated wire capacitors were removed from the
+schematic once the core was drawn. Both are listed below.
+
+=======  ==============  ==============  ===========  ===========
+Corner   Zt extracted    Zt schematic    BW extr.     BW schem.
+=======  ==============  ==============  ===========  ===========
+tt       150.2 kohm      149.6 kohm      3.57 MHz     3.47 MHz
+ss_cold  225.0 kohm      224.3 kohm      3.69 MHz     3.68 MHz
+ss_hot   161.9 kohm      161.4 kohm      2.83 MHz     2.75 MHz
+ff_cold  133.1 kohm      132.4 kohm      4.98 MHz     4.86 MHz
+ff_hot   93.8 kohm       93.3 kohm       3.33 MHz     3.17 MHz
+=======  ==============  ==============  ===========  ===========
+
+The extracted core meets the specification's 1.5 MHz at every corner, with
+its lowest bandwidth at ss_hot. Its peaking is 0.63 dB at ss_cold, 0.13 dB
+at ff_cold and under 0.02 dB elsewhere. The extracted bandwidth is 0.3 to 5%
+above the schematic's. The cause was not isolated. The extraction replaces
+the PDK's default junction areas with the drawn ones and adds the wiring
+capacitance listed above.
+
+Mismatch was not simulated, and the wires were extracted without
+resistance. The receiver's own configuration does not yet take this
+layout, so the rows of the receiver are still judged on the schematic core.
+
+6 Planted fault
+===============
+
+tests/faults/core_pair_drain.patch wires the drain of M2 to d in the
+connection table, as if its line had been copied from M1. The layout stays
+clean in DRC and LVS reports the nets d and x unmatched, so the fault is
+caught by lvs.
