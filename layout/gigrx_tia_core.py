@@ -45,8 +45,9 @@ FORMS = {
 # ----------------------------------------------------------------------------
 # Connections
 # ----------------------------------------------------------------------------
-# MOS terminals g, d, s; resistor heads a, b (netlist order); MIM top and
-# bottom plates. DN and DP are the end dummies, PT and NT the taps.
+# Terminals are g, d and s on a MOS device, heads a and b (in netlist order)
+# on a resistor and top and bottom on a MIM. DN and DP are the end dummies,
+# PT and NT the taps.
 
 CONNECTIONS = {
     "MB1": dict(g="bias",  d="bias", s="vss"),
@@ -94,17 +95,17 @@ SIDES = {
     ("NT", "tap"): "up",
 }
 
-# Tracks and risers of these pairs never lie side by side: a vss track runs
-# between them, because coupling from x to out adds straight to C_D.
+# A vss track and riser run between the two nets of each pair, because
+# coupling from x to out adds straight to C_D.
 SHIELDS = [("x", "out")]
 SHIELD  = "vss"
 
-GAP        = 1.0    # between parts in a row
-SEGMENT_GAP = 0.9   # between resistor segments, clear of the SalBlock space
-MARGIN     = 1.0    # between a row and the nearest track
-PITCH      = 0.9    # Metal4 tracks and Metal3 risers
-TRUNK      = 0.4    # Metal4 track width
-SPUR       = 0.3    # Metal3 spur and riser width
+GAP         = 1.0    # between parts in a row
+SEGMENT_GAP = 0.9    # between resistor segments, clear of the SalBlock space
+MARGIN      = 1.0    # between a row and the nearest track
+PITCH       = 0.9    # Metal4 tracks and Metal3 risers
+TRUNK       = 0.4    # Metal4 track width
+SPUR        = 0.3    # Metal3 spur and riser width
 
 # ----------------------------------------------------------------------------
 # Layers
