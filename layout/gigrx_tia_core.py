@@ -601,7 +601,9 @@ def main(netlist, gds):
     draw_wells(drawing, top, placed, parts, rows)
     draw_ports(drawing, top, track_y, metal4)
     os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
-    drawing.layout.write(gds)
+    options = pya.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    drawing.layout.write(gds, options)
     box = top.dbbox()
     print("%s: %.2f um x %.2f um, %.0f um2" % (gds, box.width(), box.height(), box.area()))
 
