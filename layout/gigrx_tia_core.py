@@ -28,8 +28,7 @@ PORTS = ["in", "vref", "out", "bias", "vdda", "vss"]
 
 FORMS = {
     "MB1": dict(instances=1),
-    "MT":  dict(instances=2),
-    "M6":  dict(instances=1),
+    "MT":  dict(instances=4),
     "M1":  dict(instances=2),
     "M2":  dict(instances=2),
     "M3":  dict(instances=2),
@@ -37,7 +36,7 @@ FORMS = {
     "M5":  dict(instances=1),
     "RB":  dict(segments=8),
     "RE":  dict(segments=1),
-    "RC":  dict(segments=6),
+    "RC":  dict(segments=2),
     "RF":  dict(segments=4, guard=True),
     "R1":  dict(segments=4),
 }
@@ -52,7 +51,6 @@ FORMS = {
 CONNECTIONS = {
     "MB1": dict(g="bias",  d="bias", s="vss"),
     "MT":  dict(g="biasf", d="tail", s="vss"),
-    "M6":  dict(g="biasf", d="out",  s="vss"),
     "M1":  dict(g="in",    d="d",    s="tail"),
     "M2":  dict(g="vref",  d="x",    s="tail"),
     "M3":  dict(g="d",     d="d",    s="vdda"),
@@ -79,12 +77,13 @@ CONNECTIONS = {
 # gate side unless SIDES sends them the other way (up or down).
 
 ROWS = [
-    ("filter",  False, ["PT", "RB", "PT", "CB", "PT"]),
-    ("tail",    False, ["PT", "MT", "PT", "MT", "PT", "M6", "MB1", "PT"]),
+    ("filter",  False, ["PT", "CB", "PT"]),
+    ("tail",    False, ["PT", "MT", "PT", "MT", "PT", "MB1", "PT"]),
+    ("tail",    False, ["PT", "MT", "PT", "MT", "PT"]),
     ("pair",    False, ["PT", "DN", "M1", "M2", "M2", "M1", "DN", "PT"]),
     ("mirror",  True,  ["NT", "DP", "NT", "M3", "NT", "M4", "NT", "M4", "NT", "M3", "NT", "DP",
                         "NT", "M5", "NT"]),
-    ("passive", False, ["PT", "R1", "RE", "RC", "RF", "PT", "CD", "PT"]),
+    ("passive", False, ["PT", "R1", "RE", "RC", "RF", "PT", "CD", "PT", "RB", "PT"]),
 ]
 
 SIDES = {
