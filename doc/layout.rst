@@ -8,9 +8,10 @@ gigrx_tia_core Layout
 The core is drawn by one KLayout script, layout/gigrx_tia_core.py, from the
 PDK's SG13_dev PCells. The script reads every device size from the core's
 netlist (build/xschem/gigrx_tia_core.spice), so a resized schematic is
-redrawn without editing the script. Parts are placed left to right in five
+redrawn without editing the script. Parts are placed left to right in six
 rows from the bounding boxes of their PCells, and each row is centred on the
-widest. The rows are listed below from the bottom up.
+widest. The rows are listed below from the bottom up, with the cut of each
+device for the netlist of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -20,32 +21,36 @@ widest. The rows are listed below from the bottom up.
      - Parts
      - Notes
    * - filter
-     - RB (8 segments), CB
-     - low-pass on the bias of MT and M6
+     - CB
+     - 60 um square MIM
    * - tail
-     - MT (two halves of 8 fingers), M6, MB1
-     - substrate taps between the groups
+     - two quarters of MT, MB1
+     - each quarter holds 8 of the 32 fingers
+   * - tail
+     - two quarters of MT
+     - substrate taps between the quarters
    * - pair
      - dummy, M1, M2, M2, M1, dummy
-     - common centroid, one finger pair per slot
+     - common centroid, 4 fingers of 8 um in each slot
    * - mirror
      - dummy, M3, M4, M4, M3, dummy, M5
-     - flipped, so its gates face the pair; one NWell with a tap between
-       every two devices
+     - flipped, so its gates face the pair; 2 fingers of 9 um in each
+       mirror slot and one NWell with a tap between every two devices
    * - passive
-     - R1 (4 segments), RE (turned), RC (6 segments), RF (4 segments, in
-       a substrate ring), C_D
+     - R1 (4 segments), RE (turned), RC (2 segments), RF (4 segments, in
+       a substrate ring), C_D, RB (8 segments)
      - every head faces the channel below
 
-The layout measures 68.1 um by 119.3 um (8126 um2, the figure
-gigrx_tia_core.area_um2 of the sign-off run in section 5). Figure
-doc/gigrx_tia_core_layout.png shows it. The picture is written from the
-GDS by layout/plot_layout.py and is not drawn by hand.
+The layout measures 87.3 um by 154.7 um (13509 um2, the figure
+gigrx_tia_core.area_um2 of the sign-off run in section 5), of which CB
+takes about 3800 um2. Figure doc/gigrx_tia_core_layout.png shows it. The
+picture is written from the GDS by layout/plot_layout.py and is not drawn
+by hand.
 
 2 Matching
 ==========
 
-M1 and M2 are each cut into two instances of two 10 um fingers and placed
+M1 and M2 are each cut into two instances of half their fingers and placed
 in the order M1 M2 M2 M1, so both devices share one centroid. An NMOS dummy
 of one finger, with every terminal on vss, closes each end of the row. The
 mirror is placed in the same way, M3 M4 M4 M3, with one-finger PMOS dummies
@@ -54,10 +59,11 @@ within the 20 um latch-up distance and stand symmetrically about the
 centre.
 
 RF sits in its own substrate ring, tied to vss, which holds the substrate
-under its whole length at one potential. The tracks of x and out are never adjacent.
-A vss track and a vss riser run between them in every channel where both
-appear, because any coupling from x to out adds directly to C_D. The
-extracted coupling from x to out is 2.0 fF, against about 107 fF for C_D.
+under its whole length at one potential. The tracks of x and out are never
+adjacent. A vss track and a vss riser run between them in every channel
+where both appear, because any coupling from x to out adds directly to C_D.
+The extracted coupling from x to out is 1.6 fF, against about 100 fF for
+C_D.
 
 3 Wiring
 ========
@@ -79,11 +85,11 @@ table below gives the channel of that track.
 ======  =========
 Port    Track in
 ======  =========
-in      channel 3
-vref    channel 3
-out     channel 2
-bias    channel 0
-vdda    channel 4
+in      channel 4
+vref    channel 4
+out     channel 4
+bias    channel 2
+vdda    channel 5
 vss     channel 0
 ======  =========
 
@@ -119,8 +125,8 @@ Check    Result
 =======  =================================================================
 drc      no violation in the PDK's KLayout deck (density and antenna
          rules not run)
-lvs      15 devices and 6 ports match
-pex      290.6 fF of wiring capacitance, capacitance only
+lvs      14 devices and 6 ports match
+pex      371.7 fF of wiring capacitance, capacitance only
 faults   core_pair_drain caught by lvs
 =======  =================================================================
 
@@ -130,12 +136,12 @@ build/extracted/gigrx_tia_core.spice, is given below.
 ======  ========
 Net     Wiring
 ======  ========
-in      25.5 fF
-d       39.4 fF
-x       36.7 fF
-out     38.3 fF
-tail    22.3 fF
-se      9.7 fF
+in      37.2 fF
+d       65.7 fF
+x       43.0 fF
+out     27.6 fF
+tail    46.6 fF
+se      12.9 fF
 ======  ========
 
 The core_ac bench drives the core alone: the 5 pF photodiode with 100 ohm in
@@ -150,16 +156,16 @@ schematic once the core was drawn. Both are listed below.
 =======  ==============  ==============  ===========  ===========
 Corner   Zt extracted    Zt schematic    BW extr.     BW schem.
 =======  ==============  ==============  ===========  ===========
-tt       150.2 kohm      149.6 kohm      3.57 MHz     3.47 MHz
-ss_cold  225.0 kohm      224.3 kohm      3.69 MHz     3.68 MHz
-ss_hot   161.9 kohm      161.4 kohm      2.83 MHz     2.75 MHz
-ff_cold  133.1 kohm      132.4 kohm      4.98 MHz     4.86 MHz
-ff_hot   93.8 kohm       93.3 kohm       3.33 MHz     3.17 MHz
+tt       154.9 kohm      154.4 kohm      5.67 MHz     5.52 MHz
+ss_cold  228.9 kohm      228.3 kohm      5.55 MHz     5.52 MHz
+ss_hot   167.6 kohm      167.1 kohm      4.36 MHz     4.23 MHz
+ff_cold  136.7 kohm      136.0 kohm      8.07 MHz     7.97 MHz
+ff_hot   99.3 kohm       98.8 kohm       5.85 MHz     5.58 MHz
 =======  ==============  ==============  ===========  ===========
 
 The extracted core meets the specification's 1.5 MHz at every corner, with
-its lowest bandwidth at ss_hot. Its peaking is 0.63 dB at ss_cold, 0.13 dB
-at ff_cold and under 0.02 dB elsewhere. The extracted bandwidth is 0.3 to 5%
+its lowest bandwidth at ss_hot. Its peaking is 0.35 dB at ss_cold, 0.11 dB
+at ff_cold and under 0.01 dB elsewhere. The extracted bandwidth is 0.5 to 5%
 above the schematic's. The cause was not isolated. The extraction replaces
 the PDK's default junction areas with the drawn ones and adds the wiring
 capacitance listed above.
