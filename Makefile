@@ -26,7 +26,7 @@ all: build
 	signoff sim $(CONFIG) prbs --corner tt
 	signoff sim $(CONFIG) tia_ac --corner tt
 
-build: netlists $(SEQUENCER) $(SEQ_PROBE)
+build: netlists layout $(SEQUENCER) $(SEQ_PROBE)
 
 netlists: $(NETLISTS)
 

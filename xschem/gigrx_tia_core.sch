@@ -9,6 +9,7 @@ V {}
 S {}
 E {}
 T {Junction areas: as, ad, ps and pd are left at zero, so the PDK's MOS subcircuit computes them from w and ng.} 0 -480 0 0 0.25 0.25 {}
+T {The core is drawn by layout/gigrx_tia_core.py, so its wire loads come from the extraction and none is drawn here.} 0 -455 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=vref}
 C {opin.sym} -200 80 0 0 {name=p3 lab=out}
@@ -26,7 +27,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=bias}
 C {lab_pin.sym} 220 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 180 0 2 1 {name=l3 lab=bias}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
-T {bias diode, 2 uA from the bias cell; 2 um fingers as MT and M6} 240 40 0 0 0.18 0.18 {}
+T {bias diode, 2 uA from the bias cell; 2 um fingers as MT} 240 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 620 0 0 0 {name=RB
 w=1e-6
 l=200e-6
@@ -37,7 +38,7 @@ body=vss
 b=0}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=bias}
 C {lab_pin.sym} 620 30 0 0 {name=l6 lab=biasf}
-T {bias filter 296 kohm: the bias noise would reach out through M6} 660 40 0 0 0.18 0.18 {}
+T {bias filter 296 kohm: the bias noise would reach the pair through MT} 660 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CB
 w=60e-6
 l=60e-6
