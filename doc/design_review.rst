@@ -140,3 +140,104 @@ Two more cases came from a second reading of the plan.
        pattern, and TEST high at reset release starts a run.
      - seq_channel starts from the supply ramp with TEST high at reset
        release (yes, at every corner)
+
+3 Review of the level plan
+==========================
+
+The level plan of the TIA (gigrx Level Plan of the TIA) changed the
+receiver after the first reading. The photocurrent is drawn out of pd, the
+delay device is a PMOS with RE to vdda and RC from out to vss, VREF is one
+diode behind an rhigh and MIM filter, the tail runs at 32 uA and the replica
+carries an rhigh and MIM low-pass on thr. The plan was read against the
+specification for headroom, range, stability, start-up, noise at the
+decision point, threshold placement and power, and every case was shown by
+a short run on the schematic netlists of commit 3d47e25.
+
+The project's benches were run with ``signoff sim signoff/gigrx.toml BENCH
+--corner CORNER`` at the five corners. The replica_loop figures were taken
+with the loop probed at the replica's out, ahead of its output filter, with
+the slicer's 30 fF on thr. The committed bench probes after the filter, so
+its figures were not used. Four short decks outside the project gave the
+rest. They are a 150 us dark transient from the supply ramp (start-up), an
+operating point of the slicer and replica at 0, 1 and 1.5 uA, the AC
+response at 1 and 1.5 uA, and the tia_loop bench with 1.5 uA in place of
+1 uA. A prbs run with the pattern moved to 65 us and a replica with half
+its RT were run the same way. No row of the project holds these decks.
+
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by (exists)
+   * - L1
+     - The threshold has not settled when the pattern starts 20 us after
+       the supply ramp at ss_cold. At 25 us, thr - out is 20.3 mV short of
+       its final 111.4 mV (8.3 mV at 30 us), because the RT and CT low-pass
+       settles with about 5.5 us there. The first run of seven ones comes
+       out 0.024 UI long, against 0.006 UI when the pattern starts at
+       65 us. The reference filter settles with 3.8 us at ss_cold, above
+       the plan's 2 us, but it is within 1.5 mV at 25 us and moves out and
+       thr together.
+     - medium
+     - RT and CT stay, because half the RT settles to 1.8 mV at 25 us but
+       raises the noise to 1.51 nA at ss devices with best-case passives at
+       85 C and 1.08 V. Proposed: the receiver is declared ready 35 us after
+       the ramp (thr within 1.3 mV at ss_cold), and the prbs and
+       seq_channel benches and the sequencer's INJ hold leave that much
+       dark.
+     - prbs duty row at ss_cold (yes, 0.024 UI, met); a row on the
+       threshold's settling (no)
+   * - L2
+     - The 32 uA tail raises the idle supply to 62.6 uA and 75.2 uW at tt,
+       against the specification's 60 uW. The stretch row misses at tt, and
+       the power spans 62.2 to 90.3 uW over the corners. The core takes 37.7 uA of the total and
+       the replica 10.4 uA.
+     - low
+     - None. The noise row binds, since the pair's noise follows its tail
+       current and the noise reaches 1.46 nA at ss devices with best-case
+       passives at 85 C. The stretch stays listed as missed.
+     - idle power_w stretch row (yes, missed)
+   * - L3
+     - tia_ac takes its AC figures in the dark only and its headroom at 0
+       and 1 uA, while the plan's range reaches 1.5 uA, where the figures
+       move. At ff_cold the peaking is 0.0001 dB dark and 0.31 dB at
+       1.5 uA, and the least core margin at ss_cold is 56 mV (M5 at 1.5 uA)
+       against the row's 60 mV. The replica's tail (54 mV at ss_cold) and
+       the slicer's input device on out (54 mV at ss_cold and 1.5 uA) are
+       in no row.
+     - low
+     - Proposed: tia_ac reports the worst of 0, 1 and 1.5 uA for its AC
+       figures and headroom, and headroom_v takes in the replica's tail and
+       the slicer's input pair.
+     - tia_ac rows (yes, dark only); headroom_v (yes, core at 0 and 1 uA)
+
+The cases below hold at the five corners, dark and at 1.5 uA.
+
+* Every saturated device of the core keeps at least 56 mV above its
+  saturation voltage (M5 at ss_cold, 1.5 uA), and both tails keep at least
+  54 mV.
+* RF spans 106.7 to 236.7 kohm (0.66 to 1.45 of its 162.8 kohm at tt). The
+  transimpedance is 98.9 to 228.3 kohm, the bandwidth at least 4.25 MHz
+  (ss_hot, dark) and the peaking at most 0.31 dB, dark and lit.
+* The loop gain is 18 to 38, well above the plan's first estimate. The core
+  keeps a phase margin of at least 59.9 deg (ff_cold, 1.5 uA) and the
+  replica at least 61.7 deg (ff_cold).
+* The delay stage never starves. I5 is at least 5.2 uA in the dark and
+  rises with light.
+* The first-stage gap stays within -13 to +105 mV, the pair imbalance
+  within 5.5 uA and the systematic offset within 21 mV.
+* Every corner reaches the same operating point from the supply ramp as
+  from an operating-point analysis.
+* The noise at the decision point is 1.00 nA at tt and at most 1.38 nA
+  (ff_hot). The 1.0 nA stretch misses at tt by 0.3%.
+* The threshold sits at 0.488 to 0.508 of the 1 uA swing.
+* The channel decodes without error at every corner, with a pulse-width
+  error of at most 0.024 UI, and at most 0.031 UI over 10 mismatch samples
+  a corner.
+* The bandwidth gain is 1.42 at tt.
