@@ -180,7 +180,7 @@ The findings are listed below.
        the supply ramp at ss_cold. At 25 us, thr - out is 20.3 mV short of
        its final 111.4 mV (8.3 mV at 30 us), because the RT and CT low-pass
        settles with about 5.5 us there. The first run of seven ones comes
-       out 0.024 UI long, against 0.006 UI when the pattern starts at
+       out 0.024 UI too long, against an error of 0.006 UI when the pattern starts at
        65 us. The reference filter settles with 3.8 us at ss_cold, above
        the plan's 2 us, but it is within 1.5 mV at 25 us and moves out and
        thr together.
@@ -196,8 +196,8 @@ The findings are listed below.
    * - L2
      - The 32 uA tail raises the idle supply to 62.6 uA and 75.2 uW at tt,
        against the specification's 60 uW. The stretch row misses at tt, and
-       the power spans 62.2 to 90.3 uW over the corners. The core takes 37.7 uA of the total and
-       the replica 10.4 uA.
+       the power spans 62.2 to 90.3 uW over the corners. The core takes
+       37.7 uA of the total and the replica 10.4 uA.
      - low
      - None. The noise row binds, since the pair's noise follows its tail
        current and the noise reaches 1.46 nA at ss devices with best-case
