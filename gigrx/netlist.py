@@ -72,3 +72,76 @@ def chain_segment(text, subckt, model, start, end):
     if len(ends) != 1:
         raise BenchError(f"{subckt} holds {len(ends)} {model} chains from {start} to {end}, not one")
     return ends[0]
+
+
+# ----------------------------------------------------------------------------
+# Roles of the core's devices
+# ----------------------------------------------------------------------------
+# Each device of gigrx_tia_core is named by the schematic instance that it
+# belongs to, found from its model and nets, so that an extraction, whose
+# devices are renumbered and whose resistors are cut into segments, reads
+# like the schematic. MOS devices are matched by gate and by the pair of
+# drain and source nets, because the extraction may swap the two.
+
+MOS_ROLES = (
+    # role   model           gate     drain and source
+    ("xmb1", "sg13_lv_nmos", "bias",  {"bias", "vss"}),
+    ("xmt",  "sg13_lv_nmos", "biasf", {"tail", "vss"}),
+    ("xm1",  "sg13_lv_nmos", "in",    {"d", "tail"}),
+    ("xm2",  "sg13_lv_nmos", "vref",  {"x", "tail"}),
+    ("xm3",  "sg13_lv_pmos", "d",     {"d", "vdda"}),
+    ("xm4",  "sg13_lv_pmos", "d",     {"x", "vdda"}),
+    ("xm5",  "sg13_lv_pmos", "x",     {"out", "se"}),
+)
+
+CHAIN_ROLES = (
+    # role   model       from     to
+    ("xrf",  "rhigh",    "out",   "in"),
+    ("xrc",  "rhigh",    "out",   "vss"),
+    ("xre",  "rhigh",    "vdda",  "se"),
+    ("xrb",  "rhigh",    "bias",  "biasf"),
+    ("xr1",  "rppd",     "d",     "x"),
+    ("xcd",  "cap_cmim", "x",     "out"),
+    ("xcb",  "cap_cmim", "biasf", "vss"),
+)
+
+
+def chain_members(text, subckt, model, start, end):
+    """Every segment of the one chain of model from net start to net end."""
+    first = chain_segment(text, subckt, model, start, end)
+    instances = {name: terminals[:2] for name, terminals, kind in subckt_instances(text, subckt) if kind == model.lower()}
+    members, node = [first], [n for n in instances[first] if n != start.lower()][0]
+    while node != end.lower():
+        onward = [name for name, pair in instances.items() if node in pair and name not in members]
+        members.append(onward[0])
+        node = [n for n in instances[onward[0]] if n != node][0]
+    return members
+
+
+def core_roles(text, subckt="gigrx_tia_core"):
+    """Schematic role (xm1, xrf, ...) of every device in the core, by instance name.
+
+    Devices whose terminals all sit on one net are end dummies and take the
+    role 'dummy'. A device that matches no role, or a role that no device
+    takes, fails.
+    """
+    instances = subckt_instances(text, subckt)
+    roles = {}
+    for role, model, start, end in CHAIN_ROLES:
+        for name in chain_members(text, subckt, model, start, end):
+            roles[name] = role
+    for name, terminals, model in instances:
+        if name in roles:
+            continue
+        if model.startswith("sg13_lv_") and len(set(terminals[:3])) == 1:
+            roles[name] = "dummy"
+            continue
+        found = [role for role, kind, gate, channel in MOS_ROLES
+                 if kind == model and len(terminals) >= 3 and terminals[1] == gate and {terminals[0], terminals[2]} == channel]
+        if len(found) != 1:
+            raise BenchError(f"{subckt}: device {name} ({model} on {' '.join(terminals)}) takes no core role")
+        roles[name] = found[0]
+    missing = {role for role, *_ in MOS_ROLES + CHAIN_ROLES} - set(roles.values())
+    if missing:
+        raise BenchError(f"{subckt}: no device takes the role {', '.join(sorted(missing))}")
+    return roles

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, netlist, spice
 from .spice import BenchError
 
 BAND_HZ       = (1e3, 2e6)
@@ -39,6 +39,7 @@ RULES = (
     ("xrx.xcore.xmpb",         "delay"),
     ("xrx.xcore.xrp",          "delay"),
     ("xrx.xcore.xcp",          "delay"),
+    ("xrx.xcore.dummy",        "pair"),
     ("xrx.xref",               "reference"),
     ("xrx.xbias.xmn[4567]",    "half_peak"),
     ("xrx.xcore.xmt",          "bias"),
@@ -145,7 +146,24 @@ def read_raw(path):
 # Contributions
 # ----------------------------------------------------------------------------
 
-def device_spectra(names, columns):
+CORE_PATH = "xrx.xcore"
+
+
+def named_by_role(path, roles, core=CORE_PATH):
+    """A core device's path with its schematic role put in as the instance above it."""
+    parts = path.lower().split(".")
+    depth = len(core.split("."))
+    if ".".join(parts[:depth]) != core or len(parts) <= depth:
+        return path
+    # elements that are no instance (the sign-off's tie resistors on floating
+    # nets of an extraction) keep their path; every instance has a role
+    role = roles.get(parts[depth])
+    if role is None or role == parts[depth]:
+        return path
+    return ".".join(parts[:depth] + [role] + parts[depth:])
+
+
+def device_spectra(names, columns, roles=None):
     """Frequency, input gain and each device's output density.
 
     ngspice keeps a device's total under its own name and each of its noise
@@ -171,7 +189,8 @@ def device_spectra(names, columns):
             continue
         if any(name[:n] in index for n in range(len("onoise_") + 1, len(name)) if name[n] == "_"):
             continue
-        devices[instance_path(name)] = columns[:, k]
+        path = instance_path(name)
+        devices[named_by_role(path, roles) if roles else path] = columns[:, k]
     if not devices:
         raise BenchError("the noise plot holds no device contributions; run .noise with a summary count of 1")
 
@@ -183,9 +202,9 @@ def device_spectra(names, columns):
     return frequency, gain, devices
 
 
-def budget(names, columns, band=BAND_HZ):
+def budget(names, columns, band=BAND_HZ, roles=None):
     """Input-referred rms current of each group and of each device over band."""
-    frequency, gain, devices = device_spectra(names, columns)
+    frequency, gain, devices = device_spectra(names, columns, roles)
     per_device = {path: measure.rms_in_band(frequency, density * gain, *band)
                   for path, density in devices.items()}
     groups = {group: 0.0 for group in TITLES}
@@ -196,15 +215,29 @@ def budget(names, columns, band=BAND_HZ):
     return groups, total, per_device
 
 
-def resistor_ratio(names, columns, path, resistance, temperature_c):
-    """A resistor's input-referred density at the lowest frequency against sqrt(4kT/R)."""
+def resistor_ratio(names, columns, path, resistance, temperature_c, roles=None):
+    """A resistor's input-referred density at the lowest frequency against sqrt(4kT/R).
+
+    A resistor drawn as segments in series is taken whole, its segments'
+    densities added as powers.
+    """
     resistance = measure.positive_number("resistance", resistance)
     kelvin = measure.finite_number("temperature", temperature_c) + 273.15
-    frequency, gain, devices = device_spectra(names, columns)
+    frequency, gain, devices = device_spectra(names, columns, roles)
     found = [name for name in devices if name == path or name.startswith(path + ".")]
-    if len(found) != 1:
-        raise BenchError(f"the noise plot holds {len(found)} devices under {path}, not one")
-    return float(devices[found[0]][0] * gain[0] / math.sqrt(4 * BOLTZMANN * kelvin / resistance))
+    if not found:
+        raise BenchError(f"the noise plot holds no device under {path}")
+    density = math.sqrt(sum(float(devices[name][0]) ** 2 for name in found))
+    return density * float(gain[0]) / math.sqrt(4 * BOLTZMANN * kelvin / resistance)
+
+
+def core_roles_of(cells_path):
+    """Roles of the core's devices from the netlist that a run simulated."""
+    cells_path = Path(cells_path)
+    if not cells_path.is_file():
+        raise BenchError(f"{cells_path} does not exist")
+    roles = netlist.core_roles(cells_path.read_text(errors="replace"))
+    return {name.lower(): role for name, role in roles.items()}
 
 
 def spectra(path):
@@ -225,19 +258,20 @@ def in_folder(name):
     return path
 
 
-def bench_figures(spectra_path, log_path, temperature_c):
+def bench_figures(spectra_path, log_path, temperature_c, cells_path):
     """Grouped budget and the RF check of one tia_noise run."""
     names, columns = spectra(spectra_path)
+    roles = core_roles_of(cells_path)
     if not Path(log_path).is_file():
         raise BenchError(f"{log_path} does not exist")
     logged = spice.read_figures(Path(log_path).read_text(errors="replace"))
     if "rf_ohm" not in logged:
         raise BenchError(f"{log_path} holds no rf_ohm figure")
 
-    groups, total, _ = budget(names, columns)
+    groups, total, _ = budget(names, columns, roles=roles)
     # RF's noise current also enters the output node, where the delay stage's
     # output resistance adds to it, so the ratio sits a few percent above one.
-    ratio = resistor_ratio(names, columns, "xrx.xcore.xrf", logged["rf_ohm"], temperature_c)
+    ratio = resistor_ratio(names, columns, "xrx.xcore.xrf", logged["rf_ohm"], temperature_c, roles)
     if not RF_RATIO[0] <= ratio <= RF_RATIO[1]:
         raise BenchError(f"RF's noise is {ratio:.3f} times sqrt(4kT/R) at the lowest frequency; "
                          "the resistor model's noise is not being simulated")
@@ -262,7 +296,7 @@ def table(folders, devices=0):
     for folder in folders:
         folder = Path(folder)
         for point, name in POINTS:
-            groups, total, per_device = budget(*spectra(folder / name))
+            groups, total, per_device = budget(*spectra(folder / name), roles=core_roles_of(folder / "cells.spice"))
             heads.append(f"{folder.name} {point}")
             budgets.append(dict(groups, total=total))
             largest.append(sorted(per_device.items(), key=lambda item: -item[1])[:devices])
@@ -287,6 +321,7 @@ def main():
     bench = commands.add_parser("bench", help="figures of one tia_noise run; relative paths are taken in $SIGNOFF_DIR")
     bench.add_argument("--spectra", default="noise_decision.raw")
     bench.add_argument("--log", default="run.log")
+    bench.add_argument("--cells", default="cells.spice", help="the netlist that the run simulated")
     bench.add_argument("--temp", type=float, help="degrees C; default $SIGNOFF_TEMP")
     report = commands.add_parser("table", help="budget table of several tia_noise run folders")
     report.add_argument("folders", nargs="+", type=Path)
@@ -302,7 +337,8 @@ def main():
             temperature = float(os.environ["SIGNOFF_TEMP"])
         except (KeyError, ValueError):
             raise BenchError("no temperature: give --temp or set SIGNOFF_TEMP") from None
-    spice.print_figures(bench_figures(in_folder(options.spectra), in_folder(options.log), temperature))
+    spice.print_figures(bench_figures(in_folder(options.spectra), in_folder(options.log), temperature,
+                                      in_folder(options.cells)))
 
 
 if __name__ == "__main__":

@@ -72,3 +72,34 @@ def test_missing_chain_fails():
 def test_missing_subckt_fails():
     with pytest.raises(BenchError, match="no subcircuit"):
         netlist.find_device("* nothing here\n", CORE, "cap_cmim", ["x", "out"])
+
+
+# ----------------------------------------------------------------------------
+# Roles of the core's devices
+# ----------------------------------------------------------------------------
+
+CORE_SCHEMATIC = (CASES / "noise_core_schematic.spice").read_text()
+CORE_EXTRACTED = (CASES / "noise_core_extracted.spice").read_text()
+
+
+def test_roles_of_the_schematic_are_its_names():
+    roles = netlist.core_roles(CORE_SCHEMATIC)
+    assert {name.lower(): role for name, role in roles.items()} == {name.lower(): name.lower() for name in roles}
+
+
+def test_roles_of_an_extraction():
+    roles = netlist.core_roles(CORE_EXTRACTED)
+    assert [roles[name] for name in ("X3", "X4", "X7", "X11", "X12", "X13", "X15", "X16", "X17")] == [
+        "xrf", "xrf", "xm1", "xr1", "xr1", "xm5", "xrc", "xcd", "dummy"]
+
+
+def test_device_without_a_role_fails():
+    stray = CORE_EXTRACTED.replace("X17 vss vss vss vss", "X17 out vref vss vss")
+    with pytest.raises(BenchError, match="X17 .*no core role"):
+        netlist.core_roles(stray)
+
+
+def test_missing_role_fails():
+    without = CORE_EXTRACTED.replace("X8 x vref tail vss sg13_lv_nmos w=8u l=2u\n", "")
+    with pytest.raises(BenchError, match="role xm2"):
+        netlist.core_roles(without)

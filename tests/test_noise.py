@@ -136,9 +136,11 @@ def test_integrated_plot_refused(tmp_path):
 # Bench command
 # ----------------------------------------------------------------------------
 
-def bench(tmp_path, log_text, spectra="noise_known.raw"):
+def bench(tmp_path, log_text, spectra="noise_known.raw", cells="noise_core_schematic.spice"):
     (tmp_path / "noise_decision.raw").write_text((CASES / spectra).read_text())
     (tmp_path / "run.log").write_text(log_text)
+    if cells:
+        (tmp_path / "cells.spice").write_text((CASES / cells).read_text())
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP=str(ROOM))
     return subprocess.run([sys.executable, "-m", "gigrx.noise", "bench"], capture_output=True, text=True,
                           env=environment, cwd=ROOT)
@@ -151,6 +153,31 @@ def test_bench_prints_the_budget(tmp_path):
     assert figures["rf_noise_ratio"] == pytest.approx(1.0, rel=1e-5)
     assert figures["budget_rf_a"] == pytest.approx(3e-13 * math.sqrt(BAND), rel=1e-5)
     assert figures["budget_total_a"] == pytest.approx(math.sqrt(51) * 1e-13 * math.sqrt(BAND), rel=1e-5)
+
+
+def test_bench_reads_an_extracted_core_by_role(tmp_path):
+    done = bench(tmp_path, f"rf_ohm = {RF_OHM:.9g}\n", spectra="noise_extracted.raw", cells="noise_core_extracted.spice")
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    assert figures["rf_noise_ratio"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["budget_rf_a"] == pytest.approx(3e-13 * math.sqrt(BAND), rel=1e-5)
+    assert figures["budget_pair_a"] == pytest.approx(4e-13 * math.sqrt(BAND), rel=1e-5)
+    assert figures["budget_total_a"] == pytest.approx(math.sqrt(51) * 1e-13 * math.sqrt(BAND), rel=1e-5)
+
+
+@pytest.mark.parametrize("cells", ["noise_core_schematic.spice", None])
+def test_bench_fails_when_the_core_names_do_not_match(tmp_path, cells):
+    # extracted spectra against the schematic netlist, or no netlist at all
+    done = bench(tmp_path, f"rf_ohm = {RF_OHM:.9g}\n", spectra="noise_extracted.raw", cells=cells)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_role_goes_in_above_an_extracted_device():
+    roles = {"x3": "xrf", "xm1": "xm1"}
+    assert noise.named_by_role("xrx.xcore.x3.nr1", roles) == "xrx.xcore.xrf.x3.nr1"
+    assert noise.named_by_role("xrx.xcore.xm1.nsg13_lv_nmos", roles) == "xrx.xcore.xm1.nsg13_lv_nmos"
+    assert noise.named_by_role("xrx.xrep.x3.nr1", roles) == "xrx.xrep.x3.nr1"
+    assert noise.named_by_role("xrx.xcore.rfloat0", roles) == "xrx.xcore.rfloat0"
 
 
 @pytest.mark.parametrize("log_text", ["in_rms_a = 3.6e-09\n", f"rf_ohm = {4 * RF_OHM:.9g}\n", "rf_ohm = garbled\n"])
@@ -170,6 +197,7 @@ def test_table_lists_every_group(tmp_path):
         folder.mkdir()
         for name in ("noise_decision.raw", "noise_out.raw"):
             (folder / name).write_text((CASES / "noise_known.raw").read_text())
+        (folder / "cells.spice").write_text((CASES / "noise_core_schematic.spice").read_text())
     text = noise.table([tmp_path / "tt", tmp_path / "ff_hot"])
     assert "tt decision" in text and "ff_hot out" in text
     rf_row = next(line for line in text.split("\n") if line.startswith("RF "))

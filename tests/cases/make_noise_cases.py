@@ -49,9 +49,29 @@ def raw(table, plot="Noise Spectral Density Curves"):
     return "\n".join(lines) + "\n"
 
 
+# the same spectra with the core's devices named as in the layout extraction
+# (tests/cases/noise_core_extracted.spice), RF in two segments of equal noise
+EXTRACTED = {"onoise_n.xrx.xcore.xrf.nr1": ("onoise_n.xrx.xcore.x3.nr1", "onoise_n.xrx.xcore.x4.nr1"),
+             "onoise_n.xrx.xcore.xm1.nsg13_lv_nmos": ("onoise_n.xrx.xcore.x7.nsg13_lv_nmos",)}
+
+
+def extracted(table):
+    renamed = {}
+    for name, values in table.items():
+        base = next((key for key in EXTRACTED if name == key or (name.startswith(key + "_") and key != name)), None)
+        if base is None:
+            renamed[name] = values
+            continue
+        parts = EXTRACTED[base]
+        for part in parts:
+            renamed[part + name[len(base):]] = [value / math.sqrt(len(parts)) for value in values]
+    return renamed
+
+
 def main():
     table = columns()
     (HERE / "noise_known.raw").write_text(raw(table))
+    (HERE / "noise_extracted.raw").write_text(raw(extracted(table)))
 
     (HERE / "noise_missing_column.raw").write_text(raw({k: v for k, v in table.items() if k != "inoise_spectrum"}))
 
