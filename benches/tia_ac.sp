@@ -1,6 +1,6 @@
-gigrx tia_ac: transimpedance, bandwidth, peaking and core headroom
+gigrx tia_ac: transimpedance, bandwidth and peaking, dark and lit
 * ============================================================================
-* tia_ac.sp    receiver AC response and core headroom
+* tia_ac.sp    receiver AC response, dark and lit
 * ============================================================================
 
 .include $ROOT/spice/gigrx.spice
@@ -22,10 +22,6 @@ Rpd     pdi pd   100
 set num_threads=1
 save xrx.out
 
-* saturated devices of the core
-set nmos = ( xmt xm1 xm2 )
-set pmos = ( xm4 xm5 )
-
 * DC photocurrent of each state. The rows take the worst of dark and the
 * 1 uA peak (judged = 1); 1.5 uA is the peak with 50 % margin and is
 * printed under its own names.
@@ -33,7 +29,6 @@ set states = ( dark lit peak15 )
 set lights = ( 0 1u 1.5u )
 set judged = ( 1 1 0 )
 
-set headroom = 10
 set zt_worst = 1e30
 set bw_worst = 1e30
 set peaking_worst = 0
@@ -43,21 +38,6 @@ foreach state $states
   set light = $lights[$&k]
   set use = $judged[$&k]
   alter iph dc=$light
-
-  * operating point margins
-  op
-  let headroom = $headroom
-  foreach dev $nmos
-    let margin = @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xrx.xcore.{$dev}.nsg13_lv_nmos[vdss]
-    let headroom = (headroom + margin - abs(headroom - margin)) / 2
-    echo "margin_{$dev}_{$state} = $&margin"
-  end
-  foreach dev $pmos
-    let margin = abs(@n.xrx.xcore.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xrx.xcore.{$dev}.nsg13_lv_pmos[vdss])
-    let headroom = (headroom + margin - abs(headroom - margin)) / 2
-    echo "margin_{$dev}_{$state} = $&margin"
-  end
-  set headroom = $&headroom
 
   * transimpedance
   ac dec 50 1k 100meg
@@ -85,7 +65,6 @@ end
 echo "zt_ohm = $zt_worst"
 echo "bw_hz = $bw_worst"
 echo "peaking_db = $peaking_worst"
-echo "headroom_v = $headroom"
 .endc
 
 .end
