@@ -5,7 +5,7 @@ gigrx prbs: 64 bits of PRBS7 at 2 Mb/s through the whole channel
 
 .include $ROOT/spice/gigrx.spice
 
-* supplies ramp up with the bias, then 20 us of dark
+* supplies ramp up with the bias, then 35 us of dark
 Vdda    vdda  0  pwl(0 0 5u {vdd})
 Vddd    vddd  0  pwl(0 0 5u {vddd})
 Ibias   0 ibias  pwl(0 0 5u 2u)
@@ -23,7 +23,7 @@ Rpd     pdi pd   100
 set num_threads=1
 save rx xrx.out
 
-tran 5n 75.5u 0 5n
+tran 5n 90.5u 0 5n
 wrdata prbs_rx.txt v(rx)
 wrdata prbs_out.txt v(xrx.out)
 .endc

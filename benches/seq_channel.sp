@@ -30,7 +30,8 @@ Xrx pd ibias test inj rx vdda vddd vss gigrx
 * ----------------------------------------------------------------------------
 
 * test follows the supply ramp and is high when rst_n is released, so the
-* run starts at reset release and its 20 us hold covers the reference filter.
+* run starts at reset release and its 35 us hold covers the reference and
+* threshold filters at ss_cold.
 Vclk   clk    0    PULSE(0 {vddd} 0 2n 2n 29.25n 62.5n)
 Vrst   rst_n  0    PWL(0 0 5u 0 5.002u {vddd})
 Vtest  test_src 0  PWL(0 0 5u {vddd})
@@ -68,28 +69,28 @@ Crx    rx     0    5f
 set num_threads=1
 save v(vddd) v(inj) v(rx) v(pass) v(done) v(err5) v(err4) v(err3) v(err2) v(err1) v(err0)
 save v(chk5) v(chk4) v(chk3) v(chk2) v(chk1) v(chk0)
-tran 10n 45u
+tran 10n 60u
 
 * edges of the pattern for the latency
 set wr_singlescale
 set wr_vecnames
 wrdata seq_edges.txt v(inj) v(rx)
 
-meas tran level_vddd find v(vddd)  at=44.9u
-meas tran level_pass find v(pass)  at=44.9u
-meas tran level_done find v(done)  at=44.9u
-meas tran level_err5 find v(err5)  at=44.9u
-meas tran level_err4 find v(err4)  at=44.9u
-meas tran level_err3 find v(err3)  at=44.9u
-meas tran level_err2 find v(err2)  at=44.9u
-meas tran level_err1 find v(err1)  at=44.9u
-meas tran level_err0 find v(err0)  at=44.9u
-meas tran level_chk5 find v(chk5)  at=44.9u
-meas tran level_chk4 find v(chk4)  at=44.9u
-meas tran level_chk3 find v(chk3)  at=44.9u
-meas tran level_chk2 find v(chk2)  at=44.9u
-meas tran level_chk1 find v(chk1)  at=44.9u
-meas tran level_chk0 find v(chk0)  at=44.9u
+meas tran level_vddd find v(vddd)  at=59.9u
+meas tran level_pass find v(pass)  at=59.9u
+meas tran level_done find v(done)  at=59.9u
+meas tran level_err5 find v(err5)  at=59.9u
+meas tran level_err4 find v(err4)  at=59.9u
+meas tran level_err3 find v(err3)  at=59.9u
+meas tran level_err2 find v(err2)  at=59.9u
+meas tran level_err1 find v(err1)  at=59.9u
+meas tran level_err0 find v(err0)  at=59.9u
+meas tran level_chk5 find v(chk5)  at=59.9u
+meas tran level_chk4 find v(chk4)  at=59.9u
+meas tran level_chk3 find v(chk3)  at=59.9u
+meas tran level_chk2 find v(chk2)  at=59.9u
+meas tran level_chk1 find v(chk1)  at=59.9u
+meas tran level_chk0 find v(chk0)  at=59.9u
 
 let half     = level_vddd / 2
 let pass_bit = level_pass gt half

@@ -6,14 +6,14 @@ import argparse
 from pathlib import Path
 
 BITS        = 64
-START_S     = 25e-6
+START_S     = 40e-6
 UI_S        = 500e-9
 EDGE_S      = 20e-9
 PEAK_A      = 1e-6
 OUTPUT      = Path("benches/prbs_source.inc")
 
 # slow ramp after the pattern, up to the peak and back, for the threshold
-RAMP_START_S = 58e-6
+RAMP_START_S = 73e-6
 RAMP_S       = 8e-6
 RAMP_HOLD_S  = 1e-6
 

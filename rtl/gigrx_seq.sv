@@ -20,7 +20,7 @@ module gigrx_seq #(
 );
 
     localparam int          CLOCKS_PER_BIT = 8;
-    localparam int          HOLD_BITS      = 40;
+    localparam int          HOLD_BITS      = 70;
     localparam int          HOLD_CLOCKS    = HOLD_BITS * CLOCKS_PER_BIT;
     localparam int          PATTERN_BITS   = 32;
     localparam logic [31:0] PATTERN        = 32'hAF82_6CBA;
@@ -33,7 +33,7 @@ module gigrx_seq #(
     } state_t;
 
     state_t             state;
-    logic [8:0]         count;
+    logic [9:0]         count;
     logic [5:0]         checked;
     logic [LATENCY:0]   sent;
     logic [LATENCY:0]   strobe;
@@ -88,16 +88,16 @@ module gigrx_seq #(
                     count <= '0;
                 end
                 HOLD: begin
-                    if (count == 9'(HOLD_CLOCKS - 1)) begin
+                    if (count == 10'(HOLD_CLOCKS - 1)) begin
                         state <= SEND;
                         count <= '0;
                         inj   <= PATTERN[PATTERN_BITS - 1];
                     end else begin
-                        count <= count + 9'd1;
+                        count <= count + 10'd1;
                     end
                 end
                 SEND: begin
-                    count <= count + 9'd1;
+                    count <= count + 10'd1;
                     if (bit_last && bit_index == 5'(PATTERN_BITS - 1)) begin
                         state <= DRAIN;
                         inj   <= 1'b0;

@@ -15,7 +15,7 @@ from gigrx.spice import BenchError
 
 CASES  = Path(__file__).parent / "cases"
 ROOT   = Path(__file__).parent.parent
-START  = 25e-6
+START  = 40e-6
 UI     = 500e-9
 VDDD   = 1.2
 SENT   = prbs.prbs7(64)
@@ -116,7 +116,7 @@ def write_rx(path, time, voltage, header=True):
 
 def command(path, tmp_path, *more):
     environment = dict(os.environ, SIGNOFF_VDDD=str(VDDD), SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "gigrx.decode", str(path), "--start", "25e-6", "--ui", "500e-9", "--bits", "64",
+    return subprocess.run([sys.executable, "-m", "gigrx.decode", str(path), "--start", "40e-6", "--ui", "500e-9", "--bits", "64",
                            *more], capture_output=True, text=True, env=environment, cwd=ROOT)
 
 

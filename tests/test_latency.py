@@ -16,7 +16,7 @@ from gigrx.spice import BenchError
 
 CASES   = Path(__file__).parent / "cases"
 ROOT    = Path(__file__).parent.parent
-START   = 25e-6
+START   = 40e-6
 UI      = 500e-9
 VDDD    = 1.2
 PATTERN = [int(bit) for bit in f"{0xAF826CBA:032b}"]

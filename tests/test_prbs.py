@@ -55,7 +55,7 @@ def test_ramp_follows_the_pattern():
     last = prbs.pwl_points(prbs.prbs7(64))[-1][0]
     assert last < prbs.RAMP_START_S
     with pytest.raises(ValueError):
-        prbs.include_text(prbs.prbs7(64), start=30e-6)
+        prbs.include_text(prbs.prbs7(64), start=45e-6)
     with pytest.raises(ValueError):
         prbs.ramp_points(ramp=0)
 

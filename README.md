@@ -114,7 +114,7 @@ and channel rows are listed below.
 | tia_ac | AC of the whole receiver from the photodiode, dark and at 1 uA and 1.5 uA DC; operating-point margins of the core's saturated devices in each state | zt_ohm, bw_hz and peaking_db as the worst of dark and 1 uA; zt_peak15_ohm, bw_peak15_hz, peaking_peak15_db; headroom_v over all three states |
 | tia_loop | loop gain by Tian's method at the core's RF node, in the receiver as wired at the top level, dark and at 1 uA and 1.5 uA DC | pm_deg as the worst of dark and 1 uA; g_peak15, pm_peak15_deg |
 | replica_loop | the same at the replica's RF node, with the half-peak current at its input and the slicer's input and wire as its load, rx low and high | pm_deg |
-| prbs | transient from a supply ramp, 20 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; threshold_offset_a and threshold_offset_v from the ramp |
+| prbs | transient from a supply ramp, 35 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; threshold_offset_a and threshold_offset_v from the ramp |
 | idle | transient, supply currents after settling, test low | ivdda_a, power_w |
 
 The threshold offset is the mean of the photocurrents at which rx switches
