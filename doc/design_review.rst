@@ -87,29 +87,29 @@ that test exists in the project yet.
        supply ramp.
      - medium
      - Filter time constant below 2 us at ss_cold; benches leave 20 us of
-       dark after the ramp.
+       dark after the ramp. The level plan's slower filters later needed
+       35 us (item L1).
      - prbs and seq_channel from a supply ramp at every corner (yes)
    * - R10
      - The replica's delta was 1.3 times the core's with the slicer load and
        the bcs MIM corner.
      - medium
      - C_IN,REP is a 1.55 pF MIM.
-     - replica_loop phase margin at every corner (yes, unmet at ss_cold)
+     - replica_loop phase margin at every corner (yes, met)
    * - R11
      - The noise budget left out the delay stage and the mirror's flicker
        noise, and named the wrong worst corner.
      - medium
      - Mirror long and in moderate inversion; the delay-stage source has low
        gm and the core's bias lines are filtered; ff_hot is the worst corner.
-     - tia_noise at every corner (yes, met at tt and ff_cold, unmet at ss_cold, ss_hot
-       and ff_hot)
+     - tia_noise at every corner on the extracted core (yes, met)
    * - R12
      - The drawn core cannot be judged for DRC, LVS and extraction by the
        models configuration alone.
      - medium
      - The core gets its layout key and a configuration of kind analog once
        drawn.
-     - analog configuration (no, the core is not drawn)
+     - signoff/gigrx_tia_core.toml, drc, lvs and pex (yes)
 
 2 Second reading of the sequencer and start-up
 ==============================================
@@ -137,7 +137,8 @@ Two more cases came from a second reading of the plan.
        value at ss_cold, so a good part reports errors.
      - medium
      - The sequencer holds INJ low for 40 bit times (20 us) before the
-       pattern, and TEST high at reset release starts a run.
+       pattern, and TEST high at reset release starts a run. The hold is
+       now 70 bit times (35 us, item L1).
      - seq_channel starts from the supply ramp with TEST high at reset
        release (yes, at every corner)
 
@@ -187,12 +188,11 @@ The findings are listed below.
      - medium
      - RT and CT stay, because half the RT settles to 1.8 mV at 25 us but
        raises the noise to 1.51 nA at ss devices with best-case passives at
-       85 C and 1.08 V. Proposed: the receiver is declared ready 35 us after
-       the ramp (thr within 1.3 mV at ss_cold), and the prbs and
-       seq_channel benches and the sequencer's INJ hold leave that much
-       dark.
-     - prbs duty row at ss_cold (yes, 0.024 UI, met); a row on the
-       threshold's settling (no)
+       85 C and 1.08 V. The receiver is ready 35 us after the ramp (thr
+       within 1.3 mV at ss_cold), and the prbs and seq_channel benches and
+       the sequencer's INJ hold (70 bits) leave that much dark.
+     - prbs duty row at ss_cold (yes, 0.007 UI with the 35 us lead-in); a
+       row on the threshold's settling (no)
    * - L2
      - The 32 uA tail raises the idle supply to 62.6 uA and 75.2 uW at tt,
        against the specification's 60 uW. The stretch row misses at tt, and
@@ -212,10 +212,10 @@ The findings are listed below.
        the slicer's input device on out (54 mV at ss_cold and 1.5 uA) are
        in no row.
      - low
-     - Proposed: tia_ac reports the worst of 0, 1 and 1.5 uA for its AC
-       figures and headroom, and headroom_v takes in the replica's tail and
-       the slicer's input pair.
-     - tia_ac rows (yes, dark only); headroom_v (yes, core at 0 and 1 uA)
+     - tia_ac takes its rows as the worst of dark and 1 uA and prints the
+       1.5 uA figures. The headroom bench judges the core, the replica and
+       the slicer's input stage at 0, 1 and 1.5 uA.
+     - tia_ac rows (yes); headroom row from the headroom bench (yes)
 
 The cases below hold at the five corners, dark and at 1.5 uA.
 
@@ -241,3 +241,56 @@ The cases below hold at the five corners, dark and at 1.5 uA.
   error of at most 0.024 UI, and at most 0.031 UI over 10 mismatch samples
   a corner.
 * The bandwidth gain is 1.42 at tt.
+
+4 Review of the first transistor version
+========================================
+
+The first transistor version of the receiver was read by a reviewer who
+had no part in it, and each case below was shown by a short run at one
+corner. The fixes came with the level plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by (exists)
+   * - R13
+     - Noise was judged at out, while the slicer decides on out minus thr
+       and thr carried the replica's noise: 3.58 nA at tt and 4.94 nA at
+       ff_hot at the decision point, against 1.41 and 2.20 nA at out.
+     - high
+     - tia_noise judges v(out) - v(thr), and the replica's output passes an
+       rhigh and MIM low-pass (RT, CT) inside its cell, so thr carries only
+       DC. The decision point now reads 0.98 nA at tt and 1.33 nA at ff_hot
+       on the extracted core.
+     - tia_noise in_rms_a at the decision point, every corner (yes)
+   * - R14
+     - The AC rows were judged only in the dark. With a 1 uA DC photocurrent
+       the bandwidth was 0.70 MHz at ss_hot and the transimpedance
+       80.2 kohm at ss_cold.
+     - high
+     - tia_ac runs dark, at 1 uA and at 1.5 uA and takes the worst of dark
+       and 1 uA for its rows; the level plan keeps the delay stage alive to
+       1.5 uA.
+     - tia_ac rows at every corner, dark and lit (yes)
+   * - R15
+     - replica_loop added a light current that never reaches the replica,
+       and loaded it with 20 fF instead of the slicer's input and wire.
+     - medium
+     - The replica is judged at its half-peak point inside the receiver as
+       wired at the top level, so the real slicer and the wire load it, and
+       the loop is opened at RF's own end ahead of the output low-pass.
+     - replica_loop at every corner (yes)
+   * - R16
+     - Mismatch was run at tt only, where the duty error spanned 0.004 to
+       0.043 UI, while at ff_hot it reached 0.104 UI with threshold offsets
+       up to +11.7 mV.
+     - medium
+     - Project rows hold the duty error over 10 samples at ff_hot and
+       ss_hot, and the prbs bench prints the threshold offset of each
+       sample from a slow ramp.
+     - duty_mismatch_ff_hot and duty_mismatch_ss_hot rows (yes)
