@@ -74,21 +74,27 @@ CONNECTIONS = {
 # ----------------------------------------------------------------------------
 # Rows from the bottom up, each placed left to right. The PMOS row is flipped,
 # so its gates and drains face the pair. Terminals reach the channel on the
-# gate side unless SIDES sends them the other way (up or down).
+# gate side unless SIDES sends them the other way (up or down) or to both
+# channels (through), which joins the net's two tracks without a riser.
 
 ROWS = [
     ("filter",  False, ["PT", "CB", "PT"]),
     ("tail",    False, ["PT", "MT", "PT", "MT", "PT", "MB1", "PT"]),
     ("tail",    False, ["PT", "MT", "PT", "MT", "PT"]),
     ("pair",    False, ["PT", "DN", "M1", "M2", "M2", "M1", "DN", "PT"]),
-    ("mirror",  True,  ["NT", "DP", "NT", "M3", "NT", "M4", "NT", "M4", "NT", "M3", "NT", "DP",
-                        "NT", "M5", "NT"]),
-    ("passive", False, ["PT", "R1", "RE", "RC", "RF", "PT", "CD", "PT", "RB", "PT"]),
+    ("mirror",  True,  ["NT", "DP", "NT", "M3", "NT", "M4", "NT", "M5", "NT", "M4", "NT", "M3",
+                        "NT", "DP", "NT"]),
+    ("passive", False, ["PT", "RB", "PT", "RE", "R1", "CD", "RC", "RF", "PT"]),
 ]
+
+# C_D is placed over M5, so that out and x stay inside the delay stage.
+ALIGN = {"passive": ("CD", "M5")}
 
 SIDES = {
     ("DN", "g"): "down", ("DN", "d"): "down",
     ("DP", "g"): "up",   ("DP", "d"): "up",
+    ("M5", "g"): "through",
+    ("M5", "d"): "up",
     ("M5", "s"): "up",
     ("PT", "tap"): "down",
     ("NT", "tap"): "up",
@@ -105,6 +111,9 @@ MARGIN      = 1.0    # between a row and the nearest track
 PITCH       = 0.9    # Metal4 tracks and Metal3 risers
 TRUNK       = 0.4    # Metal4 track width
 SPUR        = 0.3    # Metal3 spur and riser width
+NARROW      = 0.2    # track and spur width of the delay-stage nets
+NARROW_NETS = ("x", "out")
+MIN_AREA    = 0.144  # Metal3 and Metal4
 
 # ----------------------------------------------------------------------------
 # Layers
@@ -404,10 +413,12 @@ def plan_channels(parts):
                 if flip:
                     side = {"up": "down", "down": "up"}[side]
                 side = SIDES.get((name, terminal), side)
-                channel = row + 1 if side == "up" else row
-                spurs.append(dict(slot=(row, slot), part=name, terminal=terminal, layer=layer,
-                                  net=CONNECTIONS[name][terminal], channel=channel,
-                                  source="below" if side == "up" else "above"))
+                for way in ("up", "down") if side == "through" else (side,):
+                    spurs.append(dict(slot=(row, slot), part=name, terminal=terminal,
+                                      layer=layer, net=CONNECTIONS[name][terminal],
+                                      channel=row + 1 if way == "up" else row,
+                                      source="below" if way == "up" else "above",
+                                      through=side == "through"))
     tracks = {}
     for channel in range(len(ROWS) + 1):
         reach = {}
@@ -427,6 +438,10 @@ def shielded(order):
     return order
 
 
+def width(net, default):
+    return NARROW if net in NARROW_NETS else default
+
+
 def place(drawing, top, parts, tracks):
     rows, y = [], 0.0
     for row, (label, flip, names) in enumerate(ROWS):
@@ -440,13 +455,28 @@ def place(drawing, top, parts, tracks):
             offsets.append(x - box.left)
             x += box.width() + GAP
         rows.append(dict(label=label, flip=flip, names=names, offsets=offsets,
+                         centres=[o + b.center().x for o, b in zip(offsets, boxes)],
                          shift=y - base, bottom=y, top=y + height, width=x - GAP))
         y += height
-    widest = max(r["width"] for r in rows)
+    widest = max(r["width"] for r in rows if r["label"] not in ALIGN)
+
+    # rows are centred on the widest, except that an aligned row puts its part
+    # over the anchor part of another row
+    for info in rows:
+        info["indent"] = (widest - info["width"]) / 2
+    for info in rows:
+        if info["label"] in ALIGN:
+            part, anchor = ALIGN[info["label"]]
+            other = [r for r in rows if anchor in r["names"] and r["label"] not in ALIGN][0]
+            centre = other["indent"] + other["centres"][other["names"].index(anchor)]
+            info["indent"] = centre - info["centres"][info["names"].index(part)]
+    left = min(r["indent"] for r in rows)
+    for info in rows:
+        info["indent"] = snap(info["indent"] - left)
 
     placed = []
     for row, info in enumerate(rows):
-        indent = snap((widest - info["width"]) / 2)
+        indent = info["indent"]
         for slot, (name, offset) in enumerate(zip(info["names"], info["offsets"])):
             trans = pya.DTrans(pya.DTrans.M0 if info["flip"] else pya.DTrans.R0,
                                pya.DVector(snap(indent + offset), snap(info["shift"])))
@@ -471,29 +501,43 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
         point = where[spur["slot"]] * pya.DPoint(x, y)
         wires.append(dict(spur, x=snap(point.x), y=snap(point.y)))
 
-    # risers
-    spread = {}
+    # risers, except for a net whose only two tracks a through spur joins
+    spread, joined = {}, {}
     for (channel, net) in track_y:
         spread.setdefault(net, []).append(channel)
-    risers = shielded([net for net in NET_ORDER if len(spread.get(net, [])) > 1])
+    for spur in spurs:
+        if spur["through"]:
+            joined.setdefault(spur["net"], set()).add(spur["channel"])
+    risers = shielded([net for net in NET_ORDER if len(spread.get(net, [])) > 1
+                       and set(spread[net]) != joined.get(net)])
     riser_x = {net: snap(-MARGIN - SPUR / 2 - k * PITCH) for k, net in enumerate(risers)}
 
     metal3, metal4 = {}, {}
 
     # terminal stacks and spurs
-    landed = {}
+    landed, stacked = {}, set()
     for wire in sorted(wires, key=lambda w: w["x"]):
         x, y, net = wire["x"], wire["y"], wire["net"]
         track = (wire["channel"], net)
         ty = track_y[track]
-        if wire["layer"] == "Metal1":
-            drawing.cut(top, "Via1", x, y)
-            drawing.box(top, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        if wire["layer"] in ("Metal1", "Metal2"):
-            drawing.cut(top, "Via2", x, y)
-        wire["span"] = (min(y, ty) - 0.15, max(y, ty) + 0.15)
+        if (x, y) not in stacked:
+            stacked.add((x, y))
+            if wire["layer"] == "Metal1":
+                drawing.cut(top, "Via1", x, y)
+                drawing.box(top, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            if wire["layer"] in ("Metal1", "Metal2"):
+                drawing.cut(top, "Via2", x, y)
+        spur = width(net, SPUR)
+
+        # a narrow spur is lengthened to the minimum area
+        low, high = min(y, ty) - 0.15, max(y, ty) + 0.15
+        short = MIN_AREA / spur - (high - low)
+        if short > 0:
+            low, high = (low - short, high) if ty < y else (low, high + short)
+        wire["span"] = (snap(low), snap(high))
+        wire["width"] = spur
         metal3.setdefault(net, []).append(drawing.box(
-            top, "Metal3", x - SPUR / 2, wire["span"][0], x + SPUR / 2, wire["span"][1]))
+            top, "Metal3", x - spur / 2, wire["span"][0], x + spur / 2, wire["span"][1]))
 
         # close vias on one track would break the via spacing, so they share one
         last = landed.get(track)
@@ -507,7 +551,7 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
     for first in wires:
         for second in wires:
             gap = second["x"] - first["x"]
-            if first["net"] != second["net"] or not 0 < gap < SPUR + 0.21:
+            if first["net"] != second["net"] or not 0 < gap < first["width"] + 0.21:
                 continue
             low = max(first["span"][0], second["span"][0])
             high = min(first["span"][1], second["span"][1])
@@ -522,8 +566,13 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
             covered |= {n for pair in SHIELDS if set(pair) <= set(tracks[channel]) for n in pair}
         xs = [w["x"] for w in wires if w["net"] in covered and w["channel"] == channel]
         xs += [riser_x[n] for n in covered if n in riser_x]
+        trunk = width(net, TRUNK)
+        left, right = min(xs) - 0.25, max(xs) + 0.25
+        short = MIN_AREA / trunk - (right - left)
+        if short > 0:
+            left, right = left - short / 2, right + short / 2
         metal4.setdefault(net, []).append(drawing.box(
-            top, "Metal4", min(xs) - 0.25, ty - TRUNK / 2, max(xs) + 0.25, ty + TRUNK / 2))
+            top, "Metal4", snap(left), ty - trunk / 2, snap(right), ty + trunk / 2))
 
     for net, x in riser_x.items():
         heights = [track_y[(channel, net)] for channel in spread[net]]
@@ -579,7 +628,8 @@ def draw_ports(drawing, top, track_y, metal4):
         ty = track_y[(channel, net)]
         trunk = [b for b in metal4[net] if abs(b.center().y - ty) < 1e-6][0]
         x = snap(trunk.left + 0.25)
-        drawing.box(top, "Metal4.pin", x - 0.2, ty - 0.2, x + 0.2, ty + 0.2)
+        half = trunk.height() / 2
+        drawing.box(top, "Metal4.pin", x - 0.2, ty - half, x + 0.2, ty + half)
         for layer in ("Metal4.pin", "Metal4.text"):
             top.shapes(drawing.layers[layer]).insert(
                 pya.DText(net, pya.DTrans(pya.DVector(x, ty))).to_itype(dbu))
