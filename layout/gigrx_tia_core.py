@@ -396,7 +396,8 @@ def build_parts(drawing, devices):
 # ----------------------------------------------------------------------------
 # Every terminal climbs to Metal3 and runs straight up or down, as a spur, to
 # its net's Metal4 track in the channel beside its row. A net with tracks in
-# more than one channel joins them by a Metal3 riser left of the rows.
+# more than one channel joins them by a Metal3 riser left of the rows, unless
+# a through spur joins them.
 
 NET_ORDER = ["vss", "vdda", "bias", "biasf", "tail", "in", "vref", "d", "x", "se", "out"]
 
