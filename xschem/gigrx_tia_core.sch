@@ -154,14 +154,14 @@ C {lab_pin.sym} 1460 490 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 1460 550 0 0 {name=l38 lab=vss}
 T {RC to vss sets the delay-stage current, vref/RC, which tracks vref and not the supply} 1500 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CD
-w=8.2e-6
-l=8.2e-6
+w=8.5e-6
+l=8.5e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 0 {name=l39 lab=x}
 C {lab_pin.sym} 200 810 0 0 {name=l40 lab=out}
-T {C_D 8.2 um square from the design script} 240 820 0 0 0.18 0.18 {}
+T {C_D 8.5 um square from the design script} 240 820 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 620 780 0 0 {name=RF
 w=1e-6
 l=110e-6

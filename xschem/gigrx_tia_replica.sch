@@ -153,8 +153,8 @@ C {lab_pin.sym} 1460 490 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 1460 550 0 0 {name=l38 lab=vss}
 T {RC x4} 1500 560 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=CD
-w=4.1e-6
-l=4.1e-6
+w=4.25e-6
+l=4.25e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
