@@ -14,7 +14,8 @@ def bandwidth(setup, name, text):
 def main():
     setup = spice.setup()
     text = setup.netlist.read_text(errors="replace")
-    capacitor = netlist.find_device(text, CELL, "cap_cmim", ["x", "out"])
+    # C_D is the one MIM on out, wherever its top plate is drawn
+    capacitor = netlist.find_device(text, CELL, "cap_cmim", [None, "out"])
     no_capacitor = spice.remove_instance(text, CELL, capacitor)
     with_capacitor = bandwidth(setup, "with_cd", text)
     without_capacitor = bandwidth(setup, "without_cd", no_capacitor)

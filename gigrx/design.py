@@ -138,8 +138,12 @@ def read_tone_delay(folder, name):
 
 
 def delay_devices(text):
-    """C_D and the segment of RF on out, found by their nets so that an extraction serves too."""
-    return (netlist.find_device(text, CELL, "cap_cmim", ["x", "out"]),
+    """C_D and the segment of RF on out, found by their nets so that an extraction serves too.
+
+    C_D is the one MIM with its bottom plate on out, wherever its top plate
+    is drawn, so that a C_D on the wrong net is still sized and judged.
+    """
+    return (netlist.find_device(text, CELL, "cap_cmim", [None, "out"]),
             netlist.chain_segment(text, CELL, "rhigh", "out", "in"))
 
 

@@ -28,12 +28,14 @@ def subckt_instances(text, subckt):
 
 
 def find_device(text, subckt, model, nodes):
-    """The one instance of model whose leading nodes are exactly nodes, in that order."""
-    nodes = [node.lower() for node in nodes]
+    """The one instance of model whose leading nodes are nodes, in that order; None matches any net."""
+    nodes = [node.lower() if node else None for node in nodes]
     matches = [name for name, terminals, kind in subckt_instances(text, subckt)
-               if kind == model.lower() and terminals[:len(nodes)] == nodes]
+               if kind == model.lower() and len(terminals) >= len(nodes)
+               and all(want is None or want == have for want, have in zip(nodes, terminals))]
     if len(matches) != 1:
-        raise BenchError(f"{subckt} holds {len(matches)} {model} from {' to '.join(nodes)}, not one")
+        shown = " to ".join(node or "any net" for node in nodes)
+        raise BenchError(f"{subckt} holds {len(matches)} {model} from {shown}, not one")
     return matches[0]
 
 

@@ -209,7 +209,7 @@ def test_bench_fails_on_a_core_without_capacitor(bench):
     cells = Path(bench["SIGNOFF_NETLIST"])
     cells.write_text(spice.remove_instance(cells.read_text(), "gigrx_tia_core", "XCD"))
     done = command(bench, "gigrx.bwgain")
-    assert done.returncode != 0 and "0 cap_cmim from x to out" in done.stderr
+    assert done.returncode != 0 and "0 cap_cmim from any net to out" in done.stderr
 
 
 # ----------------------------------------------------------------------------

@@ -163,5 +163,5 @@ def test_design_refuses_a_core_without_its_capacitor(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(BenchError, match="0 cap_cmim from x to out"):
+    with pytest.raises(BenchError, match="0 cap_cmim from any net to out"):
         design.Design(spice.setup())

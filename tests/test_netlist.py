@@ -35,6 +35,15 @@ def test_capacitor_on_wrong_net_fails():
         netlist.find_device(moved, CORE, "cap_cmim", ["x", "out"])
 
 
+def test_capacitor_on_out_whatever_its_top_plate():
+    assert netlist.find_device(EXTRACTED, CORE, "cap_cmim", [None, "out"]) == "X7"
+    moved = EXTRACTED.replace("X7 x out cap_cmim", "X7 d out cap_cmim")
+    assert netlist.find_device(moved, CORE, "cap_cmim", [None, "out"]) == "X7"
+    away = EXTRACTED.replace("X7 x out cap_cmim", "X7 x d cap_cmim")
+    with pytest.raises(BenchError, match="0 cap_cmim from any net to out"):
+        netlist.find_device(away, CORE, "cap_cmim", [None, "out"])
+
+
 def test_two_capacitors_fail():
     doubled = EXTRACTED.replace("X8 biasf vss", "X8 x out")
     with pytest.raises(BenchError, match="2 cap_cmim"):
