@@ -47,16 +47,21 @@ integrated by the trapezoid rule over 1 kHz to 2 MHz, and summed in power
 by group.
 
 The groups are set by instance path in the table RULES of gigrx/noise.py,
-where the first matching rule wins. They are listed below.
+where the first matching rule wins. The receiver simulates the extracted
+core, whose devices are renumbered and whose resistors come in segments, so
+the post script first names each of the core's devices by its schematic
+role, found from its model and nets in the run's own netlist (core_roles in
+gigrx/netlist.py), and puts that role in above the extracted instance. RF's
+four segments thus count together as xrx.xcore.xrf. The groups are listed
+below.
 
 ================  ============================================================
 Group             Instances
 ================  ============================================================
 rf                xrx.xcore.xrf
-pair              xrx.xcore.xm1, xm2
+pair              xrx.xcore.xm1, xm2 and the pair's end dummies
 mirror            xrx.xcore.xm3, xm4, xr1
-delay             xrx.xcore.xm5, xre, xrc, xcd, xm6 and the M6 bias line (xmb2,
-                  xmpb, xrp, xcp)
+delay             xrx.xcore.xm5, xre, xrc, xcd
 reference         all of xrx.xref (gigrx_reference)
 half_peak         xrx.xbias.xmn4 to xmn7
 bias              xrx.xcore.xmt, xmb1, xrb, xcb and the rest of xrx.xbias
@@ -72,44 +77,47 @@ other             everything else (Rpd, injector, digital buffers)
 ----------
 
 The totals below come from ``signoff sim signoff/gigrx.toml tia_noise``
-at each corner on the schematic netlists (2026-12-23). No figure comes from
-an extracted layout or from the model. The specification allows 1.5 nA at
-every corner (stretch 1.0 nA).
+at each corner on the extracted core (capacitance only) with the other
+blocks from their schematics (2026-12-23, C_D 8.5 um). No figure comes from
+the model. The specification allows 1.5 nA at every corner (stretch
+1.0 nA), and the design aims at 1.35 nA.
 
 =======  ==============  =================  =========
 Corner   in_rms_a (nA)   in_out_rms_a (nA)  rf_ohm
 =======  ==============  =================  =========
-tt       3.588           1.413              167 204
-ss_cold  3.306           1.641              243 136
-ss_hot   4.784           2.077              182 565
-ff_cold  3.136           1.382              145 956
-ff_hot   4.959           2.207              109 595
+tt       0.978           0.950              163 249
+ss_cold  0.721           0.702              237 244
+ss_hot   1.117           1.096              178 141
+ff_cold  0.843           0.803              142 644
+ff_hot   1.331           1.288              107 108
 =======  ==============  =================  =========
 
-The noise row is missed at every corner at the decision point. At the
-amplifier output alone it is met at tt and ff_cold only.
+The noise row is met at every corner, and the stretch at tt, ss_cold and
+ff_cold. The decision point reads 2 to 4% above the amplifier alone,
+because the threshold low-pass in the replica leaves thr with only its DC
+level and its own kT/C noise.
 
 3.2 Grouped contributions
 -------------------------
 
 The grouped budget below was printed by ``make noise-budget`` on the same
-schematic netlists (2026-12-23). Each column is one corner at the decision
-point or at out, in nA rms over 1 kHz to 2 MHz.
+netlists. Each column is one corner at the decision point or at out, in nA
+rms over 1 kHz to 2 MHz.
 
 ==========================================  ===========  ======  ===============  ==========  ===============  ==========
 contribution (nA rms)                       tt decision  tt out  ss_hot decision  ss_hot out  ff_hot decision  ff_hot out
 ==========================================  ===========  ======  ===============  ==========  ===============  ==========
-RF                                          0.477        0.480   0.538            0.543       0.670            0.673
-input pair (M1, M2)                         0.625        0.631   0.950            0.957       0.786            0.794
-mirror (M3, M4) and R1                      0.642        0.650   1.059            1.068       0.856            0.869
-delay stage (M5, RE, RC, C_D, M6, M6 bias)  0.478        0.489   0.809            0.822       0.617            0.633
-reference (gigrx_reference)                 0.125        0.252   0.152            0.299       0.113            0.355
-bias lines (tail, gigrx_bias)               0.681        0.791   0.904            1.045       1.364            1.565
-half-peak source                            0.916        0.038   0.822            0.050       1.016            0.078
-replica (gigrx_tia_replica)                 3.194        0.011   4.222            0.018       4.383            0.014
-slicer                                      0.014        0.001   0.023            0.002       0.014            0.002
+RF                                          0.457        0.457   0.480            0.480       0.621            0.621
+input pair (M1, M2)                         0.481        0.481   0.576            0.576       0.574            0.574
+mirror (M3, M4) and R1                      0.510        0.510   0.634            0.634       0.637            0.637
+delay stage (M5, RE, RC, C_D)  0.209        0.209   0.273            0.273       0.261            0.261
+reference (gigrx_reference)                 0.185        0.222   0.176            0.215       0.261            0.339
+bias lines (tail, gigrx_bias)               0.281        0.322   0.287            0.331       0.483            0.587
+half-peak source                            0.159        0.015   0.146            0.016       0.207            0.027
+replica (gigrx_tia_replica)                 0.265        0.009   0.260            0.010       0.481            0.011
+slicer                                      0.001        0.000   0.001            0.000       0.002            0.001
 other (Rpd, injector, buffers)              0.066        0.066   0.072            0.072       0.072            0.072
-total                                       3.576        1.409   4.724            2.054       4.930            2.197
+total                                       0.978        0.949   1.116            1.095       1.330            1.287
 ==========================================  ===========  ======  ===============  ==========  ===============  ==========
 
 3.3 Design budget
@@ -135,24 +143,32 @@ total              not given             0.95 nA       1.2 nA
 3.4 Largest terms
 -----------------
 
-At the decision point the replica dominates at every corner that was run
-(3.19 nA at tt, 4.22 nA at ss_hot and 4.38 nA at ff_hot). Its mirror output
-M4, its input pair, its M6 source and its RF are each above 1 nA. The
-half-peak source follows with 0.82 to 1.02 nA. Both reach thr with the
-replica's full transimpedance and are not part of the design's budget,
-which assumes that thr carries only its DC level.
+RF, the pair and the mirror with R1 set the noise at every corner, each
+between 0.46 and 0.64 nA, and they agree with the design's budget (RF
+0.46 nA at tt and 0.62 nA at ff_hot against 0.45 and 0.68 nA; pair,
+mirror and R1 together 0.70 nA at tt against 0.88 nA). The mirror output M4
+is the largest single device at ss_hot (four fingers of 0.24 nA each). At
+ff_hot the bias lines follow with 0.48 nA at the decision point, led by the
+bias cell's PMOS diode and mirror (xrx.xbias.xmp0 and xmp1, 0.34 and
+0.32 nA at out), and the replica with 0.48 nA. The delay stage gives 0.21 to
+0.27 nA, close to its budget of 0.22 nA. The reference gives 0.18 to 0.26 nA
+at the decision point.
 
-At out, RF and the pair with the mirror agree with the design's budget,
-while the delay stage and the bias lines do not. RF (0.48 nA at tt and
-0.67 nA at ff_hot) agrees with 0.45 and 0.68 nA. The pair, mirror and R1
-together give 0.91 nA at tt against 0.88 nA. The delay stage gives 0.49 nA at
-tt and 0.82 nA at ss_hot against 0.22 nA. The bias lines, which the design
-does not budget, give 0.79 nA at tt and 1.57 nA at ff_hot and are the
-largest term at ff_hot, where the bias cell's PMOS diode (xrx.xbias.xmp0,
-0.86 nA) and the core's bias filter resistor (xrx.xcore.xrb, 0.69 nA) lead
-the list. At ss_hot the core's mirror output M4 (0.93 nA) is the largest
-single device. The reference gives 0.25 to 0.36 nA at out, in line with its
-0.25 nA, and about half of that at the decision point.
+The first transistor version read 3.6 nA at tt and 5.0 nA at ff_hot at the
+decision point, where the replica's unfiltered noise reached thr. The
+threshold low-pass (RT, CT in the replica), the 32 uA tail, the removal of
+the delay-stage current source and the core's 5.4 pF bias filter brought it
+to the figures above.
+
+3.5 Threshold settling
+----------------------
+
+The threshold low-pass settles with about 5.5 us at ss_cold and the
+reference filter with 3.8 us, so the receiver needs 35 us of dark after the
+supply ramp. At ss_cold thr - out is within 1.3 mV of its final 111 mV at
+that time, against 20 mV short after 20 us (level-plan review, item L1,
+schematic). The prbs and seq_channel benches and the sequencer's INJ hold
+leave 35 us of dark, and the pulse-width error at ss_cold is 0.007 UI.
 
 4 Resistor noise
 ================
@@ -167,16 +183,15 @@ percent above one. The ratios of the runs in section 3 are listed below.
 =======  ==============
 Corner   rf_noise_ratio
 =======  ==============
-tt       1.057
-ss_cold  1.055
-ss_hot   1.087
-ff_cold  1.045
-ff_hot   1.091
+tt       1.015
+ss_cold  1.010
+ss_hot   1.017
+ff_cold  1.012
+ff_hot   1.022
 =======  ==============
 
-R1 (rppd) shows 0.27 nA at out at tt, and the MIM capacitors' series
-resistors are listed too, so every kind of passive on the die is seen to
-make noise.
+R1 (rppd) and the MIM capacitors' series resistors are listed too, so every
+kind of passive on the die is seen to make noise.
 
 5 Refreshing the budget
 =======================
@@ -190,10 +205,11 @@ a noise row is missed and then ends with the simulator's non-zero status.
 6 Limits of these figures
 =========================
 
-Every figure here is from the schematic netlists with estimated wire loads.
-None comes from an extracted layout, mismatch samples or a lit operating
-point, because .noise was run in the dark only. ngspice's own inoise_total,
-which the row judges, reads between 0.01% and 1.3% above the trapezoid
-integral of its own input spectrum over the same band (1.25% at ss_hot). On
-a resistor with a capacitor, whose input density is flat, it read 0.66%
-above the exact value, so the row's figure errs high and is kept as it is.
+The core is the extracted layout with capacitance only, and the other
+blocks are schematics with estimated wire loads. No figure comes from
+mismatch samples or a lit operating point, because .noise was run in the
+dark only. ngspice's own inoise_total, which the row judges, read between
+0.01% and 1.3% above the trapezoid integral of its own input spectrum over
+the same band on the first transistor version. On a resistor with a
+capacitor, whose input density is flat, it read 0.66% above the exact
+value, so the row's figure errs high and is kept as it is.
