@@ -175,7 +175,38 @@ was doubled, and it was not reproduced, so nothing was changed for it.
 
 The loop gain runs from 18 at ff_hot to 38 at ss_cold, so one C_D cannot
 hold delta/delta* within 0.6 to 1.0 and keep the bandwidth gain above 1.4
-with margin. C_D 9.0 um gave 1.43 with 1.08 at ss_cold before RE was cut,
-and after it 8.2 um gives 1.42 with 0.68 to 1.13. The peaking at ss_cold is
-0.13 dB. A mirror of 18u/2u cut the intrinsic delay to 5.0 ns but lowered
-the bandwidth gain to 1.35, so it was not kept.
+with margin. On the schematic, C_D 9.0 um gave 1.43 with 1.08 at ss_cold
+before RE was cut, and after it 8.2 um gave 1.42 with 0.68 to 1.13. A
+mirror of 18u/2u cut the intrinsic delay to 5.0 ns but lowered the
+bandwidth gain to 1.35, so it was not kept. On the extracted core (section
+2.8), C_D 8.5 um gives 1.42 with 0.72 to 1.19, and the peaking at ss_cold is
+0.55 dB. The design target of 1.0 is not met at ss_cold (1.19) or ff_cold
+(1.07), while the plan's bound of 1.3 holds and is a project row.
+
+2.8 Wire loads of the first layout
+----------------------------------
+
+The first drawn core carried 28 fF on out and 43 fF on x, against 5 fF
+each estimated on the schematic. On out, where the delay stage's output
+resistance is about 43 kohm, every 40 fF adds about 1.8 ns of loop delay,
+so the intrinsic delay rose from 5.2 to 7.4 ns and the bandwidth gain on
+the extracted core fell to 1.37, under its 1.4 row, at any C_D. The vss
+shield between the x and out tracks had to stay, because without it their
+coupling (16.7 fF) counts as intrinsic delay too and gave 8.5 ns. The
+delay stage and C_D were placed over M5 at the mirror's centre, with RC and
+RF heads beside them and narrow wires on x and out, which brought out to
+7.6 fF and x to 19.8 fF, the intrinsic delay to 5.9 ns and the bandwidth
+gain to 1.42.
+
+2.9 Benches on renumbered devices
+---------------------------------
+
+Once the receiver simulated the extracted core, every bench that named a
+core device broke: the AC bench's headroom read @n.xrx.xcore.xmt, the loop
+and bandwidth-gain benches looked for XRF and XCD, and the noise budget
+grouped devices by name. The extraction renumbers devices and cuts RF into
+four segments. The benches now find each device by its model and nets
+(gigrx/netlist.py), the headroom row comes from its own command bench, and
+the noise budget names the extracted devices by their schematic roles. C_D
+is the one MIM with its bottom plate on out, so that a C_D drawn on the
+wrong net is still judged rather than stopping the bench.

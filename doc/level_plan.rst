@@ -68,7 +68,10 @@ dropped, and the delay device became a PMOS.
 =====================
 
 The tables below come from the op_points bench (``signoff sim
-signoff/gigrx.toml op_points``, schematic netlists, commit 6d10e90). Each
+signoff/gigrx.toml op_points`` on the schematic netlists at commit 6d10e90,
+before the core was drawn; ``--schematic`` gives the same netlists now. C_D
+and the core's bias filter capacitor have grown since, which leaves the DC
+levels as they are). Each
 point is the end of a transient from the supply ramp, at 29.9 us in the
 dark, at 49.9 us after a 1 uA DC photocurrent and at 69.9 us after 1.5 uA.
 Voltages are in volts, I5 in microamperes, and the last five columns give

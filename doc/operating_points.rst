@@ -7,7 +7,9 @@ gigrx Core and Replica Operating Points
 
 The tables below come from the op_points bench, run at the five corners
 with ``signoff sim signoff/gigrx.toml op_points`` on the schematic netlists
-(2026-12-23, C_D 8.2 um). Each point is the end of a transient from the
+before the core was drawn (2026-12-23, C_D 8.2 um; ``--schematic`` gives the
+same netlists now, and the later C_D of 8.5 um leaves the DC levels as they
+are). Each point is the end of a transient from the
 supply ramp, at 29.9 us in the dark, at 49.9 us after a 1 uA DC
 photocurrent steps on at 30 us and at 69.9 us after it rises to 1.5 uA at
 50 us. The replica takes only its half-peak current, so it has one state.
@@ -65,4 +67,5 @@ ff_hot   dark   0.389  8.26  4.70  3.56  2.82  80   79  464  547  176  665
 The delay device carries 5.2 to 9.6 uA in the dark and rises with light,
 because its current is the output level over RC plus the photocurrent. The
 tail carries 28 to 33 uA and the first-stage gap stays within -13 to
-+105 mV, so the lighter side of the pair keeps at least 40% of the tail. Every margin is at least 56 mV in the core and 54 mV in the replica.
++105 mV, so the lighter side of the pair keeps at least 40% of the tail.
+Every margin is at least 56 mV in the core and 54 mV in the replica.
