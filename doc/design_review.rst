@@ -152,7 +152,9 @@ diode behind an rhigh and MIM filter, the tail runs at 32 uA and the replica
 carries an rhigh and MIM low-pass on thr. The plan was read against the
 specification for headroom, range, stability, start-up, noise at the
 decision point, threshold placement and power, and every case was shown by
-a short run on the schematic netlists of commit 3d47e25.
+a short run on the schematic netlists of commit 3d47e25. The review was made
+after the schematics had been changed to the level plan, not ahead of the
+change.
 
 The project's benches were run with ``signoff sim signoff/gigrx.toml BENCH
 --corner CORNER`` at the five corners. The replica_loop figures were taken

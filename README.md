@@ -2,7 +2,7 @@
 
 gigrx is an optical-wireless receiver front end for IHP SG13G2, delivered as a
 hard IP block for a microcontroller. It takes infrared data at 2 Mb/s from an
-external 5 pF photodiode and turns it into CMOS data on about 55 uW. The
+external 5 pF photodiode and turns it into CMOS data on 75 uW at typical. The
 transimpedance amplifier uses delayed feedback: a first-order Pade delay,
 built as a degenerated common-source stage with a MIM capacitor C_D from gate
 to drain, sits inside the loop and is sized by the maximum-flatness
@@ -37,52 +37,61 @@ sequencer gigrx_seq (rtl/gigrx_seq.sv) runs beside it from vddd.
 | rx | out | slicer data, high for light |
 | vdda, vddd, vss | supply | analog and digital 1.2 V supplies, common ground |
 
-## 2 Results at typical
+## 2 Results
 
-The figures below come from `signoff run signoff/gigrx.toml` on the
-schematic netlists of the leaf cells (2026-12-23), at tt, 1.2 V and 27 C.
-No block is drawn yet, so no figure comes from an extracted layout, and
-the rows that the specification sets on the extracted core are so far met on
-the schematic only.
+The figures below come from `signoff run signoff/gigrx.toml` on 2026-12-23,
+with the amplifier core gigrx_tia_core simulated from its extracted layout
+(capacitance only) and the other blocks from their schematic netlists. The
+run ends SIGNOFF OPEN, and only the rows of the model and the sequencer's
+logic benches, which are not built yet, stay open. The worst column gives
+the worst of the five corners, or of the 10 mismatch samples for the
+mismatch rows.
 
-| Row | Bench | Figure at tt | Limit |
-|---|---|---|---|
-| transimpedance | tia_ac | 150.7 kohm | at least 85 kohm |
-| bandwidth | tia_ac | 2.87 MHz | at least 1.5 MHz (stretch 2.5 MHz) |
-| peaking | tia_ac | 0.0001 dB | below 2 dB |
-| bandwidth gain | bw_gain | 1.47 | at least 1.4 |
-| phase margin | tia_loop | 69.6 deg | at least 45 deg |
-| replica phase margin | replica_loop | 55.6 deg | at least 45 deg |
-| input noise, 1 kHz to 2 MHz | tia_noise | 1.41 nA rms | at most 1.5 nA (stretch 1.0 nA) |
-| PRBS7 errors in 64 bits | prbs | 0 | 0 |
-| pulse-width error | prbs | 0.005 UI | at most 0.15 UI |
-| analog supply current | idle | 46.2 uA | at most 100 uA |
-| idle power | idle | 55.5 uW | 60 uW (stretch) |
-| sequencer PASS, errors, bits | seq_channel | 1, 0, 32 | 1, 0, at least 32 |
-| core headroom (project row) | tia_ac | 0.077 V | at least 0.05 V |
+| Row | Bench | tt | Worst (where) | Limit |
+|---|---|---|---|---|
+| transimpedance | tia_ac | 155.0 kohm | 99.4 kohm (ff_hot) | at least 85 kohm |
+| bandwidth | tia_ac | 5.65 MHz | 4.34 MHz (ss_hot) | at least 1.5 MHz (stretch 2.5 MHz at tt) |
+| peaking | tia_ac | 0.06 dB | 0.55 dB (ss_cold) | below 2 dB |
+| bandwidth gain | bw_gain | 1.422 | tt only | at least 1.4 |
+| phase margin | tia_loop | 63.0 deg | 57.6 deg (ss_cold) | at least 45 deg |
+| replica phase margin | replica_loop | 69.9 deg | 63.7 deg (ff_cold) | at least 45 deg |
+| input noise at the decision point, 1 kHz to 2 MHz | tia_noise | 0.98 nA | 1.33 nA (ff_hot) | at most 1.5 nA (stretch 1.0 nA) |
+| PRBS7 errors in 64 bits | prbs | 0 | 0 | 0 |
+| pulse-width error | prbs | 0.001 UI | 0.007 UI (ss_cold) | at most 0.15 UI |
+| pulse-width error, 10 mismatch samples | prbs | 0.008 UI | 0.016 UI (ff_hot) | at most 0.15 UI |
+| analog supply current | idle | 62.6 uA | tt only | at most 100 uA |
+| idle power | idle | 75.1 uW | tt only | 60 uW (stretch, missed) |
+| sequencer PASS, errors, bits | seq_channel | 1, 0, 32 | 1, 0, 32 | 1, 0, at least 32 |
+| headroom (project row) | headroom | 67 mV | 53 mV (ss_cold) | at least 50 mV |
+| delta/delta* (project row) | design | 0.91 | 1.19 (ss_cold) | 0.6 to 1.3 |
 
-The same run meets transimpedance, bandwidth, peaking, channel errors and
-the sequencer rows at every corner. Phase margin at ss_cold, noise at
-ss_cold, ss_hot and ff_hot, pulse-width error at ss_cold and headroom at
-three corners are not met yet. signoff/pending lists each with its figure,
-and doc/operating_points.rst gives the levels behind them.
+The drawn core passes its own configuration, `signoff run
+signoff/gigrx_tia_core.toml`, with SIGNOFF PASS: DRC and LVS are clean, and
+the core alone (core_ac) reaches 4.3 MHz at ss_hot on its extraction. The
+core measures 85.5 um by 152.9 um (13,076 um2). The noise stretch is met at
+tt, ss_cold and ff_cold, and the power stretch is missed, because the pair
+runs at 32 uA to hold the noise row. The receiver needs 35 us of dark after
+the supply ramp before data (the threshold filter's settling at ss_cold).
 
 ## 3 Set-up
 
 On a machine with the tools below, two commands build and check the IP.
 
 ```
-make          # netlists, sequencer, then the receiver at typical (prbs, tia_ac)
+make          # netlists, layout, sequencer, then the receiver at typical (prbs, tia_ac)
 make test     # pytest cases, then signoff run on every configuration
 ```
 
 `make design` reruns the design script, which sizes C_D at tt and prints its
-figures. The PDK is taken from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
+figures. `make layout` draws the core into build/layout/gigrx_tia_core.gds,
+and `make noise-budget` prints the grouped noise budget. The PDK is taken from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
 
 ## 4 Tools
 
-The build needs xschem, ngspice 45, Icarus Verilog and Python 3 with numpy
-and pytest (requirements.txt). Sign-off needs `signoff`, the sign-off command
+The build needs xschem, ngspice 45, Icarus Verilog, KLayout with its Python
+module (the layout script runs under $PYTHON_EXE) and Python 3 with numpy
+and pytest (requirements.txt). Magic and Netgen are called by the sign-off
+for the drawn core. Sign-off needs `signoff`, the sign-off command
 installed on the design machine, which runs the benches at every corner and
 judges them against signoff/gigrx.limits.toml. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -97,11 +106,12 @@ The folders are listed below.
 | xschem/ | leaf schematics |
 | spice/ | gigrx.spice, the top level |
 | benches/ | ngspice decks |
-| gigrx/ | design script, loop and bandwidth benches, PRBS source and decoder |
+| gigrx/ | design script, loop, bandwidth, headroom and noise benches, PRBS source and decoder |
+| layout/ | script that draws gigrx_tia_core |
 | rtl/ | sequencer |
 | signoff/ | configuration, copied limits, open items |
 | tests/ | pytest cases and their inputs |
-| doc/ | design review, failure notes, operating points |
+| doc/ | level plan, design review, crossings, noise budget, layout, failure notes, operating points |
 
 ## 6 Benches
 
@@ -111,11 +121,17 @@ and channel rows are listed below.
 
 | Bench | Method | Figures |
 |---|---|---|
-| tia_ac | AC of the whole receiver from the photodiode, dark and at 1 uA and 1.5 uA DC; operating-point margins of the core's saturated devices in each state | zt_ohm, bw_hz and peaking_db as the worst of dark and 1 uA; zt_peak15_ohm, bw_peak15_hz, peaking_peak15_db; headroom_v over all three states |
+| tia_ac | AC of the whole receiver from the photodiode, dark and at 1 uA and 1.5 uA DC | zt_ohm, bw_hz and peaking_db as the worst of dark and 1 uA; the 1.5 uA figures under their own names |
+| headroom | operating points of the receiver dark and at 1 uA and 1.5 uA DC, with the saturated devices of the core, the replica and the slicer's input stage found by their nets | headroom_v over all three states, and each device's margin |
+| design | the design script: G, p1 and the intrinsic delay, C_D for maximum flatness | delta_ratio of the drawn C_D, cd_side_um |
 | tia_loop | loop gain by Tian's method at the core's RF node, in the receiver as wired at the top level, dark and at 1 uA and 1.5 uA DC | pm_deg as the worst of dark and 1 uA; g_peak15, pm_peak15_deg |
 | replica_loop | the same at the replica's RF node, with the half-peak current at its input and the slicer's input and wire as its load, rx low and high | pm_deg |
 | prbs | transient from a supply ramp, 35 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; threshold_offset_a and threshold_offset_v from the ramp |
 | idle | transient, supply currents after settling, test low | ivdda_a, power_w |
+| tia_noise | .noise from the photodiode source at v(out) - v(thr), the slicer's decision, and at out; the post script groups the budget by block | in_rms_a, in_out_rms_a, budget_GROUP_a, rf_noise_ratio |
+| bw_gain | closed-loop AC of the core with and without C_D | bw_hz, bw_nocd_hz, ratio |
+| seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp | pass, errors, bits (the sequencer's own compare count), channel latency |
+| core_ac (gigrx_tia_core.toml) | AC of the drawn core alone, extracted, with the photodiode, bench bias and VREF and the slicer's input as load | bw_hz, zt_ohm, peaking_db |
 
 The threshold offset is the mean of the photocurrents at which rx switches
 on the ramp, less half the peak, and is referred to volts at out by the
