@@ -197,9 +197,12 @@ sized C_D side cd_side_um  8.47 um     8.62 um
 bandwidth gain ratio       1.415       1.428
 =========================  ==========  ===========
 
-These runs were made at tt only, with the drawn C_D of 8.2 um. The other
-corners of the receiver were not rerun on this extraction. Mismatch was not
-simulated, and the wires were extracted without resistance.
+These runs were made at tt only, with the drawn C_D of 8.2 um. C_D was then
+redrawn at 8.5 um from the sized value, which gives a bandwidth gain of
+1.422 on the extraction, and the whole receiver configuration was run on
+that extraction at every corner (README, Results). Mismatch was not
+simulated on the core alone, and the wires were extracted without
+resistance.
 
 6 Planted fault
 ===============
