@@ -199,12 +199,7 @@ def main():
 
     time, voltage = read_rx(located(options.file))
 
-    threshold = options.threshold
-    if threshold is None:
-        try:
-            threshold = float(os.environ["SIGNOFF_VDDD"]) / 2
-        except (KeyError, ValueError):
-            raise BenchError("no threshold: give --threshold or set SIGNOFF_VDDD") from None
+    threshold = spice.logic_threshold(options.threshold)
     result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
     if options.level is not None:
         out_time, out = read_rx(located(options.level))

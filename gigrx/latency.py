@@ -73,12 +73,7 @@ def main():
     time = spice.column(columns, "time", path)
     inj, rx = spice.column(columns, "v(inj)", path), spice.column(columns, "v(rx)", path)
 
-    threshold = options.threshold
-    if threshold is None:
-        try:
-            threshold = float(os.environ["SIGNOFF_VDDD"]) / 2
-        except (KeyError, ValueError):
-            raise BenchError("no threshold: give --threshold or set SIGNOFF_VDDD") from None
+    threshold = spice.logic_threshold(options.threshold)
     spice.print_figures(channel_latency(time, inj, rx, threshold))
 
 

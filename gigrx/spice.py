@@ -472,6 +472,16 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
+def logic_threshold(given=None):
+    """The logic threshold in volts: the one given, or half of $SIGNOFF_VDDD."""
+    if given is not None:
+        return given
+    try:
+        return float(os.environ["SIGNOFF_VDDD"]) / 2
+    except (KeyError, ValueError):
+        raise BenchError("no threshold: give --threshold or set SIGNOFF_VDDD") from None
+
+
 def main_guard(function):
     """Run a bench's main and turn every refusal into a message and exit code 1."""
     try:
