@@ -29,19 +29,19 @@ bench also prints the compare count (bits) from the sequencer's own counter,
 which a bench-side wrapper (rtl/gigrx_seq_probe.sv) brings out through
 d_cosim.
 
-The latencies below come from ``signoff sim signoff/gigrx.toml
-seq_channel`` at the five corners on the schematic netlists (2026-12-23,
-with the PMOS delay stage of the level plan), in ns from the inj edge to
-the rx edge.
+The latencies below come from ``signoff run signoff/gigrx.toml``
+(2026-12-23) at the five corners, with the core simulated from its
+extracted layout and the other blocks from their schematics, in ns from the
+inj edge to the rx edge.
 
 =======  =====  =====  ========  ========  ====  ======  ====
 Corner   Rise   Fall   Shortest  Longest   pass  errors  bits
 =======  =====  =====  ========  ========  ====  ======  ====
-tt       82.7   80.8   80.6      82.9      1     0       32
-ss_cold  78.6   84.6   75.4      88.5      1     0       32
-ss_hot   94.8   94.0   92.8      96.1      1     0       32
-ff_cold  69.2   66.8   66.7      69.2      1     0       32
-ff_hot   85.5   79.5   79.4      85.6      1     0       32
+tt       83.8   81.7   81.5      83.8      1     0       32
+ss_cold  81.7   83.9   81.6      84.1      1     0       32
+ss_hot   96.8   94.3   94.2      96.8      1     0       32
+ff_cold  69.9   67.6   67.5      69.9      1     0       32
+ff_hot   85.9   80.2   80.1      86.0      1     0       32
 =======  =====  =====  ========  ========  ====  ======  ====
 
 The pass, errors and bits columns are from the same runs with LATENCY = 5.
@@ -49,11 +49,13 @@ The pass, errors and bits columns are from the same runs with LATENCY = 5.
 3 Choice
 ========
 
-The common window runs from 96.1 ns (ss_hot) to 566.7 ns (500 ns after the
-earliest edge, at ff_cold), so its middle lies 331.4 ns after the inj edge,
+The common window runs from 96.8 ns (ss_hot) to 567.5 ns (500 ns after the
+earliest edge, at ff_cold), so its middle lies 332.2 ns after the inj edge,
 or 5.4 clocks after the launching edge. LATENCY = 5 samples 309.1 ns after
-the inj edge, with 213.0 ns to the latest edge and 257.6 ns to the earliest
-edge of the next bit. LATENCY = 6 would leave 275.5 and 195.1 ns. On the
+the inj edge, with 212.3 ns to the latest edge and 258.4 ns to the earliest
+edge of the next bit. LATENCY = 6 would leave 274.8 and 195.9 ns. The
+figures were first read on the schematic core, where they lay within 1 ns
+of these. On the
 first transistor channel, whose delay stage starved at the pulse tops, the
 latency reached 376 ns at ss_cold and LATENCY was 8. The figures should be
 read again from seq_channel after any change to the channel.
