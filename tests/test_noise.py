@@ -2,11 +2,13 @@
 # test_noise.py    noise budget on made-up spectra
 # ============================================================================
 
+import importlib.util
 import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -16,6 +18,13 @@ from gigrx.spice import BenchError
 
 CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).parent.parent
+
+# the test spectra are written afresh for each session by their generator
+_generator = importlib.util.spec_from_file_location("make_noise_cases", CASES / "make_noise_cases.py")
+make_noise_cases = importlib.util.module_from_spec(_generator)
+_generator.loader.exec_module(make_noise_cases)
+SPECTRA = Path(tempfile.mkdtemp(prefix="gigrx_noise_cases_"))
+make_noise_cases.write(SPECTRA)
 BAND  = 2e6 - 1e3
 ROOM  = 27.0
 
@@ -24,7 +33,7 @@ RF_OHM = 4 * noise.BOLTZMANN * (ROOM + 273.15) / (3e-13) ** 2
 
 
 def known():
-    return noise.spectra(CASES / "noise_known.raw")
+    return noise.spectra(SPECTRA / "noise_known.raw")
 
 
 # ----------------------------------------------------------------------------
@@ -54,7 +63,7 @@ def test_band_outside_the_sweep_refused():
 
 
 def test_uncounted_device_refused(tmp_path):
-    text = (CASES / "noise_known.raw").read_text().replace("onoise_rpd", "inoise_rpd")
+    text = (SPECTRA / "noise_known.raw").read_text().replace("onoise_rpd", "inoise_rpd")
     (tmp_path / "spectra.raw").write_text(text)
     with pytest.raises(BenchError, match="differ from the output noise"):
         noise.budget(*noise.spectra(tmp_path / "spectra.raw"))
@@ -117,18 +126,18 @@ def test_every_rule_names_a_group():
 ])
 def test_bad_file_refused(name, message):
     with pytest.raises(BenchError, match=message):
-        noise.budget(*noise.spectra(CASES / name))
+        noise.budget(*noise.spectra(SPECTRA / name))
 
 
 def test_cut_file_refused(tmp_path):
-    lines = (CASES / "noise_known.raw").read_text().split("\n")
+    lines = (SPECTRA / "noise_known.raw").read_text().split("\n")
     (tmp_path / "cut.raw").write_text("\n".join(lines[:-40]))
     with pytest.raises(BenchError, match="numbers where"):
         noise.spectra(tmp_path / "cut.raw")
 
 
 def test_integrated_plot_refused(tmp_path):
-    text = (CASES / "noise_known.raw").read_text().replace("Noise Spectral Density Curves", "Integrated Noise")
+    text = (SPECTRA / "noise_known.raw").read_text().replace("Noise Spectral Density Curves", "Integrated Noise")
     (tmp_path / "total.raw").write_text(text)
     with pytest.raises(BenchError, match="not the noise spectra"):
         noise.spectra(tmp_path / "total.raw")
@@ -139,7 +148,7 @@ def test_integrated_plot_refused(tmp_path):
 # ----------------------------------------------------------------------------
 
 def bench(tmp_path, log_text, spectra="noise_known.raw", cells="noise_core_schematic.spice"):
-    (tmp_path / "noise_decision.raw").write_text((CASES / spectra).read_text())
+    (tmp_path / "noise_decision.raw").write_text((SPECTRA / spectra).read_text())
     (tmp_path / "run.log").write_text(log_text)
     if cells:
         (tmp_path / "cells.spice").write_text((CASES / cells).read_text())
@@ -198,7 +207,7 @@ def test_table_lists_every_group(tmp_path):
         folder = tmp_path / corner
         folder.mkdir()
         for name in ("noise_decision.raw", "noise_out.raw"):
-            (folder / name).write_text((CASES / "noise_known.raw").read_text())
+            (folder / name).write_text((SPECTRA / "noise_known.raw").read_text())
         (folder / "cells.spice").write_text((CASES / "noise_core_schematic.spice").read_text())
     text = noise.table([tmp_path / "tt", tmp_path / "ff_hot"])
     assert "tt decision" in text and "ff_hot out" in text

@@ -3,9 +3,9 @@
 # ============================================================================
 
 import math
+import sys
 from pathlib import Path
 
-HERE      = Path(__file__).parent
 FREQUENCY = [957.3 * 10 ** (k / 10) for k in range(35)]
 
 # flat input-referred densities (A/rtHz) behind a gain that rises with frequency
@@ -68,17 +68,20 @@ def extracted(table):
     return renamed
 
 
-def main():
+def write(folder):
+    folder = Path(folder)
     table = columns()
-    (HERE / "noise_known.raw").write_text(raw(table))
-    (HERE / "noise_extracted.raw").write_text(raw(extracted(table)))
+    (folder / "noise_known.raw").write_text(raw(table))
+    (folder / "noise_extracted.raw").write_text(raw(extracted(table)))
 
-    (HERE / "noise_missing_column.raw").write_text(raw({k: v for k, v in table.items() if k != "inoise_spectrum"}))
+    (folder / "noise_missing_column.raw").write_text(raw({k: v for k, v in table.items() if k != "inoise_spectrum"}))
 
     garbled = raw(table).split("\n")
     garbled[40] = "\t3.1e-08x"
-    (HERE / "noise_garbled.raw").write_text("\n".join(garbled))
+    (folder / "noise_garbled.raw").write_text("\n".join(garbled))
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_noise_cases.py FOLDER")
+    write(sys.argv[1])
