@@ -294,5 +294,8 @@ corner. The fixes came with the level plan.
      - medium
      - Project rows hold the duty error over 10 samples at ff_hot and
        ss_hot, and the prbs bench prints the threshold offset of each
-       sample from a slow ramp.
+       sample from a slow ramp. On the extracted run the offsets span -4.1
+       to +4.4 mV over the 30 samples at tt, ff_hot and ss_hot, and the duty
+       error at most 0.016 UI (ff_hot), so the replica pair, slicer loads
+       and output mirror keep their sizes.
      - duty_mismatch_ff_hot and duty_mismatch_ss_hot rows (yes)
