@@ -144,7 +144,7 @@ def delay_devices(text):
     is drawn, so that a C_D on the wrong net is still sized and judged.
     """
     return (netlist.find_device(text, CELL, "cap_cmim", [None, "out"]),
-            netlist.chain_segment(text, CELL, "rhigh", "out", "in"))
+            netlist.feedback_segment(text, CELL)[0])
 
 
 def capacitor_side(text, side_um):

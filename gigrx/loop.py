@@ -8,7 +8,6 @@ import sys
 from . import measure, netlist, spice
 from .spice import BenchError
 
-SCHEMATIC_RESISTOR = "XRF"
 PROBE_NETS = ("rfp", "rfd")
 
 # States as (name, DC photocurrent into pd, judged). pm_deg is the worst of
@@ -50,17 +49,6 @@ def margins(folder, states, driver):
     return figures
 
 
-def feedback_segment(text, cell):
-    """RF and its input end in a schematic, or in an extraction the segment of RF on out and its other end."""
-    if any(name.lower() == SCHEMATIC_RESISTOR.lower() for name, _, _ in netlist.subckt_instances(text, cell)):
-        return SCHEMATIC_RESISTOR, "in"
-    resistor = netlist.chain_segment(text, cell, "rhigh", "out", "in")
-    ends = [node for node in spice.instance_nodes(text, cell, resistor)[:2] if node.lower() != "out"]
-    if len(ends) != 1:
-        raise BenchError(f"{resistor} in {cell} does not run from out to another net")
-    return resistor, ends[0]
-
-
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m gigrx.loop", description="loop phase margin by Tian's method")
     parser.add_argument("--cell", required=True, choices=sorted(STATES))
@@ -69,14 +57,14 @@ def main():
 
     setup = spice.setup()
     text = setup.netlist.read_text(errors="replace")
-    resistor, inner = feedback_segment(text, cell)
+    resistor, inner = netlist.feedback_segment(text, cell)
     text, added, driven = spice.open_loop(text, cell, resistor, input_node=inner)
-    netlist = setup.folder / "loop.cells.spice"
-    netlist.write_text(text)
+    cells_path = setup.folder / "loop.cells.spice"
+    cells_path.write_text(text)
 
     fixture, nets = spice.receiver_fixture(text, cell, PROBE_NETS[:len(added)])
     driver = nets[driven]
-    deck = spice.deck_text(f"gigrx loop gain of {cell}", setup.header, netlist,
+    deck = spice.deck_text(f"gigrx loop gain of {cell}", setup.header, cells_path,
                            "\n".join([fixture, spice.probe_sources(driver)]), control(states, driver))
     spice.run_ngspice(setup.folder, "loop", deck, [f"{name}_{part}.txt" for name, _, _ in states for part in "vi"])
     spice.print_figures(margins(setup.folder, states, driver))

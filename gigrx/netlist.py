@@ -76,6 +76,20 @@ def chain_segment(text, subckt, model, start, end):
     return ends[0]
 
 
+SCHEMATIC_RESISTOR = "XRF"
+
+
+def feedback_segment(text, cell):
+    """RF and its input end in a schematic, or in an extraction the segment of RF on out and its other end."""
+    if any(name.lower() == SCHEMATIC_RESISTOR.lower() for name, _, _ in subckt_instances(text, cell)):
+        return SCHEMATIC_RESISTOR, "in"
+    resistor = chain_segment(text, cell, "rhigh", "out", "in")
+    ends = [node for node in spice.instance_nodes(text, cell, resistor)[:2] if node.lower() != "out"]
+    if len(ends) != 1:
+        raise BenchError(f"{resistor} in {cell} does not run from out to another net")
+    return resistor, ends[0]
+
+
 # ----------------------------------------------------------------------------
 # Roles of the core's devices
 # ----------------------------------------------------------------------------
