@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -192,17 +191,12 @@ def main():
     parser.add_argument("--level", type=Path, help="wrdata file of v(out) over the slow ramp, for the threshold figures")
     options = parser.parse_args()
 
-    def located(path):
-        if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-            return Path(os.environ["SIGNOFF_DIR"]) / path
-        return path
-
-    time, voltage = read_rx(located(options.file))
+    time, voltage = read_rx(spice.in_run_folder(options.file))
 
     threshold = spice.logic_threshold(options.threshold)
     result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
     if options.level is not None:
-        out_time, out = read_rx(located(options.level))
+        out_time, out = read_rx(spice.in_run_folder(options.level))
         result.update(ramp_threshold(time, voltage, out_time, out, threshold, prbs.RAMP_START_S,
                                      prbs.RAMP_S, prbs.RAMP_HOLD_S, prbs.PEAK_A))
     spice.print_figures(result)

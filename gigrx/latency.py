@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import os
 from pathlib import Path
 
 import numpy as np
@@ -66,9 +65,7 @@ def main():
     parser.add_argument("--threshold", type=float, help="volts; default half of $SIGNOFF_VDDD")
     options = parser.parse_args()
 
-    path = options.file
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    path = spice.in_run_folder(options.file)
     columns = spice.read_wrdata(path)
     time = spice.column(columns, "time", path)
     inj, rx = spice.column(columns, "v(inj)", path), spice.column(columns, "v(rx)", path)

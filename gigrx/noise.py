@@ -246,13 +246,6 @@ def spectra(path):
 # Bench figures and table
 # ----------------------------------------------------------------------------
 
-def in_folder(name):
-    path = Path(name)
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-    return path
-
-
 def bench_figures(spectra_path, log_path, temperature_c, cells_path):
     """Grouped budget and the RF check of one tia_noise run."""
     names, columns = spectra(spectra_path)
@@ -332,8 +325,8 @@ def main():
             temperature = float(os.environ["SIGNOFF_TEMP"])
         except (KeyError, ValueError):
             raise BenchError("no temperature: give --temp or set SIGNOFF_TEMP") from None
-    spice.print_figures(bench_figures(in_folder(options.spectra), in_folder(options.log), temperature,
-                                      in_folder(options.cells)))
+    spice.print_figures(bench_figures(spice.in_run_folder(options.spectra), spice.in_run_folder(options.log), temperature,
+                                      spice.in_run_folder(options.cells)))
 
 
 if __name__ == "__main__":

@@ -472,6 +472,14 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
+def in_run_folder(name):
+    """A path as given, or under $SIGNOFF_DIR when it is relative and the run has a folder."""
+    path = Path(name)
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    return path
+
+
 def logic_threshold(given=None):
     """The logic threshold in volts: the one given, or half of $SIGNOFF_VDDD."""
     if given is not None:
