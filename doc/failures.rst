@@ -210,3 +210,18 @@ four segments. The benches now find each device by its model and nets
 the noise budget names the extracted devices by their schematic roles. C_D
 is the one MIM with its bottom plate on out, so that a C_D drawn on the
 wrong net is still judged rather than stopping the bench.
+
+2.10 Layout runs deleting each other's PCell modules
+-----------------------------------------------------
+
+CI failed once with the build of the cd_on_mirror_diode fault stopping in
+the layout step. The kit's PCell library (sg13g2_pycell_lib) preprocesses
+some of its modules into files of fixed names in the temporary folder
+(for example via_stack_code_pre.py) and deletes each after loading it, so
+two layout runs at once, as when sign-off builds two fault copies side by
+side, delete each other's files and one stops with FileNotFoundError. Four
+runs of the layout script started together on this machine failed in 8 of
+24 tries. The script now loads the library through a temporary folder of
+its own and removes it afterwards; tests/test_layout.py starts four runs
+at once. The drawn GDS is unchanged (KLayout's LayoutDiff on the layer
+shapes).

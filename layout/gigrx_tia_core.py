@@ -4,7 +4,9 @@
 
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_TECH = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
@@ -12,7 +14,18 @@ sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"),
                 os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
 
 import pya
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder and deletes them after loading, so two layout runs
+# at once (two fault copies built side by side) delete each other's files.
+# Each run loads the library through a folder of its own.
+_PCELL_TMP = tempfile.mkdtemp(prefix="gigrx_layout_")
+tempfile.tempdir = _PCELL_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PCELL_TMP, ignore_errors=True)
 
 CELL = "gigrx_tia_core"
 PORTS = ["in", "vref", "out", "bias", "vdda", "vss"]
