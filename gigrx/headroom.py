@@ -49,20 +49,19 @@ def control(found):
 
 def worst_margins(figures, found):
     """Least margin of each block and role in each state, and headroom_v over all of them."""
-    worst = {}
+    if not found:
+        raise BenchError("no saturated device was found")
+    margins, by_state = {}, {}
     for state, _ in STATES:
         for block, role, path, _ in found:
             name = figure_name(state, path)
             if name not in figures:
                 raise BenchError(f"the run printed no margin for {path} in the {state} state")
-            key = f"margin_{block}_{role}_{state}_v"
-            worst[key] = measure.worst([worst[key], figures[name]] if key in worst else [figures[name]], lowest=True)
-    if not worst:
-        raise BenchError("no saturated device was found")
-    result = dict(worst)
-    for state, _ in STATES:
-        result[f"headroom_{state}_v"] = measure.worst([value for key, value in worst.items() if key.endswith(f"_{state}_v")],
-                                                      lowest=True)
+            margins.setdefault(f"margin_{block}_{role}_{state}_v", []).append(figures[name])
+            by_state.setdefault(state, []).append(figures[name])
+    result = {key: measure.worst(values, lowest=True) for key, values in margins.items()}
+    for state, values in by_state.items():
+        result[f"headroom_{state}_v"] = measure.worst(values, lowest=True)
     result["headroom_v"] = measure.worst([result[f"headroom_{state}_v"] for state, _ in STATES], lowest=True)
     return result
 
