@@ -16,16 +16,8 @@ module gigrx_seq_probe (
     output logic [5:0] checked
 );
 
-    gigrx_seq sequencer (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .test  (test),
-        .rx    (rx),
-        .inj   (inj),
-        .pass  (pass),
-        .done  (done),
-        .err   (err)
-    );
+    // every port of the sequencer joins the wrapper's port of the same name
+    gigrx_seq sequencer (.*);
 
     // bench-side view of the comparisons made, not a pin of the block
     assign checked = sequencer.checked;
