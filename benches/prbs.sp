@@ -5,13 +5,13 @@ gigrx prbs: 64 bits of PRBS7 at 2 Mb/s through the whole channel
 
 .include $ROOT/spice/gigrx.spice
 
-* supplies ramp up with the bias, then 35 us of dark
+* supplies ramp up with the bias, then 35 us of dark, in which rx must stay low
 Vdda    vdda  0  pwl(0 0 5u {vdd})
 Vddd    vddd  0  pwl(0 0 5u {vddd})
 Ibias   0 ibias  pwl(0 0 5u 2u)
 
-* photodiode with 1 uA PRBS7 peaks from 25 us, then a slow ramp to 1 uA and
-* back from 58 us to 75 us for the threshold
+* photodiode with 1 uA PRBS7 peaks from 40 us, then a slow ramp to 1 uA and
+* back from 73 us to 90 us for the threshold
 .include $ROOT/benches/prbs_source.inc
 Cpd     pdi 0    5p
 Rpd     pdi pd   100

@@ -40,18 +40,22 @@ that test exists in the project yet.
      - The delay stage starved at ss_cold with a 1 uA peak when its current
        came only through RC.
      - high
-     - The stage takes 3 uA from a PMOS source mirrored from the bias cell
-       beside RC.
-     - tia_loop worst of dark and 1 uA (yes, unmet at ss_cold); prbs duty
-       at ss_cold (yes, unmet); operating-point table (yes)
+     - The level plan made the delay device a PMOS common source from x
+       with RE to vdda and RC from out to vss. Its current is set by the
+       first-stage level across RE and grows with light, so it needs no
+       separate source, and none is in the netlist. It carries at least
+       5.2 uA in the dark at every corner.
+     - tia_loop worst of dark and 1 uA (yes, met); prbs duty at ss_cold
+       (yes, met); operating-point table (yes)
    * - R4
      - The delay device left saturation at ff_hot in the dark because RE's
        drop approached VREF.
      - high
-     - RE is 25 kohm with I RE about 0.14 V at tt, and headroom is a row at
-       every corner.
-     - tia_ac headroom_v, project row (yes, unmet at ss_cold, ss_hot and
-       ff_hot)
+     - RE is 3 squares of rhigh (about 4 kohm), and the PMOS device keeps
+       its margin from vdda. Headroom is a project row at every corner,
+       dark and at 1 and 1.5 uA.
+     - headroom bench, headroom_v project row (yes, met; 53 mV at ss_cold
+       on the extracted core)
    * - R5
      - Driven from R1/2, the delay stage is a lag-lead, so a C_D sized from
        the all-pass formula leaves the delay short.
@@ -64,8 +68,10 @@ that test exists in the project yet.
      - The first-stage level gap moves over corners and becomes pair
        imbalance through R1.
      - medium
-     - Levels set to match at tt (x and d within 5 mV); corners are measured
-       in the operating-point table.
+     - The mirror's diode node d and the delay gate x are set to track,
+       not to match: x - d is 88 mV at tt and stays within -13 to +105 mV
+       from dark to 1.5 uA at every corner, with a systematic offset of at
+       most 21 mV (operating-point table).
      - operating-point table (yes); tia_ac at ss_cold and ff_hot (yes)
    * - R7
      - A delay read one zero crossing early gives a negative delay and a
@@ -299,3 +305,34 @@ corner. The fixes came with the level plan.
        error at most 0.016 UI (ff_hot), so the replica pair, slicer loads
        and output mirror keep their sizes.
      - duty_mismatch_ff_hot and duty_mismatch_ss_hot rows (yes)
+
+5 Review of the drawn and extracted receiver
+===========================================
+
+The receiver with its core drawn and extracted was read by a reviewer who
+had no part in it, and each case below was shown by a short run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by (exists)
+   * - R17
+     - With the supplies and IBIAS ramped over 5 us and no light, rx was
+       high from 4.0 to 11.7 us at tt and from 6.8 to 15.3 us at ss_cold,
+       because thr settles behind its RT and CT low-pass more slowly than
+       out. At ss_cold rx also rose from 2.8 to 3.3 us, while both slicer
+       inputs were still below threshold and its output was undefined.
+     - high
+     - The slicer blanks itself at power-up. A node kick lags vdda through
+       RS (1 Mohm rhigh) and CS (5.4 pF MIM), so two PMOS devices are on
+       while vdda ramps. MS1 lifts thr to vdda, from where it settles onto
+       its level from above, and MS2 holds the output stage low until the
+       input pair is biased. Both are off in operation (VSG = 0), so noise,
+       offset and the 35 us lead-in are unchanged.
+     - dark_after_power_up and dark_after_power_up_mismatch project rows
+       from the prbs bench (yes)

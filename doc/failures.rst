@@ -225,3 +225,18 @@ runs of the layout script started together on this machine failed in 8 of
 its own and removes it afterwards; tests/test_layout.py starts four runs
 at once. The drawn GDS is unchanged (KLayout's LayoutDiff on the layer
 shapes).
+
+2.11 rx high in the dark after power-up
+---------------------------------------
+
+With the supplies and the bias ramped over 5 us and no light, rx was high
+from 4.0 to 11.7 us at tt, which a host reads as a burst of light. The
+core's out follows VREF within a few microseconds, while thr comes up
+through the replica and its RT and CT low-pass (3 us at tt, about 5 us at
+ss_cold), so out passes thr until thr catches up. At ss_cold the output
+also rose from 2.8 to 3.3 us, at about 0.6 V of supply, while both slicer
+inputs were below threshold and the output stage floated. The slicer now
+holds thr at vdda and its output low while a node kick lags the supply
+through a 1 Mohm and 5.4 pF low-pass, so thr settles from above. The prbs
+bench prints the time rx spends high before the pattern (dark_high_s),
+which is zero at tt and ss_cold.

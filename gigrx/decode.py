@@ -121,6 +121,28 @@ def decode(time, voltage, threshold, start, ui, sent):
     return {"errors": errors, "bits": len(sent), "duty_error_ui": worst, "latency_s": latency}
 
 
+def time_high(time, voltage, threshold, stop):
+    """Time that rx spends above threshold from the record's start to stop, crossings interpolated.
+
+    In the dark after power-up rx must stay low, so any time high here is a
+    false burst of light that a host would read.
+    """
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if not (math.isfinite(threshold) and math.isfinite(stop)):
+        raise BenchError("threshold and stop must be finite")
+    if time[0] >= stop or time[-1] < stop:
+        raise BenchError(f"the record ({time[0]:.4g} to {time[-1]:.4g} s) must span its start to {stop:.4g} s")
+    keep = time < stop
+    time, voltage = np.append(time[keep], stop), np.append(voltage[keep], np.interp(stop, time, voltage))
+    moments = [time[0]] + [moment for moment, _ in crossings(time, voltage, threshold)] + [time[-1]]
+    high = voltage[0] > threshold
+    total = 0.0
+    for first, last in zip(moments[:-1], moments[1:]):
+        total += (last - first) * high
+        high = not high
+    return float(total)
+
+
 # ----------------------------------------------------------------------------
 # Threshold on the slow ramp
 # ----------------------------------------------------------------------------
@@ -195,6 +217,7 @@ def main():
 
     threshold = spice.logic_threshold(options.threshold)
     result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
+    result["dark_high_s"] = time_high(time, voltage, threshold, options.start)
     if options.level is not None:
         out_time, out = read_rx(spice.in_run_folder(options.level))
         result.update(ramp_threshold(time, voltage, out_time, out, threshold, prbs.RAMP_START_S,

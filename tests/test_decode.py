@@ -125,8 +125,19 @@ def test_command_prints_figures(tmp_path):
     done = command("rx.txt", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    assert set(figures) == {"errors", "bits", "duty_error_ui", "latency_s"}
+    assert set(figures) == {"errors", "bits", "duty_error_ui", "latency_s", "dark_high_s"}
     assert float(figures["errors"]) == 0 and float(figures["bits"]) == 64
+    assert float(figures["dark_high_s"]) == 0
+
+
+def test_command_counts_a_burst_after_power_up(tmp_path):
+    time, voltage = rx_wave(SENT)
+    burst = (time > 4e-6) & (time < 11.5e-6)
+    write_rx(tmp_path / "rx.txt", time, np.where(burst, VDDD, voltage))
+    done = command("rx.txt", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["dark_high_s"]) == pytest.approx(7.5e-6, abs=5e-9)
 
 
 @pytest.mark.parametrize("name", ["rx_empty.txt", "rx_garbled.txt", "no_such_file.txt"])
@@ -228,3 +239,48 @@ def test_command_fails_on_a_bad_level_file(tmp_path, name):
     write_rx(tmp_path / "rx.txt", *rx_wave(SENT))
     done = command("rx.txt", tmp_path, "--level", str(CASES / name))
     assert done.returncode != 0 and done.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Time high in the dark after power-up
+# ----------------------------------------------------------------------------
+
+def burst_wave(pulses, stop=START, step=10e-9):
+    """rx on a 10 ns grid, high (with 20 ns edges) over each (start, end) pair."""
+    time = np.arange(0, stop + 5e-6, step)
+    voltage = np.zeros_like(time)
+    for first, last in pulses:
+        voltage = np.maximum(voltage, np.interp(time, [first - 10e-9, first + 10e-9, last - 10e-9, last + 10e-9],
+                                                [0, VDDD, VDDD, 0], left=0, right=0))
+    return time, voltage
+
+
+def test_time_high_of_a_dark_record_is_zero():
+    assert decode.time_high(*burst_wave([]), VDDD / 2, START) == 0
+
+
+def test_time_high_adds_every_burst():
+    time, voltage = burst_wave([(4e-6, 11.7e-6), (20e-6, 21e-6)])
+    assert decode.time_high(time, voltage, VDDD / 2, START) == pytest.approx(8.7e-6, abs=2e-9)
+
+
+def test_time_high_stops_at_the_pattern():
+    time, voltage = burst_wave([(38e-6, 42e-6)])
+    assert decode.time_high(time, voltage, VDDD / 2, START) == pytest.approx(2e-6, abs=2e-9)
+
+
+def test_time_high_from_the_first_sample():
+    time, voltage = burst_wave([(-1e-6, 3e-6)])
+    assert decode.time_high(time, voltage, VDDD / 2, START) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_time_high_reads_low_as_low():
+    time, voltage = burst_wave([(4e-6, 10e-6)])
+    assert decode.time_high(time, VDDD - voltage, VDDD / 2, START) == pytest.approx(START - 6e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("stop", [0.0, 60e-6, float("nan")])
+def test_time_high_needs_the_whole_lead_in(stop):
+    time, voltage = burst_wave([], stop=40e-6)
+    with pytest.raises(BenchError):
+        decode.time_high(time, voltage, VDDD / 2, stop)

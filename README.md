@@ -126,7 +126,7 @@ and channel rows are listed below.
 | design | the design script: G, p1 and the intrinsic delay, C_D for maximum flatness | delta_ratio of the drawn C_D, cd_side_um |
 | tia_loop | loop gain by Tian's method at the core's RF node, in the receiver as wired at the top level, dark and at 1 uA and 1.5 uA DC | pm_deg as the worst of dark and 1 uA; g_peak15, pm_peak15_deg |
 | replica_loop | the same at the replica's RF node, with the half-peak current at its input and the slicer's input and wire as its load, rx low and high | pm_deg |
-| prbs | transient from a supply ramp, 35 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; threshold_offset_a and threshold_offset_v from the ramp |
+| prbs | transient from a supply ramp, 35 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; dark_high_s, the time rx is high before the pattern; threshold_offset_a and threshold_offset_v from the ramp |
 | idle | transient, supply currents after settling, test low | ivdda_a, power_w |
 | tia_noise | .noise from the photodiode source at v(out) - v(thr), the slicer's decision, and at out; the post script groups the budget by block | in_rms_a, in_out_rms_a, budget_GROUP_a, rf_noise_ratio |
 | bw_gain | closed-loop AC of the core with and without C_D | bw_hz, bw_nocd_hz, ratio |
