@@ -22,16 +22,13 @@ Rpd     pdi pd   100
 set num_threads=1
 save xrx.out
 
-* DC photocurrent of each state. The rows take the worst of dark and the
-* 1 uA peak (judged = 1); 1.5 uA is the peak with 50 % margin and is
-* printed under its own names.
+* DC photocurrent of each state. The rows judge the dark and the 1 uA peak,
+* so their figures are printed for both; 1.5 uA is the peak with 50 %
+* margin and is printed under its own names alone.
 set states = ( dark lit peak15 )
 set lights = ( 0 1u 1.5u )
 set judged = ( 1 1 0 )
 
-set zt_worst = 1e30
-set bw_worst = 1e30
-set peaking_worst = 0
 let k = 0
 foreach state $states
   let k = k + 1
@@ -50,21 +47,15 @@ foreach state $states
   let peaking = (rise + abs(rise)) / 2
   echo "peaking_{$state}_db = $&peaking"
 
-  * worst of the judged states
-  let lower = zt_{$state}_ohm lt $zt_worst
-  let zt_min = $use * lower * zt_{$state}_ohm + (1 - $use * lower) * $zt_worst
-  let lower = bw_{$state}_hz lt $bw_worst
-  let bw_min = $use * lower * bw_{$state}_hz + (1 - $use * lower) * $bw_worst
-  let higher = peaking gt $peaking_worst
-  let peaking_max = $use * higher * peaking + (1 - $use * higher) * $peaking_worst
-  set zt_worst = $&zt_min
-  set bw_worst = $&bw_min
-  set peaking_worst = $&peaking_max
+  * judged states under the rows' names
+  let zt_state = zt_{$state}_ohm
+  let bw_state = bw_{$state}_hz
+  if $use = 1
+    echo "zt_ohm = $&zt_state"
+    echo "bw_hz = $&bw_state"
+    echo "peaking_db = $&peaking"
+  end
 end
-
-echo "zt_ohm = $zt_worst"
-echo "bw_hz = $bw_worst"
-echo "peaking_db = $peaking_worst"
 .endc
 
 .end
