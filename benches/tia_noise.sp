@@ -57,7 +57,7 @@ set dark_drop = "$&drop"
 alter iph dc = 100n
 op
 let rf_ohm = (v(xrx.out) - v(pd) - $dark_drop) / 100n
-echo "rf_ohm = $&rf_ohm"
+echo "rf_ohm = $&rf_ohm" > rf_ohm.txt
 .endc
 
 .end

@@ -246,15 +246,15 @@ def spectra(path):
 # Bench figures and table
 # ----------------------------------------------------------------------------
 
-def bench_figures(spectra_path, log_path, temperature_c, cells_path):
+def bench_figures(spectra_path, rf_path, temperature_c, cells_path):
     """Grouped budget and the RF check of one tia_noise run."""
     names, columns = spectra(spectra_path)
     roles = core_roles_of(cells_path)
-    if not Path(log_path).is_file():
-        raise BenchError(f"{log_path} does not exist")
-    logged = spice.read_figures(Path(log_path).read_text(errors="replace"))
+    if not Path(rf_path).is_file():
+        raise BenchError(f"{rf_path} does not exist")
+    logged = spice.read_figures(Path(rf_path).read_text(errors="replace"))
     if "rf_ohm" not in logged:
-        raise BenchError(f"{log_path} holds no rf_ohm figure")
+        raise BenchError(f"{rf_path} holds no rf_ohm figure")
 
     groups, total, _ = budget(names, columns, roles=roles)
     # RF's noise current also enters the output node, where the delay stage's
@@ -308,7 +308,7 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("bench", help="figures of one tia_noise run; relative paths are taken in $SIGNOFF_DIR")
     bench.add_argument("--spectra", default="noise_decision.raw")
-    bench.add_argument("--log", default="run.log")
+    bench.add_argument("--rf", default="rf_ohm.txt", help="file of the rf_ohm figure, apart from the simulator's notes")
     bench.add_argument("--cells", default="cells.spice", help="the netlist that the run simulated")
     bench.add_argument("--temp", type=float, help="degrees C; default $SIGNOFF_TEMP")
     report = commands.add_parser("table", help="budget table of several tia_noise run folders")
@@ -325,7 +325,7 @@ def main():
             temperature = float(os.environ["SIGNOFF_TEMP"])
         except (KeyError, ValueError):
             raise BenchError("no temperature: give --temp or set SIGNOFF_TEMP") from None
-    spice.print_figures(bench_figures(spice.in_run_folder(options.spectra), spice.in_run_folder(options.log), temperature,
+    spice.print_figures(bench_figures(spice.in_run_folder(options.spectra), spice.in_run_folder(options.rf), temperature,
                                       spice.in_run_folder(options.cells)))
 
 

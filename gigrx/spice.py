@@ -255,26 +255,32 @@ def deck_text(title, header, netlist, body, control):
 
 
 def run_ngspice(folder, name, deck, outputs=(), minutes=10):
-    """Run one deck in batch mode in folder and return its log, or raise on any sign of failure."""
+    """Run one deck in batch mode in folder and return its standard output, or raise on any sign of failure.
+
+    ngspice writes its notes to standard error, and they can land in the
+    middle of a figure's line when both streams share a file, so the two
+    are kept apart and figures are read from standard output alone.
+    """
     folder = Path(folder)
     write_spiceinit(folder)
-    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path, log_path, notes_path = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err"
     deck_path.write_text(deck)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     try:
-        with open(log_path, "w") as log:
+        with open(log_path, "w") as log, open(notes_path, "w") as notes:
             done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                  stdout=log, stderr=subprocess.STDOUT, timeout=60 * minutes)
+                                  stdout=log, stderr=notes, timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice did not finish {name} within {minutes} minutes; see {log_path}") from None
     except OSError as error:
         raise BenchError(f"ngspice did not start: {error}") from None
 
     text = log_path.read_text(errors="replace")
-    errors = [line.strip() for line in text.split("\n") if ERROR_LINE.search(line)]
+    both = text + "\n" + notes_path.read_text(errors="replace")
+    errors = [line.strip() for line in both.split("\n") if ERROR_LINE.search(line)]
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {name}: {errors[0] if errors else 'no message'}; see {log_path}")
     if errors:

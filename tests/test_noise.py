@@ -149,7 +149,7 @@ def test_integrated_plot_refused(tmp_path):
 
 def bench(tmp_path, log_text, spectra="noise_known.raw", cells="noise_core_schematic.spice"):
     (tmp_path / "noise_decision.raw").write_text((SPECTRA / spectra).read_text())
-    (tmp_path / "run.log").write_text(log_text)
+    (tmp_path / "rf_ohm.txt").write_text(log_text)
     if cells:
         (tmp_path / "cells.spice").write_text((CASES / cells).read_text())
     environment = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP=str(ROOM))

@@ -187,6 +187,9 @@ case "$FAKE_MODE" in
   timestep) echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06";;
   exit) exit 1;;
   good) echo "1 2" > result.txt;;
+  noted) printf "m_lit_xcore_x69" ; printf "Note: Starting dynamic gmin stepping\\n" >&2
+         echo " = 0.125"; echo "headroom_v = 0.0625";;
+  stderror) echo "1 2" > result.txt; echo "Error: no such vector v(out)" >&2;;
 esac
 exit 0
 """
@@ -211,7 +214,20 @@ def test_run_accepts_a_clean_log(monkeypatch, fake_ngspice):
     assert (fake_ngspice / ".spiceinit").is_file()
 
 
-@pytest.mark.parametrize("mode", ["error", "timestep", "exit", "silent"])
+def test_run_reads_figures_apart_from_notes(monkeypatch, fake_ngspice):
+    # the note comes mid-line, as ngspice once wrote it into a headroom figure
+    monkeypatch.setenv("FAKE_MODE", "noted")
+    figures = spice.read_figures(spice.run_ngspice(fake_ngspice, "deck", "* deck\n.end\n"))
+    assert figures == {"m_lit_xcore_x69": 0.125, "headroom_v": 0.0625}
+    assert "gmin" in (fake_ngspice / "deck.err").read_text()
+
+
+def test_interleaved_note_breaks_a_figure():
+    merged = "m_lit_xcore_x69Note: Starting dynamic gmin stepping\n = 0.125\nheadroom_v = 0.0625\n"
+    assert spice.read_figures(merged) == {"headroom_v": 0.0625}
+
+
+@pytest.mark.parametrize("mode", ["error", "timestep", "exit", "silent", "stderror"])
 def test_run_fails_on_errors_and_missing_output(monkeypatch, fake_ngspice, mode):
     monkeypatch.setenv("FAKE_MODE", mode)
     (fake_ngspice / "result.txt").write_text("stale\n")
