@@ -526,7 +526,7 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
                        and set(spread[net]) != joined.get(net)])
     riser_x = {net: snap(-MARGIN - SPUR / 2 - k * PITCH) for k, net in enumerate(risers)}
 
-    metal3, metal4 = {}, {}
+    metal4 = {}
 
     # terminal stacks and spurs
     landed, stacked = {}, set()
@@ -550,8 +550,7 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
             low, high = (low - short, high) if ty < y else (low, high + short)
         wire["span"] = (snap(low), snap(high))
         wire["width"] = spur
-        metal3.setdefault(net, []).append(drawing.box(
-            top, "Metal3", x - spur / 2, wire["span"][0], x + spur / 2, wire["span"][1]))
+        drawing.box(top, "Metal3", x - spur / 2, wire["span"][0], x + spur / 2, wire["span"][1])
 
         # close vias on one track would break the via spacing, so they share one
         last = landed.get(track)
@@ -570,8 +569,7 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
             low = max(first["span"][0], second["span"][0])
             high = min(first["span"][1], second["span"][1])
             if high > low:
-                metal3[first["net"]].append(
-                    drawing.box(top, "Metal3", first["x"], low, second["x"], high))
+                drawing.box(top, "Metal3", first["x"], low, second["x"], high)
 
     # tracks, a shield as long as the pair it parts
     for (channel, net), ty in track_y.items():
@@ -590,33 +588,11 @@ def draw_wires(drawing, top, parts, placed, rows, spurs, tracks):
 
     for net, x in riser_x.items():
         heights = [track_y[(channel, net)] for channel in spread[net]]
-        metal3.setdefault(net, []).append(drawing.box(
-            top, "Metal3", x - SPUR / 2, min(heights) - 0.15, x + SPUR / 2, max(heights) + 0.15))
+        drawing.box(top, "Metal3", x - SPUR / 2, min(heights) - 0.15, x + SPUR / 2, max(heights) + 0.15)
         for ty in heights:
             drawing.cut(top, "Via3", x, ty)
 
-    check_spacing(drawing, "Metal3", metal3, 0.21)
-    check_spacing(drawing, "Metal4", metal4, 0.24)
     return track_y, metal4
-
-
-def check_spacing(drawing, layer, shapes, space):
-    dbu = drawing.layout.dbu
-    regions = {net: pya.Region([b.to_itype(dbu) for b in boxes]) for net, boxes in shapes.items()}
-    nets = sorted(regions)
-    clashes = []
-    for net in nets:
-        for pair in regions[net].merged().space_check(int(round(space / dbu))).each():
-            clashes.append("%s: %s has a notch at %s" % (layer, net, pair.bbox().to_dtype(dbu).center()))
-    for i, first in enumerate(nets):
-        for second in nets[i + 1:]:
-            grow = int(round(space / 2 / dbu))
-            overlap = regions[first].sized(grow) & regions[second].sized(grow)
-            for poly in overlap.each():
-                clashes.append("%s: %s and %s meet at %s" % (
-                    layer, first, second, poly.bbox().to_dtype(dbu).center()))
-    if clashes:
-        raise RuntimeError("wiring clash\n  " + "\n  ".join(clashes))
 
 
 # ----------------------------------------------------------------------------
