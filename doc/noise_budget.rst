@@ -137,8 +137,12 @@ pair and mirror    16 nV/rtHz            0.87 nA       not given
 R1                 2 nV/rtHz             0.11 nA       not given
 delay              4 nV/rtHz (after A1)  0.22 nA       not given
 reference filter   not given             0.25 nA       not given
-total              not given             0.95 nA       1.2 nA
+total              not given             1.04 nA       1.2 nA
 =================  ====================  ============  ==============
+
+The tt total is the root-sum-square of the rows above. The architecture
+states 0.95 nA for the same rows, which their root-sum-square does not
+give.
 
 3.4 Largest terms
 -----------------
@@ -165,10 +169,13 @@ to the figures above.
 
 The threshold low-pass settles with about 5.5 us at ss_cold and the
 reference filter with 3.8 us, so the receiver needs 35 us of dark after the
-supply ramp. At ss_cold thr - out is within 1.3 mV of its final 111 mV at
-that time, against 20 mV short after 20 us (level-plan review, item L1,
-schematic). The prbs and seq_channel benches and the sequencer's INJ hold
-leave 35 us of dark, and the pulse-width error at ss_cold is 0.007 UI.
+supply ramp. The slicer's power-up blanking lifts thr to vdda while the
+supply ramps, so thr settles onto its level from above. In a 40 us dark
+transient from the 5 us ramp at ss_cold (the prbs bench's supplies, the
+core extracted and the other blocks from their schematics), thr - out is
+1.8 mV above its final 111.5 mV at 39 us, where it was 1.7 mV short of it
+before the blanking. The prbs and seq_channel benches and the sequencer's
+INJ hold leave 35 us of dark.
 
 4 Resistor noise
 ================
