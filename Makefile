@@ -87,3 +87,29 @@ test: build
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet curves and characterisation, outside CI
+# ----------------------------------------------------------------------------
+
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RANGE_PEAKS := 0.55u,0.6u,0.65u,0.7u,0.8u,1u,1.5u,2u,2.5u,3u,3.5u,4u
+AMBIENTS    := 0,0.1u,0.2u,0.3u,0.4u,0.5u,0.6u
+JOBS        ?= 4
+
+.PHONY: plots characterise
+
+plots: build
+	signoff sim $(CONFIG) tia_ac tia_noise prbs -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) --out build/plots
+	$(PYTHON) -m gigrx.plots build/plots/spec doc
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/gigrx_tia_core.gds doc/gigrx_tia_core_layout.png
+
+characterise: build
+	signoff sim benches/datasheet.toml range -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
+	    --at peak=$(RANGE_PEAKS) --out build/characterise/range
+	signoff sim benches/datasheet.toml range -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
+	    --at ambient=$(AMBIENTS) --out build/characterise/ambient
+	signoff sim benches/datasheet.toml supply_ac -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
+	    --out build/characterise/supply
+	$(PYTHON) -m gigrx.characterise build/characterise/range/spec/range
+	$(PYTHON) -m gigrx.characterise build/characterise/ambient/spec/range --parameter ambient

@@ -21,11 +21,12 @@ Rpd     pdi pd   100
 
 .control
 set num_threads=1
-save rx xrx.out
+save rx xrx.out xrx.thr
 
 tran 5n 90.5u 0 5n
 wrdata prbs_rx.txt v(rx)
 wrdata prbs_out.txt v(xrx.out)
+wrdata prbs_thr.txt v(xrx.thr)
 .endc
 
 .end

@@ -20,6 +20,8 @@ Rpd     pdi pd   100
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save xrx.out
 
 * DC photocurrent of each state. The rows judge the dark and the 1 uA peak,
@@ -39,6 +41,7 @@ foreach state $states
   * transimpedance
   ac dec 50 1k 100meg
   let zt = mag(v(xrx.out))
+  wrdata tia_ac_{$state}.txt zt
   meas ac zt_{$state}_ohm find zt at=10k
   meas ac zt_{$state}_max max zt
   let zt_3db = zt_{$state}_ohm / sqrt(2)
