@@ -16,7 +16,7 @@ SEQ_PROBE := build/rtl/gigrx_seq_probe.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma    := ,
 
-.PHONY: all build netlists design noise-budget test clean
+.PHONY: all build netlists rtl design noise-budget test clean
 
 # ----------------------------------------------------------------------------
 # Receiver at typical
@@ -26,7 +26,7 @@ all: build
 	signoff sim $(CONFIG) prbs --corner tt
 	signoff sim $(CONFIG) tia_ac --corner tt
 
-build: netlists layout $(SEQUENCER) $(SEQ_PROBE)
+build: netlists layout rtl
 
 netlists: $(NETLISTS)
 
@@ -37,6 +37,9 @@ build/xschem/%.spice: xschem/%.sch | build/xschem $(HOME)/.xschem
 	    --tcl 'set undo_type memory' $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    build/xschem/raw/$*.spice > $@
+
+# the Icarus benches compile their own copies in their run folders
+rtl: $(SEQUENCER) $(SEQ_PROBE)
 
 $(SEQUENCER): rtl/gigrx_seq.sv | build/rtl
 	iverilog -g2012 -o $@ $<
