@@ -108,7 +108,7 @@ The folders are listed below.
 | benches/ | ngspice decks |
 | gigrx/ | design script, loop, bandwidth, headroom and noise benches, PRBS source and decoder |
 | layout/ | script that draws gigrx_tia_core |
-| rtl/ | sequencer |
+| rtl/ | sequencer, its channel model and, in rtl/tb/, its Icarus testbenches |
 | signoff/ | configuration, copied limits, open items |
 | tests/ | pytest cases and their inputs |
 | doc/ | level plan, design review, crossings, noise budget, layout, failure notes, operating points |
@@ -131,6 +131,8 @@ and channel rows are listed below.
 | tia_noise | .noise from the photodiode source at v(out) - v(thr), the slicer's decision, and at out; the post script groups the budget by block | in_rms_a, in_out_rms_a, budget_GROUP_a, rf_noise_ratio |
 | bw_gain | closed-loop AC of the core with and without C_D | bw_hz, bw_nocd_hz, ratio |
 | seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp | pass, errors, bits (the sequencer's own compare count), channel latency |
+| seq_rtl | the sequencer in Icarus on a behavioural channel model (rtl/gigrx_channel.sv), six latency lanes, flipped bits, TEST and reset mid-run, PASS in every state | failures, with one line for each case |
+| seq_reset | the sequencer in Icarus from an undriven power-up through a run with TEST toggled | unknown_outputs at every clock edge and output change |
 | core_ac (gigrx_tia_core.toml) | AC of the drawn core alone, extracted, with the photodiode, bench bias and VREF and the slicer's input as load | bw_hz, zt_ohm, peaking_db |
 
 The threshold offset is the mean of the photocurrents at which rx switches
