@@ -96,7 +96,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-RANGE_PEAKS := 0.55u,0.6u,0.65u,0.7u,0.8u,1u,1.5u,2u,2.5u,3u,3.5u,4u
+RANGE_PEAKS := 0.5u,0.55u,0.6u,0.65u,0.7u,0.8u,1u,1.5u,2u,2.5u,3u,3.5u,4u
 AMBIENTS    := 0,0.1u,0.2u,0.3u,0.4u,0.5u,0.6u
 JOBS        ?= 4
 

@@ -108,8 +108,9 @@ def largest_passing(runs, limit=DUTY_LIMIT_UI):
     return best
 
 
-def shown(value, unit=1e-6):
-    return "beyond the sweep" if value is None else f"{value / unit:g}"
+def bound(value, failed, side):
+    beyond = f"{failed / 1e-6:g} uA fails" if failed is not None else f"{side} end of the sweep"
+    return f"{value / 1e-6:g} uA ({beyond})"
 
 
 def main():
@@ -123,8 +124,8 @@ def main():
         runs = sweep(options.folder, corner, options.parameter)
         if options.parameter == "peak":
             found = decoded_range(runs)
-            print(f"{corner}: least {shown(found['least_a'])} uA (fails at {shown(found['failed_below_a'])}), "
-                  f"greatest {shown(found['greatest_a'])} uA (fails at {shown(found['failed_above_a'])})")
+            print(f"{corner}: least {bound(found['least_a'], found['failed_below_a'], 'low')}, "
+                  f"greatest {bound(found['greatest_a'], found['failed_above_a'], 'high')}")
         else:
             print(f"{corner}: largest ambient {largest_passing(runs) / 1e-6:g} uA")
         for value in sorted(runs):
