@@ -66,6 +66,17 @@ layout: build/xschem/gigrx_tia_core.spice
 	$(KLAYOUT_PYTHON) layout/gigrx_tia_core.py $< build/layout/gigrx_tia_core.gds
 
 # ----------------------------------------------------------------------------
+# Sequencer flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+# ORFS from the RTL through routing and extraction, then slack at the slow
+# and fast corners
+flow:
+	flow/run.sh build/flow
+
+# ----------------------------------------------------------------------------
 # Design script and tests
 # ----------------------------------------------------------------------------
 

@@ -86,12 +86,18 @@ make test     # pytest cases, then signoff run on every configuration
 figures. `make layout` draws the core into build/layout/gigrx_tia_core.gds,
 and `make noise-budget` prints the grouped noise budget. The PDK is taken from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
 
+`make flow` takes the sequencer through the stock OpenROAD flow into
+build/flow, in about two minutes on two cores, and prints its routing
+violations and its slack at the slow and fast corners.
+
 ## 4 Tools
 
 The build needs xschem, ngspice 45, Icarus Verilog, KLayout with its Python
 module (the layout script runs under $PYTHON_EXE) and Python 3 with numpy
 and pytest (requirements.txt). Magic and Netgen are called by the sign-off
-for the drawn core. Sign-off needs `signoff`, the sign-off command
+for the drawn core. The sequencer flow needs OpenROAD, Yosys with its
+built-in slang front end and the OpenROAD flow scripts in $FLOW_HOME
+(default /opt/orfs/flow). Sign-off needs `signoff`, the sign-off command
 installed on the design machine, which runs the benches at every corner and
 judges them against signoff/gigrx.limits.toml. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -109,6 +115,7 @@ The folders are listed below.
 | gigrx/ | design script, loop, bandwidth, headroom and noise benches, PRBS source and decoder |
 | layout/ | script that draws gigrx_tia_core |
 | rtl/ | sequencer, its channel model and, in rtl/tb/, its Icarus testbenches |
+| flow/ | ORFS configuration, constraints, run script and timing step of the sequencer |
 | signoff/ | configuration, copied limits, open items |
 | tests/ | pytest cases and their inputs |
 | doc/ | level plan, design review, crossings, noise budget, layout, failure notes, operating points |
@@ -133,6 +140,7 @@ and channel rows are listed below.
 | seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp | pass, errors, bits (the sequencer's own compare count), channel latency |
 | seq_rtl | the sequencer in Icarus on a behavioural channel model (rtl/gigrx_channel.sv), six latency lanes, flipped bits, TEST and reset mid-run, PASS in every state | failures, with one line for each case |
 | seq_reset | the sequencer in Icarus from an undriven power-up through a run with TEST toggled | unknown_outputs at every clock edge and output change |
+| seq_flow | the sequencer through ORFS on ihp-sg13g2, then OpenSTA on the extracted block at the slow and the fast corner alone, 5 % derate | route_violations, setup and hold slack at each corner, cells, cell_area_um2 |
 | core_ac (gigrx_tia_core.toml) | AC of the drawn core alone, extracted, with the photodiode, bench bias and VREF and the slicer's input as load | bw_hz, zt_ohm, peaking_db |
 
 The threshold offset is the mean of the photocurrents at which rx switches
