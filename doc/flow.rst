@@ -54,17 +54,17 @@ timing step both read.
 Item                   Constraint
 =====================  ==========================================================
 clk                    62.5 ns
-test, rx               input delay 12.5 ns (20 % of the period), buffer sg13g2_buf_2
+test, rx, rst_n        input delay 12.5 ns (20 % of the period), buffer sg13g2_buf_2
 inj, pass, done, err   output delay 12.5 ns, load 10 fF
-rst_n                  false path, buffer sg13g2_buf_2
 derate                 0.95 early, 1.05 late on every delay
 =====================  ==========================================================
 
-rst_n is released while test is low. Every register then holds its reset
-value but the rx synchroniser, which is not used until a run starts, so the
-release is not timed against clk. test and rx are asynchronous and enter
-through two-flop synchronisers, and their input delay only bounds the wire
-to the first stage.
+test, rx and rst_n are asynchronous, so their input delay only bounds the
+wire to the first register. test and rx enter through two-flop
+synchronisers. rst_n is released while test is low, when every register
+holds its reset value but the rx synchroniser, which is unused until a run
+starts. A late release is therefore harmless, but its recovery and removal
+are timed all the same.
 
 4 Timing step
 =============
@@ -72,12 +72,14 @@ to the first stage.
 flow/sta.tcl runs in OpenROAD once for each corner, with only that corner's
 Liberty loaded. It reads the final database (6_final.odb), the constraints
 above and the parasitics that the flow's final step extracts with OpenRCX
-(6_final.spef), propagates the clock and sets the derate again. The worst
-five setup and the worst five hold paths are written to sta_slow.rpt and
-sta_fast.rpt, after the parasitic annotation.
+(6_final.spef), propagates the clock and sets the derate again. The five
+worst setup and the five worst hold paths of each path group (clk and
+asynchronous) are written to sta_slow.rpt and sta_fast.rpt, after the
+parasitic annotation.
 
 The reader (``python3 -m gigrx.flow``) takes the worst slack of each path
-type from these reports. It refuses a report in which any driver lacks
+type from these reports. The setup figures include the recovery checks of
+rst_n and the hold figures its removal checks. It refuses a report in which any driver lacks
 parasitics, except the dummy loads that the clock tree builder leaves
 unconnected (clkload0 to clkload3 in this run). route_violations is the larger of the detailed router's last
 violation count and the number of markers in its DRC report, plus the nets
@@ -95,34 +97,37 @@ taken from the routed layout with its extracted parasitics.
 Figure                 Value      Limit
 =====================  =========  ==============
 route_violations       0          at most 0
-setup_slack_slow_ns    49.04 ns   at least 0
+setup_slack_slow_ns    48.69 ns   at least 0
 hold_slack_slow_ns     0.29 ns    at least 0
-setup_slack_fast_ns    49.60 ns   at least 0
+setup_slack_fast_ns    49.45 ns   at least 0
 hold_slack_fast_ns     0.12 ns    at least 0
 =====================  =========  ==============
 
-The worst setup paths end at the output ports, which the 12.5 ns output
-delay binds. The worst hold paths run from register to register in the
-synchronisers, in the delayed copy of the sent bits and from the test
-synchroniser to the state register. The same run gives the block below.
+The worst setup figure at both corners is the recovery check from rst_n,
+and the worst register setup path ends at an output port (48.98 ns at the
+slow corner), because the 12.5 ns port delays bind. The worst hold paths
+run from register to register, in the synchronisers, from the test
+synchroniser to the state register and in the delayed copy of the sent
+bits. The removal checks keep more than 12.5 ns. The same run gives the
+block below.
 
 ==============================  =========
 Item                            Value
 ==============================  =========
-cells without fill              227
+cells without fill              226
 flip-flops                      44
-cell area                       3,892 um2
+cell area                       3,885 um2
 utilisation of the core         41 %
 die                             140 um by 140 um
 clock buffers and dummy loads   9 and 4
-repair buffers                  24
+repair buffers                  23
 ==============================  =========
 
-The bench took 96 s of wall-clock time on two cores, of which the flow's
-own steps logged 65 s (global routing 23 s, detailed routing 38 s). Two
-earlier runs of the script, one into build/flow and one with an empty
-HOME, gave the same figures, and the routed database (5_2_route.odb) of all
-three runs had the same checksum.
+The bench took 105 s of wall-clock time on two cores, of which the flow's
+own steps logged 73 s (global routing 23 s, detailed routing 46 s). Two
+more runs of the script, one into build/flow (106 s) and one with an empty
+HOME (118 s), gave the same figures, and the routed database
+(5_2_route.odb) of all three runs had the same checksum.
 
 6 Checks outside the flow
 =========================

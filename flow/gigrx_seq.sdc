@@ -11,16 +11,14 @@ set io_share 0.2
 # Ports
 # ----------------------------------------------------------------------------
 
-set_input_delay  [expr {$io_share * $period}] -clock clk [get_ports {test rx}]
+# test, rx and rst_n are asynchronous, so their input delay only bounds the
+# wire to the first register. rst_n is released while test is low, when a
+# late release is harmless, but its recovery and removal are still timed.
+set_input_delay  [expr {$io_share * $period}] -clock clk [all_inputs -no_clocks]
 set_output_delay [expr {$io_share * $period}] -clock clk [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs -no_clocks]
 set_load         0.010 [all_outputs]
-
-# rst_n is released while test is low. Every register then holds its reset
-# value but the rx synchroniser, which is unused until a run starts, so the
-# release is not timed against clk.
-set_false_path -from [get_ports rst_n]
 
 # ----------------------------------------------------------------------------
 # Derate

@@ -71,12 +71,12 @@ def test_routing_log_without_count_refused():
 # ----------------------------------------------------------------------------
 
 def test_worst_setup_and_hold():
-    assert flow.worst_slacks(TIMING) == {"setup": pytest.approx(49.04), "hold": pytest.approx(0.12)}
+    assert flow.worst_slacks(TIMING) == {"setup": pytest.approx(48.69), "hold": pytest.approx(0.12)}
 
 
 def test_worst_in_the_other_order():
     head, paths = split_report(TIMING)
-    assert flow.worst_slacks(head + "".join(reversed(paths))) == {"setup": pytest.approx(49.04),
+    assert flow.worst_slacks(head + "".join(reversed(paths))) == {"setup": pytest.approx(48.69),
                                                                    "hold": pytest.approx(0.12)}
 
 
@@ -150,7 +150,7 @@ def test_command_prints_every_figure(tmp_path):
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     assert figures["route_violations"] == 3
     assert figures["route_drc"] == 2
-    assert figures["setup_slack_slow_ns"] == pytest.approx(49.04)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(48.69)
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.12)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.05)
     assert figures["cells"] == 227
