@@ -61,10 +61,10 @@ derate                 0.95 early, 1.05 late on every delay
 
 test, rx and rst_n are asynchronous, so their input delay only bounds the
 wire to the first register. test and rx enter through two-flop
-synchronisers. rst_n is released while test is low, when every register
-holds its reset value but the rx synchroniser, which is unused until a run
-starts. A late release is therefore harmless, but its recovery and removal
-are timed all the same.
+synchronisers. rst_n may be released with test high, as in the seq_channel
+bench. Every register but the synchronisers then keeps its reset value until
+test has passed its synchroniser, so a late release can only delay the run
+by one clock. The recovery and removal of rst_n are timed all the same.
 
 4 Timing step
 =============
@@ -78,13 +78,14 @@ asynchronous) are written to sta_slow.rpt and sta_fast.rpt, after the
 parasitic annotation.
 
 The reader (``python3 -m gigrx.flow``) takes the worst slack of each path
-type from these reports. The setup figures include the recovery checks of
-rst_n and the hold figures its removal checks. It refuses a report in which any driver lacks
-parasitics, except the dummy loads that the clock tree builder leaves
-unconnected (clkload0 to clkload3 in this run). route_violations is the larger of the detailed router's last
-violation count and the number of markers in its DRC report, plus the nets
-that the antenna check after routing finds. A missing, truncated or
-unreadable report stops the bench with no figure.
+type from these reports, so the setup figures include the recovery checks of
+rst_n and the hold figures its removal checks. A report in which any driver
+lacks parasitics is refused, except for the dummy loads that the clock tree
+builder leaves unconnected (clkload0 to clkload3 in this run).
+route_violations is the larger of the detailed router's last violation count
+and the number of markers in its DRC report, plus the nets that the antenna
+check after routing finds. A missing, truncated or unreadable report stops
+the bench with no figure.
 
 5 Results
 =========
@@ -123,11 +124,12 @@ clock buffers and dummy loads   9 and 4
 repair buffers                  23
 ==============================  =========
 
-The bench took 105 s of wall-clock time on two cores, of which the flow's
-own steps logged 73 s (global routing 23 s, detailed routing 46 s). Two
-more runs of the script, one into build/flow (106 s) and one with an empty
-HOME (118 s), gave the same figures, and the routed database
-(5_2_route.odb) of all three runs had the same checksum.
+The bench took 116 s of wall-clock time on two cores, with the machine's
+load average near 5, of which the flow's own steps logged 83 s (global
+routing 26 s, detailed routing 52 s). An earlier run of the bench with the
+same constraints (105 s) and two runs of the script, one into build/flow
+(106 s) and one with an empty HOME (118 s), gave the same figures, and the
+routed database (5_2_route.odb) of all four runs had the same checksum.
 
 6 Checks outside the flow
 =========================
