@@ -307,7 +307,7 @@ corner. The fixes came with the level plan.
      - duty_mismatch_ff_hot and duty_mismatch_ss_hot rows (yes)
 
 5 Review of the drawn and extracted receiver
-===========================================
+============================================
 
 The receiver with its core drawn and extracted was read by a reviewer who
 had no part in it, and each case below was shown by a short run.

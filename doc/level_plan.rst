@@ -75,7 +75,7 @@ levels as they are). Each
 point is the end of a transient from the supply ramp, at 29.9 us in the
 dark, at 49.9 us after a 1 uA DC photocurrent and at 69.9 us after 1.5 uA.
 Voltages are in volts, I5 in microamperes, and the last five columns give
-each saturated device's margin |VDS| - |VDSAT| in millivolts. The replica
+each saturated device's margin ``|VDS| - |VDSAT|`` in millivolts. The replica
 takes only its half-peak current, so its three rows at each corner are one
 state. RF spread is included, because the corners carry the rhigh corner
 and its temperature coefficient.

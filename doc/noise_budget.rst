@@ -110,7 +110,7 @@ contribution (nA rms)                       tt decision  tt out  ss_hot decision
 RF                                          0.457        0.457   0.480            0.480       0.621            0.621
 input pair (M1, M2)                         0.481        0.481   0.576            0.576       0.574            0.574
 mirror (M3, M4) and R1                      0.510        0.510   0.634            0.634       0.637            0.637
-delay stage (M5, RE, RC, C_D)  0.209        0.209   0.273            0.273       0.261            0.261
+delay stage (M5, RE, RC, C_D)               0.209        0.209   0.273            0.273       0.261            0.261
 reference (gigrx_reference)                 0.185        0.222   0.176            0.215       0.261            0.339
 bias lines (tail, gigrx_bias)               0.281        0.322   0.287            0.331       0.483            0.587
 half-peak source                            0.159        0.015   0.146            0.016       0.207            0.027

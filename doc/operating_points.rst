@@ -17,7 +17,7 @@ The node levels of the same runs are in the level plan of the TIA.
 
 The columns give VREF in volts, the tail, pair and delay-device (M5)
 currents in microamperes, the first-stage level gap v(x) - v(d) in
-millivolts, and each saturated device's margin |VDS| - |VDSAT| in
+millivolts, and each saturated device's margin ``|VDS| - |VDSAT|`` in
 millivolts. A negative margin would mean that the device has left
 saturation.
 
