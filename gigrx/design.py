@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flatness, measure, netlist, spice
+from . import flatness, measure, netlist, spice, stage
 from .measure import positive_number
 from .spice import BenchError
 
@@ -137,19 +137,17 @@ def read_tone_delay(folder, name):
                               -spice.column(data, "v(out)", path)[keep], TONE_HZ)
 
 
-def delay_devices(text):
-    """C_D and the segment of RF on out, found by their nets so that an extraction serves too.
+def delay_capacitor(text):
+    """C_D, found by its nets so that an extraction serves too.
 
     C_D is the one MIM with its bottom plate on out, wherever its top plate
     is drawn, so that a C_D on the wrong net is still sized and judged.
     """
-    return (netlist.find_device(text, CELL, "cap_cmim", [None, "out"]),
-            netlist.feedback_segment(text, CELL)[0])
+    return netlist.find_device(text, CELL, "cap_cmim", [None, "out"])
 
 
 def capacitor_side(text, side_um):
-    capacitor, _ = delay_devices(text)
-    return spice.set_parameters(text, CELL, capacitor, w=f"{side_um:.2f}e-6", l=f"{side_um:.2f}e-6")
+    return spice.set_parameters(text, CELL, delay_capacitor(text), w=f"{side_um:.2f}e-6", l=f"{side_um:.2f}e-6")
 
 
 class Design:
@@ -157,8 +155,8 @@ class Design:
         self.setup = setup
         self.folder = setup.folder
         self.text = setup.netlist.read_text(errors="replace")
-        capacitor, self.resistor = delay_devices(self.text)
-        self.no_capacitor = spice.remove_instance(self.text, CELL, capacitor)
+        self.no_capacitor = spice.remove_instance(self.text, CELL, delay_capacitor(self.text))
+        self.resistor, self.inner = netlist.feedback_segment(self.text, CELL)
 
     def netlist(self, name, text):
         path = self.folder / f"{name}.cells.spice"
@@ -169,19 +167,31 @@ class Design:
         deck = spice.deck_text(f"gigrx design: {name}", self.setup.header, self.netlist(name, text), body, control)
         spice.run_ngspice(self.folder, name, deck, outputs)
 
+    def loop_gain(self, name, text, body="", vectors="i(vprobe)"):
+        """Loop gain by Tian's probe at the driven end of RF, opened as in the loop benches."""
+        opened, added, driven = spice.open_loop(text, CELL, self.resistor, input_node=self.inner)
+        if added != ["rfp"] or driven.lower() != "out":
+            raise BenchError(f"RF in {CELL} is driven from {driven}, not from out")
+        fixture = "\n".join([spice.core_fixture(probe=True), spice.probe_sources(), body]).strip()
+        self.run(name, opened, fixture, spice.tian_control(spice.AC_SWEEP, name, vectors), [f"{name}_v.txt", f"{name}_i.txt"])
+        return spice.tian_from_files(self.folder, name)
+
     def open_loop(self):
-        """G and p1 by Tian's probe with C_D removed, and the MIM constants of this corner."""
+        """The loop gain with C_D removed, and the MIM constants of this corner."""
         mim = "\n".join(f"Vmim{k} mim{k} 0 DC 0 AC 1\nXmim{k} mim{k} 0 cap_cmim w={side:g}e-6 l={side:g}e-6"
                         for k, side in enumerate(MIM_SIDES_UM))
-        body = "\n".join([spice.core_fixture(probe=True), spice.probe_sources(), mim])
-        self.run("open_loop", spice.with_probe(self.no_capacitor, CELL, self.resistor), body,
-                 spice.tian_control(spice.AC_SWEEP, "open_loop", "i(vmim0) i(vmim1)"), ["open_loop_v.txt", "open_loop_i.txt"])
-
-        frequency, loop = spice.tian_from_files(self.folder, "open_loop")
+        frequency, loop = self.loop_gain("open_loop", self.no_capacitor, mim, "i(vprobe) i(vmim0) i(vmim1)")
         data = spice.read_wrdata(self.folder / "open_loop_v.txt", complex_data=True)
         # a source's current is counted into its positive node, so a capacitor draws -j w C
         plates = [float(np.median(-np.imag(spice.column(data, f"i(vmim{k})")) / (2 * math.pi * frequency))) for k in range(2)]
-        return loop_parameters(frequency, loop), mim_constants(*plates)
+        return frequency, loop, mim_constants(*plates)
+
+    def stage_figures(self, frequency, loop_without, name="loop_netlist_cd"):
+        """Figures and fit of the lag and all-pass parts of the netlist's own C_D, against the loop gain without it."""
+        other, loop_with = self.loop_gain(name, self.text)
+        if not np.array_equal(other, frequency):
+            raise BenchError("the loop runs with and without C_D have different sweeps")
+        return stage.figures(frequency, loop_with, loop_without)
 
     def tone_delay(self, name, text):
         body = spice.core_fixture(source=tone_source())
@@ -198,7 +208,8 @@ def main():
     figures = {}
 
     # open loop and intrinsic delay
-    (gain, pole), (area, edge) = design.open_loop()
+    frequency, loop_without, (area, edge) = design.open_loop()
+    gain, pole = loop_parameters(frequency, loop_without)
     intrinsic = design.tone_delay("tone_no_cd", design.no_capacitor)
     figures.update(g_loop=gain, p1_hz=pole / (2 * math.pi), tau_i_s=intrinsic)
 
@@ -234,6 +245,9 @@ def main():
     # the netlist's own C_D at this corner
     netlist_delay = design.tone_delay("tone_netlist_cd", design.text)
     figures.update(tau_netlist_s=netlist_delay, delta_ratio=netlist_delay * pole / solution["delta_star"])
+
+    # lag and all-pass parts of the netlist's own delay stage
+    figures.update(design.stage_figures(frequency, loop_without)[0])
 
     spice.print_figures(figures)
 

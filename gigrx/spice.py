@@ -203,12 +203,6 @@ def subckt_ports(text, subckt):
     return words[2:named[0] if named else len(words)]
 
 
-def with_probe(text, subckt, resistor="XRF", node="out", probe_node="rfp"):
-    """Open the loop at the driven end of the feedback resistor and bring that end out as a port."""
-    text = rename_node(text, subckt, resistor, node, probe_node)
-    return add_port(text, subckt, probe_node)
-
-
 def open_loop(text, subckt, resistor="XRF", input_node="in", probe_node="rfp", driven_port="rfd"):
     """Open the loop at the driven end of the feedback resistor, the end away from input_node.
 
@@ -240,10 +234,32 @@ ERROR_LINE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|timestep too smal
                         re.I)
 
 
-def write_spiceinit(folder):
-    osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
+def configured_osdi():
+    """Compiled models that signoff loads for [spice] osdi, from the .spiceinit that it gives the run.
+
+    run_ngspice points ngspice at its own .spiceinit, so these are carried
+    over. The kit's models are left out, because they are loaded anyway.
+    """
+    given = os.environ.get("SPICE_USERINIT_DIR", "").strip()
+    path = Path(given) / ".spiceinit" if given else None
+    if path is None or not path.is_file():
+        return []
+    found = []
+    for line in path.read_text(errors="replace").split("\n"):
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == "osdi":
+            model = Path(words[1].strip().strip("'\""))
+            if model.name not in OSDI_MODELS:
+                found.append(model)
+    return found
+
+
+def write_spiceinit(folder, osdi=()):
+    kit = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi '{osdi / name}'" for name in OSDI_MODELS]
+    lines += [f"osdi '{kit / name}'" for name in OSDI_MODELS]
+    extra = dict.fromkeys(Path(model).resolve() for model in list(osdi) + configured_osdi())
+    lines += [f"osdi '{model}'" for model in extra]
     path = Path(folder) / ".spiceinit"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -254,10 +270,16 @@ def deck_text(title, header, netlist, body, control):
                       ".control", "set wr_singlescale", "set wr_vecnames", control.strip(), ".endc", ".end", ""])
 
 
-def run_ngspice(folder, name, deck, outputs=(), minutes=10):
-    """Run one deck in batch mode in folder and return its log, or raise on any sign of failure."""
+def run_ngspice(folder, name, deck, outputs=(), minutes=10, osdi=()):
+    """Run one deck in batch mode in folder and return its log, or raise on any sign of failure.
+
+    osdi lists compiled models to load beside the kit's and the configured ones.
+    """
     folder = Path(folder)
-    write_spiceinit(folder)
+    for model in osdi:
+        if not Path(model).is_file():
+            raise BenchError(f"the compiled model {model} does not exist; run make build")
+    write_spiceinit(folder, osdi)
     deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
     deck_path.write_text(deck)
     for output in outputs:
@@ -352,8 +374,13 @@ AC_SWEEP = "dec 50 1k 1g"
 # the TIA input. Outputs of the bias cell that a bench does not use are left
 # on their own nodes.
 
+PHOTODIODE_F   = 5e-12
+PHOTODIODE_OHM = 100
+SLICER_LOAD    = "Cslicer out 0 20f"
+
+
 def photodiode(source="DC 0", node="in"):
-    return "\n".join([f"Iph pdi 0 {source}", "Cpd pdi 0 5p", f"Rpd pdi {node} 100"])
+    return "\n".join([f"Iph pdi 0 {source}", f"Cpd pdi 0 {PHOTODIODE_F:g}", f"Rpd pdi {node} {PHOTODIODE_OHM:g}"])
 
 
 def supplies(half_sink="ihalf"):
@@ -364,7 +391,7 @@ def supplies(half_sink="ihalf"):
 
 def core_fixture(cell="gigrx_tia_core", source="DC 0", probe=False):
     ports = "in vref out icore vdda 0" + " rfp" * probe
-    return "\n".join([supplies(), photodiode(source), f"Xdut {ports} {cell}", "Cslicer out 0 20f"])
+    return "\n".join([supplies(), photodiode(source), f"Xdut {ports} {cell}", SLICER_LOAD])
 
 
 # The receiver fixture takes its instances and wire loads from the top level,
@@ -385,12 +412,15 @@ def statements_of(text, subckt):
     return [tokens(_joined(lines, statements[k][1])) for k in range(start + 1, end) if statements[k][0] == "code"]
 
 
-def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=None):
+def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=None, instances=TOP_INSTANCES,
+                     ramp_s=None):
     """Bias, reference, core on the photodiode, replica and slicer as wired in the top level.
 
     probed names the cell whose instance gains the nets in added (the
     probe ports of open_loop). Returns the fixture and, for a probed cell,
-    the net of each of its ports by port name.
+    the net of each of its ports by port name. instances may leave one
+    out for a model to stand in, and ramp_s ramps the supply and the bias
+    current up from zero over that time.
     """
     if top_text is None:
         if not TOP_LEVEL.is_file():
@@ -399,8 +429,12 @@ def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=
     ground = {"vss": "0", "gnd": "0"}
     elements = {words[0].lower(): words for words in statements_of(top_text, TOP_CELL)}
 
-    lines, probed_nets = ["Vdda vdda 0 {vdd}", "Ibias vdda ibias DC 2u", photodiode(source, "pd")], {}
-    for name in TOP_INSTANCES:
+    if ramp_s is None:
+        lines = ["Vdda vdda 0 {vdd}", "Ibias vdda ibias DC 2u"]
+    else:
+        lines = [f"Vdda vdda 0 PWL(0 0 {ramp_s:g} {{vdd}})", f"Ibias vdda ibias PWL(0 0 {ramp_s:g} 2u)"]
+    lines, probed_nets = lines + [photodiode(source, "pd")], {}
+    for name in instances:
         words = elements.get(name.lower())
         if words is None:
             raise BenchError(f"the top level holds no instance {name}")

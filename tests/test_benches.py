@@ -220,7 +220,7 @@ def test_core_fixture_takes_the_photodiode():
     body = spice.core_fixture(probe=True)
     assert re.search(r"(?m)^Iph pdi 0 DC 0$", body) and re.search(r"(?m)^Rpd pdi in 100$", body)
     assert re.search(r"(?m)^Xdut in vref out icore vdda 0 rfp gigrx_tia_core$", body)
-    ports = spice.subckt_ports(spice.with_probe((CASES / "core_netlist.spice").read_text(), "gigrx_tia_core"), "gigrx_tia_core")
+    ports = spice.subckt_ports(spice.open_loop((CASES / "core_netlist.spice").read_text(), "gigrx_tia_core")[0], "gigrx_tia_core")
     assert len(ports) == len(re.search(r"(?m)^Xdut (.*) gigrx_tia_core$", body)[1].split())
 
 

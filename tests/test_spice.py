@@ -44,7 +44,7 @@ def test_rename_node_in_one_subckt():
 
 
 def test_probe_adds_port():
-    text = spice.with_probe(NETLIST, "gigrx_tia_core")
+    text, _, _ = spice.open_loop(NETLIST, "gigrx_tia_core")
     assert spice.subckt_ports(text, "gigrx_tia_core") == ["in", "vref", "out", "bias", "vdda", "vss", "rfp"]
     assert spice.subckt_ports(text, "gigrx_tia_replica") == ["in", "vref", "out", "bias", "vdda", "vss"]
 
