@@ -63,6 +63,20 @@ layout: build/xschem/gigrx_tia_core.spice
 	$(KLAYOUT_PYTHON) layout/gigrx_tia_core.py $< build/layout/gigrx_tia_core.gds
 
 # ----------------------------------------------------------------------------
+# Verilog-A model of the TIA
+# ----------------------------------------------------------------------------
+
+MODEL := build/model/gigrx_tia.osdi
+
+build: $(MODEL)
+
+$(MODEL): model/gigrx_tia.va | build/model
+	openvaf $< -o $@
+
+build/model:
+	mkdir -p $@
+
+# ----------------------------------------------------------------------------
 # Design script and tests
 # ----------------------------------------------------------------------------
 
