@@ -95,6 +95,22 @@ noise-budget: build
 	    --corner $(subst $(eval) ,$(comma),$(NOISE_CORNERS)) || status=$$?; \
 	$(PYTHON) -m gigrx.noise table --devices 5 $(NOISE_CORNERS:%=$(NOISE_RUNS)/%) && exit $$status
 
+# ----------------------------------------------------------------------------
+# Long records through the model, outside CI
+# ----------------------------------------------------------------------------
+
+LONG_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: long
+
+# The records take the model's parameters and the noise from this target's
+# own model_fit and tia_noise runs at each corner.
+long: build
+	signoff sim $(CONFIG) model_fit --corner $(LONG_CORNERS) -j 2 --out build/long/fit
+	signoff sim $(CONFIG) tia_noise --corner $(LONG_CORNERS) -j 2 --out build/long/noise
+	$(PYTHON) -m gigrx.longrecord --fit build/long/fit --noise build/long/noise \
+	    --out build/long/records --osdi $(MODEL) -j 2
+
 test: build
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,5 +1,5 @@
 # ============================================================================
-# prbs.py    PRBS7 pattern and its photocurrent source
+# prbs.py    PRBS patterns and their photocurrent sources
 # ============================================================================
 
 import argparse
@@ -18,16 +18,25 @@ RAMP_S       = 8e-6
 RAMP_HOLD_S  = 1e-6
 
 
-def prbs7(count=BITS, seed=0x7F):
-    """Bits of x^7 + x^6 + 1, oldest stage first, from a non-zero 7-bit seed."""
-    if not 0 < seed < 128:
-        raise ValueError("a PRBS7 seed must be a non-zero 7-bit value")
+def lfsr(count, order, tap, seed):
+    """Bits of x^order + x^tap + 1, oldest stage first, from a non-zero seed of order bits."""
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"a PRBS{order} seed must be a non-zero {order}-bit value")
     state, bits = seed, []
     for _ in range(count):
-        bits.append((state >> 6) & 1)
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
+        bits.append((state >> (order - 1)) & 1)
+        feedback = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | feedback) & mask
     return bits
+
+
+def prbs7(count=BITS, seed=0x7F):
+    return lfsr(count, 7, 6, seed)
+
+
+def prbs9(count=511, seed=0x1FF):
+    return lfsr(count, 9, 5, seed)
 
 
 def runs(bits):
@@ -66,6 +75,11 @@ def ramp_end(start=RAMP_START_S, ramp=RAMP_S, hold=RAMP_HOLD_S):
     return start + 2 * ramp + hold
 
 
+def pwl_lines(name, points, nodes="pdi 0"):
+    """A PWL current source, one corner a line."""
+    return [f"{name} {nodes} PWL("] + [f"+ {time:.9g} {current:.9g}" for time, current in points] + ["+ )"]
+
+
 def include_text(bits, start=START_S, ui=UI_S, edge=EDGE_S, peak=PEAK_A):
     pattern = "".join(map(str, bits))
     points = pwl_points(bits, start, ui, edge, peak)
@@ -84,10 +98,8 @@ def include_text(bits, start=START_S, ui=UI_S, edge=EDGE_S, peak=PEAK_A):
         "* Light draws the current out of pdi, the photodiode cathode.",
         "* Pattern, first bit on the left:",
         f"* {pattern}",
-        "Iph pdi 0 PWL(",
     ]
-    lines += [f"+ {time:.9g} {current:.9g}" for time, current in points + ramp]
-    lines += ["+ )", ""]
+    lines += pwl_lines("Iph", points + ramp) + [""]
     return "\n".join(lines)
 
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_prbs.py    PRBS7 pattern and photocurrent source
+# test_prbs.py    PRBS patterns and photocurrent source
 # ============================================================================
 
 import re
@@ -27,6 +27,22 @@ def test_sequence_properties():
 def test_zero_seed_refused():
     with pytest.raises(ValueError):
         prbs.prbs7(8, seed=0)
+
+
+def test_prbs9_properties():
+    bits = prbs.prbs9(1022)
+    assert bits[:511] == bits[511:]
+    assert bits[:511] != bits[1:512]
+    assert sum(bits[:511]) == 256
+    assert max(length for level, _, length in prbs.runs(bits) if level) == 9
+    assert max(length for level, _, length in prbs.runs(bits) if not level) == 8
+    assert "".join(map(str, bits[:12])) == "111111111000"
+
+
+@pytest.mark.parametrize("seed", [0, 512, -1])
+def test_prbs9_seed_refused(seed):
+    with pytest.raises(ValueError, match="PRBS9"):
+        prbs.prbs9(8, seed=seed)
 
 
 def test_runs():
