@@ -21,7 +21,8 @@ TAIL_BITS    = 4
 NOISE_STEP_S = 50e-9
 NOISE_BAND   = (1e3, 2e6)
 EYE_PHASES   = 100
-HISTOGRAM_UI = 0.01
+DARK_S       = 10e-6
+HISTOGRAM_UI = 0.005
 THRESHOLD_INSTANCES = ("Xbias", "Xref", "Xrep", "Xslc")
 
 
@@ -89,6 +90,16 @@ def eye_height(time, level, start, ui, bits, phases=EYE_PHASES):
     return best
 
 
+def dark_noise(time, level, first, last, points=4001):
+    """rms of level between first and last about its straight-line trend, on an even grid."""
+    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+    if not (first < last and time[0] <= first and time[-1] >= last):
+        raise BenchError(f"the record must span {first:.4g} to {last:.4g} s")
+    grid = np.linspace(first, last, points)
+    samples = np.interp(grid, time, level)
+    return float(np.std(samples - np.polyval(np.polyfit(grid, samples, 1), grid)))
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -152,17 +163,19 @@ def run_record(fit, noise, out, corner, pattern, osdi):
 
     # eye at the decision point
     data = spice.read_wrdata(folder / "level.txt")
-    height, phase = eye_height(data["time"], data["v(out)"] - data["v(thr)"], prbs.START_S, prbs.UI_S, bits)
+    decision = data["v(out)"] - data["v(thr)"]
+    height, phase = eye_height(data["time"], decision, prbs.START_S, prbs.UI_S, bits)
     noise_rms = in_rms * figures["model_zt_ohm"]
     result.update(pulses=len(errors), eye_height_v=height, eye_phase_s=phase, in_rms_a=in_rms,
-                  noise_sigma_a=sigma, noise_rms_v=noise_rms, noise_margin=height / noise_rms)
+                  noise_sigma_a=sigma, noise_rms_v=noise_rms, noise_margin=height / noise_rms,
+                  record_noise_v=dark_noise(data["time"], decision, prbs.START_S - DARK_S, prbs.START_S))
     return result, histogram(errors)
 
 
 def report(corner, pattern, result, bins):
     lines = [f"# {pattern} at {corner}"]
     lines += [f"{name} = {value:.6g}" for name, value in result.items()]
-    lines += [f"histogram {centre:+.2f} UI: {count}" for centre, count in bins]
+    lines += [f"histogram {centre:+.3f} UI: {count}" for centre, count in bins]
     return "\n".join(lines)
 
 

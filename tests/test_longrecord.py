@@ -77,7 +77,8 @@ def test_pulse_errors_need_two_edges():
 
 
 def test_histogram_counts_each_bin():
-    assert longrecord.histogram([0.004, -0.012, 0.011, 0.0]) == [(-0.01, 1), (0.0, 2), (0.01, 1)]
+    assert longrecord.histogram([0.004, -0.012, 0.011, 0.0], 0.01) == [(-0.01, 1), (0.0, 2), (0.01, 1)]
+    assert longrecord.histogram([0.004, -0.012, 0.011, 0.0], 0.005) == [(-0.01, 1), (0.0, 1), (0.005, 1), (0.01, 1)]
     with pytest.raises(ValueError):
         longrecord.histogram([0.01, math.nan])
 
@@ -111,6 +112,15 @@ def test_eye_needs_the_whole_record():
         longrecord.eye_height(time, np.zeros_like(time), 10e-6, UI, bits)
     with pytest.raises(BenchError):
         longrecord.eye_height(time, np.zeros_like(time), 1e-6, UI, [1, 1, 1])
+
+
+def test_dark_noise_leaves_the_drift_out():
+    generator = np.random.default_rng(5)
+    time = np.arange(40001) * 1e-9
+    level = 0.45 + 2e3 * time + np.repeat(generator.normal(0, 0.2e-3, 801), 50)[:time.size]
+    assert longrecord.dark_noise(time, level, 30e-6, 40e-6) == pytest.approx(0.2e-3, rel=0.05)
+    with pytest.raises(BenchError):
+        longrecord.dark_noise(time, level, 30e-6, 50e-6)
 
 
 # ----------------------------------------------------------------------------

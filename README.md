@@ -84,13 +84,16 @@ make test     # pytest cases, then signoff run on every configuration
 
 `make design` reruns the design script, which sizes C_D at tt and prints its
 figures. `make layout` draws the core into build/layout/gigrx_tia_core.gds,
-and `make noise-budget` prints the grouped noise budget. The PDK is taken from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
+and `make noise-budget` prints the grouped noise budget. `make long` runs
+long PRBS7 and PRBS9 records through the Verilog-A model of the TIA at every
+corner, outside CI, and its results are kept in the document Long Records. The PDK is taken from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
 
 ## 4 Tools
 
-The build needs xschem, ngspice 45, Icarus Verilog, KLayout with its Python
-module (the layout script runs under $PYTHON_EXE) and Python 3 with numpy
-and pytest (requirements.txt). Magic and Netgen are called by the sign-off
+The build needs xschem, ngspice 45, Icarus Verilog, OpenVAF (which compiles
+the Verilog-A model of the TIA into build/model/gigrx_tia.osdi), KLayout with
+its Python module (the layout script runs under $PYTHON_EXE) and Python 3
+with numpy and pytest (requirements.txt). Magic and Netgen are called by the sign-off
 for the drawn core. Sign-off needs `signoff`, the sign-off command
 installed on the design machine, which runs the benches at every corner and
 judges them against signoff/gigrx.limits.toml. Only a last line of
@@ -108,6 +111,7 @@ The folders are listed below.
 | benches/ | ngspice decks |
 | gigrx/ | design script, loop, bandwidth, headroom and noise benches, PRBS source and decoder |
 | layout/ | script that draws gigrx_tia_core |
+| model/ | Verilog-A model of the TIA |
 | rtl/ | sequencer |
 | signoff/ | configuration, copied limits, open items |
 | tests/ | pytest cases and their inputs |
@@ -123,7 +127,8 @@ and channel rows are listed below.
 |---|---|---|
 | tia_ac | AC of the whole receiver from the photodiode, dark and at 1 uA and 1.5 uA DC | zt_ohm, bw_hz and peaking_db as the worst of dark and 1 uA; the 1.5 uA figures under their own names |
 | headroom | operating points of the receiver dark and at 1 uA and 1.5 uA DC, with the saturated devices of the core, the replica and the slicer's input stage found by their nets | headroom_v over all three states, and each device's margin |
-| design | the design script: G, p1 and the intrinsic delay, C_D for maximum flatness | delta_ratio of the drawn C_D, cd_side_um |
+| design | the design script: G, p1 and the intrinsic delay, C_D for maximum flatness, and the lag and all-pass parts of the drawn delay stage | delta_ratio of the drawn C_D, cd_side_um, stage_lag_s, stage_tau_a_s, stage_change_db |
+| model_fit | the design script's open-loop runs, with and without C_D, set the Verilog-A model, whose closed-loop AC is compared with the transistors' | g_loop, p1_hz, tau_i_s, stage_lag_s, stage_tau_a_s, stage_change_db, model_bw_hz, transistor_bw_hz, bw_error_pct |
 | tia_loop | loop gain by Tian's method at the core's RF node, in the receiver as wired at the top level, dark and at 1 uA and 1.5 uA DC | pm_deg as the worst of dark and 1 uA; g_peak15, pm_peak15_deg |
 | replica_loop | the same at the replica's RF node, with the half-peak current at its input and the slicer's input and wire as its load, rx low and high | pm_deg |
 | prbs | transient from a supply ramp, 35 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; threshold_offset_a and threshold_offset_v from the ramp |
