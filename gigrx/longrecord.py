@@ -91,13 +91,17 @@ def eye_height(time, level, start, ui, bits, phases=EYE_PHASES):
 
 
 def dark_noise(time, level, first, last, points=4001):
-    """rms of level between first and last about its straight-line trend, on an even grid."""
+    """rms of level between first and last about a cubic trend, on an even grid.
+
+    The cubic takes out the threshold's settling, which at ss_cold still
+    moves thr by several millivolts in the last 10 us before the pattern.
+    """
     time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
     if not (first < last and time[0] <= first and time[-1] >= last):
         raise BenchError(f"the record must span {first:.4g} to {last:.4g} s")
-    grid = np.linspace(first, last, points)
-    samples = np.interp(grid, time, level)
-    return float(np.std(samples - np.polyval(np.polyfit(grid, samples, 1), grid)))
+    share = np.linspace(0, 1, points)
+    samples = np.interp(first + share * (last - first), time, level)
+    return float(np.std(samples - np.polyval(np.polyfit(share, samples, 3), share)))
 
 
 # ----------------------------------------------------------------------------

@@ -114,10 +114,11 @@ def test_eye_needs_the_whole_record():
         longrecord.eye_height(time, np.zeros_like(time), 1e-6, UI, [1, 1, 1])
 
 
-def test_dark_noise_leaves_the_drift_out():
+def test_dark_noise_leaves_the_settling_out():
+    # the level settles by 8 mV over the window, as thr does at ss_cold
     generator = np.random.default_rng(5)
     time = np.arange(40001) * 1e-9
-    level = 0.45 + 2e3 * time + np.repeat(generator.normal(0, 0.2e-3, 801), 50)[:time.size]
+    level = 0.45 + 0.2 * np.exp(-time / 10e-6) + np.repeat(generator.normal(0, 0.2e-3, 801), 50)[:time.size]
     assert longrecord.dark_noise(time, level, 30e-6, 40e-6) == pytest.approx(0.2e-3, rel=0.05)
     with pytest.raises(BenchError):
         longrecord.dark_noise(time, level, 30e-6, 50e-6)
