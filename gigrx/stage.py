@@ -52,8 +52,8 @@ def fit_stage(frequency, ratio, crossover_hz, band=BAND):
     """Lag tau_s = 1/p_s and all-pass delay tau_a (both in s) of the ratio, fitted around the crossover.
 
     The band runs from band[0] to band[1] times the loop's crossover. With
-    |R|^-2 - 1 = (w tau_s)^2, tau_s^2 is a least-squares fit weighted by
-    |R|^2, which follows the error in dB. A magnitude that rises gives a
+    |R|^-2 - 1 = (w tau_s)^2, tau_s^2 is a least-squares fit with each
+    residual weighted by |R|^2, which follows the error in dB. A magnitude that rises gives a
     negative tau_s (a lead), which is returned and left to check_form,
     so that a stage gone wrong still yields its figures. tau_a is the
     least-squares fit of the phase that the lag leaves.

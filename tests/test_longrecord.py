@@ -115,7 +115,7 @@ def test_eye_needs_the_whole_record():
 
 
 def test_dark_noise_leaves_the_settling_out():
-    # the level settles by 8 mV over the window, as thr does at ss_cold
+    # the level settles by about 6 mV over the window, as thr does at ss_cold
     generator = np.random.default_rng(5)
     time = np.arange(40001) * 1e-9
     level = 0.45 + 0.2 * np.exp(-time / 10e-6) + np.repeat(generator.normal(0, 0.2e-3, 801), 50)[:time.size]
