@@ -77,6 +77,20 @@ flow:
 	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------------
+# Verilog-A model of the TIA
+# ----------------------------------------------------------------------------
+
+MODEL := build/model/gigrx_tia.osdi
+
+build: $(MODEL)
+
+$(MODEL): model/gigrx_tia.va | build/model
+	openvaf $< -o $@
+
+build/model:
+	mkdir -p $@
+
+# ----------------------------------------------------------------------------
 # Design script and tests
 # ----------------------------------------------------------------------------
 
@@ -94,6 +108,22 @@ noise-budget: build
 	signoff sim $(CONFIG) tia_noise -j 2 --out build/noise \
 	    --corner $(subst $(eval) ,$(comma),$(NOISE_CORNERS)) || status=$$?; \
 	$(PYTHON) -m gigrx.noise table --devices 5 $(NOISE_CORNERS:%=$(NOISE_RUNS)/%) && exit $$status
+
+# ----------------------------------------------------------------------------
+# Long records through the model, outside CI
+# ----------------------------------------------------------------------------
+
+LONG_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+.PHONY: long
+
+# The records take the model's parameters and the noise from this target's
+# own model_fit and tia_noise runs at each corner.
+long: build
+	signoff sim $(CONFIG) model_fit --corner $(LONG_CORNERS) -j 2 --out build/long/fit
+	signoff sim $(CONFIG) tia_noise --corner $(LONG_CORNERS) -j 2 --out build/long/noise
+	$(PYTHON) -m gigrx.longrecord --fit build/long/fit --noise build/long/noise \
+	    --out build/long/records --osdi $(MODEL) -j 2
 
 test: build
 	$(PYTHON) -m pytest -q tests
