@@ -63,7 +63,7 @@ that test exists in the project yet.
      - The design script measures the delay per unit C_D and confirms with a
        closed-loop AC run.
      - bw_gain row (yes); design script pytest (yes); model_bandwidth row
-       (no, the model is not built)
+       (yes, met, 3.5 to 5.1 % at the five corners)
    * - R6
      - The first-stage level gap moves over corners and becomes pair
        imbalance through R1.
@@ -87,7 +87,8 @@ that test exists in the project yet.
      - medium
      - The sequencer compares against a delayed copy of the sent bits and
        raises DONE after the last comparison.
-     - seq_channel bits row (yes); seq_rtl bench (no, not built)
+     - seq_channel bits row (yes); seq_rtl bench, with lanes at LATENCY 9
+       (yes)
    * - R9
      - A 4 us VREF filter left the first bits of a pattern wrong after the
        supply ramp.
@@ -137,7 +138,8 @@ Two more cases came from a second reading of the plan.
      - high
      - PASS is DONE and a zero count, so it is low in reset, during a run,
        after a failed run and after TEST falls.
-     - seq_channel pass row (yes); seq_rtl state checks (no, not built)
+     - seq_channel pass row (yes); seq_rtl state checks at every clock
+       (yes)
    * - S2
      - A run started 4 us after power-up meets VREF far from its final
        value at ss_cold, so a good part reports errors.
@@ -336,3 +338,48 @@ had no part in it, and each case below was shown by a short run.
        offset and the 35 us lead-in are unchanged.
      - dark_after_power_up and dark_after_power_up_mismatch project rows
        from the prbs bench (yes)
+   * - R18
+     - The delay stage acts as a lag, not as a first-order all-pass. Its
+       pole at x (C_D times the stage's gain, driven from R1/2) lies far
+       below its right-half-plane zero, and a plain capacitor from x to vss
+       gives the same bandwidth. A Pade-only model of the fitted delay read
+       22 % high.
+     - high
+     - The model writes the stage as it behaves, an all-pass section and a
+       lag, both fitted on the ratio of the loop gains with and without
+       C_D. The fitted lag is 10.4 to 22.4 ns and the all-pass delay 0.4
+       to 1.3 ns, and the stage changes the loop's magnitude by -0.21 to
+       -0.74 dB at crossover. The design script prints the same figures,
+       and the datasheet says what the stage is. Bringing the stage toward
+       the all-pass condition is left until the specification stands.
+     - model_bandwidth row at every corner (yes, met); stage_lag project
+       row with its planted fault (yes); stage_change_db printed by
+       model_fit and design (yes); bw_gain (yes)
+   * - R19
+     - Overload: at ss_cold a 2.5 uA peak gave 0.48 UI and 3 uA gave bit
+       errors, because out clips, the loop opens and pd discharges over a
+       long run of ones.
+     - medium
+     - No row asks for range. The decoded range is measured at every
+       corner and stated in the datasheet: 0.60 to 3.5 uA at tt and 0.55
+       to 2.0 uA at ss_cold, and 0.65 to 2.0 uA at every corner. A clamp and
+       a second gain range are later work.
+     - range sweep of ``make characterise``, recorded in the datasheet
+       (yes, outside CI)
+
+Lesser findings of the same reading and what was done with each:
+
+* Items R3, R4 and R6 above described a delay-stage source, an RE of
+  25 kohm and x - d within 5 mV. They now describe the circuit as built.
+* The noise budget's design total was not the root-sum-square of its
+  rows. It is now given as 1.04 nA (gigrx Noise Budget, section 3.3).
+* The corner crossings predated the layout. They were run again on the
+  extracted core (gigrx Crossings of the Corners).
+* The gain from vdda to out - thr is 0.26 at 3 MHz at tt, against a dark
+  margin of 50 to 111 mV. It is measured by the supply_ac bench and stated
+  in the datasheet, with the filtering that the supply needs. No row holds
+  it.
+* The sequencer's 16 MHz clock is stated in the README and the datasheet.
+* The headroom bench failed once because ngspice wrote a note into a
+  figure's line. The command benches now read figures from ngspice's
+  standard output alone, and a test covers an interleaved note.

@@ -240,3 +240,75 @@ holds thr at vdda and its output low while a node kick lags the supply
 through a 1 Mohm and 5.4 pF low-pass, so thr settles from above. The prbs
 bench prints the time rx spends high before the pattern (dark_high_s),
 which is zero at tt and ss_cold.
+
+3 Notes from the model, the sequencer benches and the flow
+==========================================================
+
+3.1 Model input capacitance tied to vref
+----------------------------------------
+
+The model's input capacitance c_in first ran from in to vref. The filtered
+vref then moved with the input, and the model read 4.49 MHz against the
+extracted core's 5.68 MHz at tt (-21 %). c_in now runs to ground.
+
+3.2 Planted fault ending in a crash
+-----------------------------------
+
+Under the C_D fault the ratio of the loop gains rises with frequency, the
+stage fit refused it and model_fit exited 1, and sign-off does not count a
+crash as a catch. The lag is now fitted with its sign and always printed,
+so the fault fails the stage_lag row by its value (-8.7 to -11.0 ns).
+
+3.3 A refusal read as an error
+------------------------------
+
+A line on standard error that started with "error:" made sign-off drop
+every figure of a model_fit run that had exited 0. Such a line now starts
+with "note:".
+
+3.4 Threshold settling in the record noise
+------------------------------------------
+
+At ss_cold the threshold still moves by about 7 mV in the last 10 us of
+dark before a long record's pattern. A straight-line detrend read the
+record's noise as 0.51 mV instead of 0.27 mV. The record noise is now
+taken about a cubic trend.
+
+3.5 PASS monitor one clock early
+---------------------------------------
+
+The sequencer testbench's PASS monitor sampled on the falling clock edge at
+which the stimulus changed test, so it counted the first clock with test
+low one clock early. It now counts on rising edges and samples a quarter
+clock after the falling edge.
+
+3.6 Separate rise and fall delays in Verilator
+----------------------------------------------
+
+Verilator keeps only the first delay of ``assign #(rise, fall)``. The
+channel model now combines two delayed copies with OR or AND, whichever
+latency is longer, so Icarus and Verilator give the same rx.
+
+3.7 Unannotated drivers after extraction
+----------------------------------------
+
+The timing step's parasitic check reported four unannotated drivers
+without names. They were the clock tree's dummy loads, whose outputs
+float. The report now lists them by name, and the reader accepts only
+those (clkload cells).
+
+3.8 An empty report is no clean route
+-------------------------------------
+
+A clean route leaves the router's DRC and antenna reports empty, which
+cannot be told apart from reports never written. The reader also takes the
+router log's final violation count and its antenna line, and the larger
+count stands.
+
+3.9 rst_n as a false path
+-------------------------
+
+The first constraints put a false path on rst_n on the claim that it is
+released while test is low, while the channel bench releases it with test
+high. rst_n now has the input delay of the other asynchronous inputs, so
+its recovery and removal are timed.

@@ -26,26 +26,35 @@ passives, runs from 1.08 to 1.32 V over -40 to 85 C and is never trimmed.
 ```
 
 The pins of the top cell `gigrx` (spice/gigrx.spice) are listed below. The
-sequencer gigrx_seq (rtl/gigrx_seq.sv) runs beside it from vddd.
+sequencer gigrx_seq (rtl/gigrx_seq.sv) runs beside it from vddd and needs
+its 16 MHz clock (8 clocks a bit) whenever test is used.
 
 | Pin | Direction | Function |
 |---|---|---|
 | pd | analog in | photodiode cathode; light draws current out of it |
 | ibias | analog in | 2 uA bias reference into a diode-connected NMOS |
-| test | in | enables the injector |
+| test | in | enables the injector and starts the sequencer |
 | inj | in | injector data from the sequencer, 1 = test current on pd |
 | rx | out | slicer data, high for light |
 | vdda, vddd, vss | supply | analog and digital 1.2 V supplies, common ground |
+| clk, rst_n | in | sequencer clock (16 MHz) and asynchronous reset, active low |
+| pass, done, err[5:0] | out | sequencer result: all bits matched, run ended, mismatch count |
+
+The datasheet (doc/datasheet.rst) gives the electrical characteristics at
+the five corners, the delay stage's measured character, the test mode, the
+start-up, the decoded range of photocurrent, the supply rejection and what
+is not met.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/gigrx.toml` on 2026-12-23,
-with the amplifier core gigrx_tia_core simulated from its extracted layout
-(capacitance only) and the other blocks from their schematic netlists. The
-run ends SIGNOFF OPEN, and only the rows of the model and the sequencer's
-logic benches, which are not built yet, stay open. The worst column gives
-the worst of the five corners, or of the 10 mismatch samples for the
-mismatch rows.
+The figures below come from `signoff run signoff/gigrx.toml` at commit
+b5e5602, which ends SIGNOFF PASS. build/signoff/gigrx/netlists/ of that
+run shows the views: the amplifier core gigrx_tia_core was simulated from
+its extracted layout (capacitance only, gigrx_tia_core.spice) and the other
+blocks from their schematic netlists. The table that `signoff` writes says
+"met on the schematic" for every row of this configuration, also where the
+core's extraction ran. The worst column gives the worst of the five
+corners, or of the 10 mismatch samples for the mismatch rows.
 
 | Row | Bench | tt | Worst (where) | Limit |
 |---|---|---|---|---|
@@ -57,21 +66,34 @@ mismatch rows.
 | replica phase margin | replica_loop | 69.9 deg | 63.7 deg (ff_cold) | at least 45 deg |
 | input noise at the decision point, 1 kHz to 2 MHz | tia_noise | 0.98 nA | 1.33 nA (ff_hot) | at most 1.5 nA (stretch 1.0 nA) |
 | PRBS7 errors in 64 bits | prbs | 0 | 0 | 0 |
-| pulse-width error | prbs | 0.001 UI | 0.007 UI (ss_cold) | at most 0.15 UI |
+| pulse-width error | prbs | 0.001 UI | 0.006 UI (ss_cold) | at most 0.15 UI |
 | pulse-width error, 10 mismatch samples | prbs | 0.008 UI | 0.016 UI (ff_hot) | at most 0.15 UI |
 | analog supply current | idle | 62.6 uA | tt only | at most 100 uA |
-| idle power | idle | 75.1 uW | tt only | 60 uW (stretch, missed) |
+| idle power | idle | 75.2 uW | tt only | 60 uW (stretch, missed) |
 | sequencer PASS, errors, bits | seq_channel | 1, 0, 32 | 1, 0, 32 | 1, 0, at least 32 |
+| model bandwidth error | model_fit | 4.5 % | 5.1 % (ff_hot) | at most 10 % |
+| sequencer bench failures | seq_rtl | 0 | no corner | 0 |
+| unknown outputs after reset | seq_reset | 0 | no corner | 0 |
+| routing violations | seq_flow | 0 | no corner | 0 |
+| setup slack, 5 % derate | seq_flow | 48.69 ns (slow), 49.45 ns (fast) | | at least 0 |
+| hold slack, 5 % derate | seq_flow | 0.29 ns (slow), 0.12 ns (fast) | | at least 0 |
 | headroom (project row) | headroom | 67 mV | 53 mV (ss_cold) | at least 50 mV |
 | delta/delta* (project row) | design | 0.91 | 1.19 (ss_cold) | 0.6 to 1.3 |
+| rx high in the dark after power-up (project rows) | prbs | 0 | 0, also in 30 mismatch samples | 0 |
+| fitted lag of the delay stage (project row) | model_fit | 15.6 ns | 10.4 ns (ff_hot) to 22.4 ns (ss_cold) | 7 to 34 ns |
 
-The drawn core passes its own configuration, `signoff run
-signoff/gigrx_tia_core.toml`, with SIGNOFF PASS: DRC and LVS are clean, and
-the core alone (core_ac) reaches 4.3 MHz at ss_hot on its extraction. The
-core measures 85.5 um by 152.9 um (13,076 um2). The noise stretch is met at
-tt, ss_cold and ff_cold, and the power stretch is missed, because the pair
-runs at 32 uA to hold the noise row. The receiver needs 35 us of dark after
-the supply ramp before data (the threshold filter's settling at ss_cold).
+The four planted faults are caught: C_D on the mirror diode fails the
+bandwidth gain and the fitted lag, a capacitor on the replica's output
+fails the noise row, and a sequencer that takes PASS from the count before
+the last comparison fails its bench. The drawn core passes its own
+configuration, `signoff run signoff/gigrx_tia_core.toml`, with SIGNOFF
+PASS: DRC and LVS are clean, the core alone (core_ac) reaches 4.3 MHz at
+ss_hot on its extraction, and a pair drain drawn on the wrong net fails
+LVS. The core measures 85.5 um by 152.9 um (13,076 um2). The noise stretch
+is met at tt, ss_cold and ff_cold, and the power stretch is missed,
+because the pair runs at 32 uA to hold the noise row. The receiver needs
+35 us of dark after the supply ramp before data (the threshold filter's
+settling at ss_cold), and rx stays low in the dark from power-up.
 
 ## 3 Set-up
 
@@ -87,6 +109,11 @@ figures. `make layout` draws the core into build/layout/gigrx_tia_core.gds,
 and `make noise-budget` prints the grouped noise budget. `make long` runs
 long PRBS7 and PRBS9 records through the Verilog-A model of the TIA at every
 corner, outside CI, and its results are kept in the document Long Records. The PDK is taken from `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk).
+
+`make plots` draws the datasheet's curves into doc/ from fresh tia_ac,
+tia_noise and prbs runs at the five corners, and `make characterise` sweeps
+the peak and the ambient photocurrent and measures the supply rejection at
+every corner for the datasheet. Both run outside CI.
 
 `make flow` takes the sequencer through the stock OpenROAD flow into
 build/flow, in about two minutes on two cores, and prints its routing
@@ -114,15 +141,15 @@ The folders are listed below.
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | gigrx.spice, the top level |
-| benches/ | ngspice decks |
-| gigrx/ | design script, loop, bandwidth, headroom and noise benches, PRBS source and decoder |
+| benches/ | ngspice decks, and the characterisation configuration datasheet.toml |
+| gigrx/ | design script, model fit, loop, bandwidth, headroom and noise benches, PRBS source and decoder, long records, flow and RTL readers, datasheet curves |
 | layout/ | script that draws gigrx_tia_core |
 | model/ | Verilog-A model of the TIA |
 | rtl/ | sequencer, its channel model and, in rtl/tb/, its Icarus testbenches |
 | flow/ | ORFS configuration, constraints, run script and timing step of the sequencer |
 | signoff/ | configuration, copied limits, open items |
 | tests/ | pytest cases and their inputs |
-| doc/ | level plan, design review, crossings, noise budget, layout, failure notes, operating points |
+| doc/ | datasheet and its curves, level plan, design review, crossings, noise budget, layout, long records, sequencer latency, testbenches and flow, failure notes, operating points |
 
 ## 6 Benches
 
@@ -132,7 +159,7 @@ and channel rows are listed below.
 
 | Bench | Method | Figures |
 |---|---|---|
-| tia_ac | AC of the whole receiver from the photodiode, dark and at 1 uA and 1.5 uA DC | zt_ohm, bw_hz and peaking_db as the worst of dark and 1 uA; the 1.5 uA figures under their own names |
+| tia_ac | AC of the whole receiver from the photodiode, dark and at 1 uA and 1.5 uA DC | zt_ohm, bw_hz and peaking_db once for the dark and once for 1 uA; the 1.5 uA figures under their own names |
 | headroom | operating points of the receiver dark and at 1 uA and 1.5 uA DC, with the saturated devices of the core, the replica and the slicer's input stage found by their nets | headroom_v over all three states, and each device's margin |
 | design | the design script: G, p1 and the intrinsic delay, C_D for maximum flatness, and the lag and all-pass parts of the drawn delay stage | delta_ratio of the drawn C_D, cd_side_um, stage_lag_s, stage_tau_a_s, stage_change_db |
 | model_fit | the design script's open-loop runs, with and without C_D, set the Verilog-A model, whose closed-loop AC is compared with the transistors' | g_loop, p1_hz, tau_i_s, stage_lag_s, stage_tau_a_s, stage_change_db, model_bw_hz, transistor_bw_hz, bw_error_pct |
