@@ -295,8 +295,9 @@ Long records through the Verilog-A model of the core, with the threshold
 path at transistor level and the input noise added as a seeded random
 current (an estimate, because ngspice's devices are silent in transient),
 decode 2032 bits of PRBS7 and 2044 bits of PRBS9 without error at every
-corner. The worst pulse-width error is 0.011 UI (ss_cold) and the eye
-height over the in-band noise is 740 to 1377. The set-up and all figures
+corner (``make long`` on a clean clone of commit c187281). The worst
+pulse-width error is 0.0105 UI (ss_cold) and the eye height over the
+in-band noise is 740 to 1372. The set-up and all figures
 are in gigrx Long Records. The model is linear, so these records do not
 cover overload.
 

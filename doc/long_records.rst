@@ -153,9 +153,13 @@ times the model's transimpedance.
 3 Results
 =========
 
-The records were made by ``make long`` at commit 1d1dc72, with the
-model's parameters and the noise from the model_fit and tia_noise runs of
-the same target at each corner. Every figure below comes from the model
+The records were made by ``make long`` on a clean clone of commit
+c187281, with the model's parameters and the noise from the model_fit and
+tia_noise runs of the same target at each corner. The threshold path of
+that commit carries the slicer's power-up blanking. The parameters of
+section 1.1 come from the same target at commit 1d1dc72, and the rerun
+gave the same model_fit figures, because the blanking lies outside the
+cells that model_fit simulates. Every figure below comes from the model
 for the core and from the schematics for the threshold path.
 
 The table below gives the bit errors, the worst pulse-width error, the eye
@@ -170,14 +174,14 @@ Corner     Pattern  Errors  Pulse     Eye     In-band   Noise   Record
 =========  =======  ======  ========  ======  ========  ======  ========
 tt         PRBS7    0       0.0061    155.2   0.153     1011    0.249
 tt         PRBS9    0       0.0061    155.1   0.153     1011    0.249
-ss_cold    PRBS7    0       0.0109    228.8   0.166     1377    0.275
-ss_cold    PRBS9    0       0.0109    228.7   0.166     1376    0.275
-ss_hot     PRBS7    0       0.0044    168.2   0.190     885     0.279
-ss_hot     PRBS9    0       0.0047    168.2   0.190     885     0.279
+ss_cold    PRBS7    0       0.0105    228.0   0.166     1372    0.275
+ss_cold    PRBS9    0       0.0103    228.0   0.166     1372    0.275
+ss_hot     PRBS7    0       0.0043    168.2   0.190     885     0.280
+ss_hot     PRBS9    0       0.0046    168.2   0.190     885     0.280
 ff_cold    PRBS7    0       0.0067    136.6   0.116     1173    0.215
 ff_cold    PRBS9    0       0.0066    136.5   0.116     1173    0.215
-ff_hot     PRBS7    0       0.0026    99.9    0.135     741     0.220
-ff_hot     PRBS9    0       0.0027    99.9    0.135     740     0.220
+ff_hot     PRBS7    0       0.0023    99.9    0.135     740     0.220
+ff_hot     PRBS9    0       0.0024    99.9    0.135     740     0.220
 =========  =======  ======  ========  ======  ========  ======  ========
 
 Each of the 1023 pulses of a record is compared with the nearest whole
@@ -193,12 +197,12 @@ tt         PRBS7    0           511         0      512         0
 tt         PRBS9    0           511         0      512         0
 ss_cold    PRBS7    511         0           0      0           512
 ss_cold    PRBS9    511         0           0      0           512
-ss_hot     PRBS7    0           357         309    357         0
-ss_hot     PRBS9    0           365         287    371         0
+ss_hot     PRBS7    0           348         322    353         0
+ss_hot     PRBS9    0           358         302    363         0
 ff_cold    PRBS7    0           511         0      512         0
 ff_cold    PRBS9    0           511         0      512         0
-ff_hot     PRBS7    0           0           1022   1           0
-ff_hot     PRBS9    0           0           1021   2           0
+ff_hot     PRBS7    0           0           1023   0           0
+ff_hot     PRBS9    0           0           1023   0           0
 =========  =======  ==========  ==========  =====  ==========  ==========
 
 The channel latency from the start of a bit to the slicer's output is 76 ns
