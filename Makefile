@@ -5,7 +5,9 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON   ?= python3
+VENV     := build/venv
+HOST_PYTHON := $(shell command -v python3)
+PYTHON   := $(VENV)/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/gigrx.toml
 CELLS    := gigrx_bias gigrx_reference gigrx_tia_core gigrx_tia_replica \
@@ -16,7 +18,12 @@ SEQ_PROBE := build/rtl/gigrx_seq_probe.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma    := ,
 
-.PHONY: all build netlists rtl design noise-budget test clean
+.PHONY: all build netlists rtl design noise-budget test clean venv
+
+# The project's Python packages go into a virtual environment, because a
+# distribution's own python3 refuses pip (PEP 668). Its bin comes first on
+# PATH, so the command benches that signoff starts as python3 run there too.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # ----------------------------------------------------------------------------
 # Receiver at typical
@@ -26,7 +33,14 @@ all: build
 	signoff sim $(CONFIG) prbs --corner tt
 	signoff sim $(CONFIG) tia_ac --corner tt
 
-build: netlists layout rtl
+build: venv netlists layout rtl
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 

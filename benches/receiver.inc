@@ -1,12 +1,15 @@
 * ============================================================================
-* receiver.inc    receiver instance with its test inputs held low
+* receiver.inc    receiver instance with its mode inputs held low
 * ============================================================================
 
-* test inputs held low through their drivers' impedance
+* test and range inputs held low through their drivers' impedance
 Vtest   test_d 0 0
 Rtest   test_d test 1k
 Vinj    inj_d 0  0
 Rinj    inj_d inj 1k
+Vrange  range_d 0 0
+Rrange  range_d range 1k
 Crx     rx 0     5f
+Cready  ready 0  5f
 
-Xrx     pd ibias test inj rx vdda vddd 0 gigrx
+Xrx     pd ibias test inj range rx ready vdda vddd 0 gigrx

@@ -23,7 +23,7 @@ Rpd    pdi    pd   100
 * Receiver
 * ----------------------------------------------------------------------------
 
-Xrx pd ibias test inj rx vdda vddd vss gigrx
+Xrx pd ibias test inj range rx ready vdda vddd vss gigrx
 
 * ----------------------------------------------------------------------------
 * Clock, reset and test
@@ -60,6 +60,9 @@ Achk   [chk_d5 chk_d4 chk_d3 chk_d2 chk_d1 chk_d0]
 
 Rinj   inj_seq inj 1k
 Crx    rx     0    5f
+Cready ready  0    5f
+Vrange range_d 0   0
+Rrange range_d range 1k
 
 * ----------------------------------------------------------------------------
 * Run and result

@@ -42,6 +42,7 @@ setplot noise1
 write noise_decision.raw all
 setplot noise2
 echo "in_rms_a = $&inoise_total"
+echo "in_rms_a = $&inoise_total" > in_rms_a.txt
 
 * amplifier output alone
 noise v(xrx.out) iph dec 50 957.3 2meg 1

@@ -135,15 +135,17 @@ def corner_inputs(fit, noise, corner):
     """Fitted figures, header and noise of one corner from the model_fit and tia_noise runs."""
     fit_folder = Path(fit) / "spec" / "model_fit" / corner
     noise_folder = Path(noise) / "spec" / "tia_noise" / corner
-    for path in (fit_folder / "command.log", fit_folder / "header.spice", noise_folder / "run.log", noise_folder / "cells.spice"):
+    for path in (fit_folder / "command.log", fit_folder / "header.spice", noise_folder / "in_rms_a.txt",
+                 noise_folder / "cells.spice"):
         if not path.is_file():
             raise BenchError(f"{path} does not exist; run the model_fit and tia_noise benches at {corner} first")
     figures = spice.read_figures((fit_folder / "command.log").read_text(errors="replace"))
     if "bw_error_pct" not in figures:
         raise BenchError(f"the model_fit run at {corner} fitted no model")
-    noise = spice.read_figures((noise_folder / "run.log").read_text(errors="replace"))
+    # the figure has a file of its own, because the simulator's notes can break a line of run.log
+    noise = spice.read_figures((noise_folder / "in_rms_a.txt").read_text(errors="replace"))
     if "in_rms_a" not in noise:
-        raise BenchError(f"the tia_noise run at {corner} printed no in_rms_a")
+        raise BenchError(f"the tia_noise run at {corner} wrote no in_rms_a")
     return figures, fit_folder / "header.spice", noise_folder / "cells.spice", noise["in_rms_a"]
 
 

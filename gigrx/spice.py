@@ -389,7 +389,7 @@ def photodiode(source="DC 0", node="in"):
 
 def supplies(half_sink="ihalf"):
     return "\n".join(["Vdda vdda 0 {vdd}", "Ibias vdda ibias DC 2u",
-                      f"Xbias ibias iref icore irep {half_sink} islc iinj vdda 0 gigrx_bias",
+                      f"Xbias ibias iref icore irep {half_sink} islc iinj pgate nbias vdda 0 gigrx_bias",
                       "Xref vref iref vdda 0 gigrx_reference"])
 
 

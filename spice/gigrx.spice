@@ -2,10 +2,10 @@
 * gigrx.spice    receiver top level above the leaf cells
 * ============================================================================
 
-.subckt gigrx pd ibias test inj rx vdda vddd vss
+.subckt gigrx pd ibias test inj range rx ready vdda vddd vss
 
 * bias and reference
-Xbias   ibias iref icore irep inr islc iinj vdda vss gigrx_bias
+Xbias   ibias iref icore irep inr islc iinj pgate nbias vdda vss gigrx_bias
 Xref    vref iref vdda vss                           gigrx_reference
 
 * amplifier and threshold replica
@@ -13,8 +13,9 @@ Xcore   pd vref out icore vdda vss                   gigrx_tia_core
 Xrep    inr vref thr irep vdda vss                   gigrx_tia_replica
 
 * slicer and output buffer
-Xslc    out thr slc islc vdda vss                    gigrx_slicer
+Xslc    out thr slc islc kick vdda vss               gigrx_slicer
 Xbrx    rx slc vddd vss                              sg13g2_buf_1
+Xbrdy   ready kick vddd vss                          sg13g2_buf_1
 
 * test current injector
 Xbtest  en test vddd vss                             sg13g2_buf_1

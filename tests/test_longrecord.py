@@ -147,7 +147,29 @@ def test_unfitted_corner_refused(tmp_path):
         folder.mkdir(parents=True)
     (fit / "command.log").write_text("g_loop = 26.4\nstage_lag_s = -1e-08\n")
     (fit / "header.spice").write_text(".param vdd=1.2\n")
-    (noise / "run.log").write_text("in_rms_a = 9.8E-10\n")
+    (noise / "in_rms_a.txt").write_text("in_rms_a = 9.8E-10\n")
     (noise / "cells.spice").write_text("* cells\n")
     with pytest.raises(BenchError, match="no model"):
+        longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
+
+
+def test_noise_figure_read_from_its_own_file(tmp_path):
+    fit = tmp_path / "fit" / "spec" / "model_fit" / "tt"
+    noise = tmp_path / "noise" / "spec" / "tia_noise" / "tt"
+    for folder in (fit, noise):
+        folder.mkdir(parents=True)
+    (fit / "command.log").write_text("bw_error_pct = 4.5\n")
+    (fit / "header.spice").write_text(".param vdd=1.2\n")
+    (noise / "cells.spice").write_text("* cells\n")
+
+    # a run.log whose figure line was broken by a note is not read at all
+    (noise / "run.log").write_text("in_rms_a = Note: Starting dynamic gmin stepping\n9.8E-10\n")
+    with pytest.raises(BenchError, match="in_rms_a.txt does not exist"):
+        longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
+
+    (noise / "in_rms_a.txt").write_text("in_rms_a = 9.8E-10\n")
+    assert longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")[3] == pytest.approx(9.8e-10)
+
+    (noise / "in_rms_a.txt").write_text("in_rms = 9.8E-10\n")
+    with pytest.raises(BenchError, match="wrote no in_rms_a"):
         longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")

@@ -90,8 +90,10 @@ C {devices/opin.sym} -700 -280 0 0 {name=p4 lab=irep}
 C {devices/opin.sym} -700 -240 0 0 {name=p5 lab=ihalf}
 C {devices/opin.sym} -700 -200 0 0 {name=p6 lab=islc}
 C {devices/opin.sym} -700 -160 0 0 {name=p7 lab=iinj}
-C {devices/iopin.sym} -700 -120 0 0 {name=p8 lab=vdda}
-C {devices/iopin.sym} -700 -80 0 0 {name=p9 lab=vss}
+C {devices/opin.sym} -700 -120 0 0 {name=p10 lab=pgate}
+C {devices/opin.sym} -700 -80 0 0 {name=p11 lab=nbias}
+C {devices/iopin.sym} -700 -40 0 0 {name=p8 lab=vdda}
+C {devices/iopin.sym} -700 0 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP0
 l=4u
 w=20u

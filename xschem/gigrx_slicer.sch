@@ -104,8 +104,9 @@ C {devices/ipin.sym} -900 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -900 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -900 -220 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -900 -180 0 0 {name=p4 lab=bias}
-C {devices/iopin.sym} -900 -140 0 0 {name=p5 lab=vdda}
-C {devices/iopin.sym} -900 -100 0 0 {name=p6 lab=vss}
+C {devices/opin.sym} -900 -140 0 0 {name=p7 lab=kick}
+C {devices/iopin.sym} -900 -100 0 0 {name=p5 lab=vdda}
+C {devices/iopin.sym} -900 -60 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MN0
 l=2u
 w=2u

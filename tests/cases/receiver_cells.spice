@@ -1,7 +1,7 @@
 * ============================================================================
 * receiver_cells.spice    leaf cells cut down for the loop fixtures
 * ============================================================================
-.subckt gigrx_bias ibias iref icore irep ihalf islc iinj vdda vss
+.subckt gigrx_bias ibias iref icore irep ihalf islc iinj pgate nbias vdda vss
 XMN1 ibias ibias vss vss sg13_lv_nmos w=8u l=8u ng=4
 XMP5 half1 pgate vdda vdda sg13_lv_pmos w=10u l=4u ng=2
 .ends
@@ -23,7 +23,7 @@ XRF out in vss rhigh w=1e-6 l=452e-6 m=1 b=0
 XCIN in vss cap_cmim w=32e-6 l=32e-6 m=1
 .ends
 
-.subckt gigrx_slicer inp inn out bias vdda vss
+.subckt gigrx_slicer inp inn out bias kick vdda vss
 XMN2 nega inp tail vss sg13_lv_nmos w=10u l=1u ng=2
 XMN3 negb inn tail vss sg13_lv_nmos w=10u l=1u ng=2
 .ends

@@ -35,7 +35,9 @@ its 16 MHz clock (8 clocks a bit) whenever test is used.
 | ibias | analog in | 2 uA bias reference into a diode-connected NMOS |
 | test | in | enables the injector and starts the sequencer |
 | inj | in | injector data from the sequencer, 1 = test current on pd |
+| range | in | gain range, 0 = high gain |
 | rx | out | slicer data, high for light |
+| ready | out | high once the power-up blanking has ended and rx is valid |
 | vdda, vddd, vss | supply | analog and digital 1.2 V supplies, common ground |
 | clk, rst_n | in | sequencer clock (16 MHz) and asynchronous reset, active low |
 | pass, done, err[5:0] | out | sequencer result: all bits matched, run ended, mismatch count |
@@ -124,7 +126,8 @@ violations and its slack at the slow and fast corners.
 The build needs xschem, ngspice 45, Icarus Verilog, OpenVAF (which compiles
 the Verilog-A model of the TIA into build/model/gigrx_tia.osdi), KLayout with
 its Python module (the layout script runs under $PYTHON_EXE) and Python 3
-with numpy, pytest and matplotlib (requirements.txt). Magic and Netgen are
+with numpy, pytest and matplotlib (requirements.txt), which `make` installs
+into a virtual environment in build/venv. Magic and Netgen are
 called by the sign-off for the drawn core. The sequencer flow needs
 OpenROAD, Yosys with its built-in slang front end and the OpenROAD flow
 scripts in $FLOW_HOME (default /opt/orfs/flow). Sign-off needs `signoff`, the sign-off command
