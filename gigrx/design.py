@@ -118,8 +118,9 @@ def square_side_um(capacitance, area, edge):
 # Benches
 # ----------------------------------------------------------------------------
 
-def tone_source():
-    return f"DC 0 SIN(0 {TONE_A:g} {TONE_HZ:g})"
+def tone_source(light=0.0):
+    # a transient follows the SIN's own offset and not the DC value, so both carry the light
+    return f"DC {light:g} SIN({light:g} {TONE_A:g} {TONE_HZ:g})"
 
 
 def tone_control(name):
@@ -151,9 +152,10 @@ def capacitor_side(text, side_um):
 
 
 class Design:
-    def __init__(self, setup):
+    def __init__(self, setup, light=0.0):
         self.setup = setup
         self.folder = setup.folder
+        self.light = light
         self.text = setup.netlist.read_text(errors="replace")
         self.no_capacitor = spice.remove_instance(self.text, CELL, delay_capacitor(self.text))
         self.resistor, self.inner = netlist.feedback_segment(self.text, CELL)
@@ -172,7 +174,8 @@ class Design:
         opened, added, driven = spice.open_loop(text, CELL, self.resistor, input_node=self.inner)
         if added != ["rfp"] or driven.lower() != "out":
             raise BenchError(f"RF in {CELL} is driven from {driven}, not from out")
-        fixture = "\n".join([spice.core_fixture(probe=True), spice.probe_sources(), body]).strip()
+        fixture = "\n".join([spice.core_fixture(source=f"DC {self.light:g}", probe=True), spice.probe_sources(),
+                             body]).strip()
         self.run(name, opened, fixture, spice.tian_control(spice.AC_SWEEP, name, vectors), [f"{name}_v.txt", f"{name}_i.txt"])
         return spice.tian_from_files(self.folder, name)
 
@@ -194,12 +197,12 @@ class Design:
         return stage.figures(frequency, loop_with, loop_without)
 
     def tone_delay(self, name, text):
-        body = spice.core_fixture(source=tone_source())
+        body = spice.core_fixture(source=tone_source(self.light))
         self.run(name, text, body, tone_control(name), [f"{name}.txt"])
         return read_tone_delay(self.folder, name)
 
     def closed_loop(self, name, text):
-        frequency, response = spice.closed_loop_response(self.setup, name, text, CELL)
+        frequency, response = spice.closed_loop_response(self.setup, name, text, CELL, light=self.light)
         return (measure.low_frequency_value(frequency, response), measure.bandwidth_3db(frequency, response),
                 measure.peaking_db(frequency, response))
 

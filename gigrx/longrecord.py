@@ -171,7 +171,7 @@ def run_record(fit, noise, out, corner, pattern, osdi):
     data = spice.read_wrdata(folder / "level.txt")
     decision = data["v(out)"] - data["v(thr)"]
     height, phase = eye_height(data["time"], decision, prbs.START_S, prbs.UI_S, bits)
-    noise_rms = in_rms * figures["model_zt_ohm"]
+    noise_rms = in_rms * figures["model_dark_zt_ohm"]
     result.update(pulses=len(errors), eye_height_v=height, eye_phase_s=phase, in_rms_a=in_rms,
                   noise_sigma_a=sigma, noise_rms_v=noise_rms, noise_margin=height / noise_rms,
                   record_noise_v=dark_noise(data["time"], decision, prbs.START_S - DARK_S, prbs.START_S))

@@ -461,12 +461,12 @@ def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=
     return "\n".join(lines), probed_nets
 
 
-def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEEP):
-    """Frequency and v(out) of the core's closed loop with 1 A AC from the photodiode."""
+def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEEP, light=0.0):
+    """Frequency and v(out) of the core's closed loop with 1 A AC from the photodiode, at a DC photocurrent."""
     netlist = setup.folder / f"{name}.cells.spice"
     netlist.write_text(text)
     deck = deck_text(f"gigrx closed loop, {name}", setup.header, netlist,
-                     core_fixture(cell, source="DC 0 AC 1"), f"ac {sweep}\nwrdata {name}.txt v(out)")
+                     core_fixture(cell, source=f"DC {light:g} AC 1"), f"ac {sweep}\nwrdata {name}.txt v(out)")
     run_ngspice(setup.folder, name, deck, [f"{name}.txt"])
     path = setup.folder / f"{name}.txt"
     data = read_wrdata(path, complex_data=True)

@@ -165,3 +165,9 @@ def test_design_refuses_a_core_without_its_capacitor(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(BenchError, match="0 cap_cmim from any net to out"):
         design.Design(spice.setup())
+
+
+def test_tone_carries_the_light_into_the_transient():
+    # a SIN's own offset sets the transient, so a DC value alone would drop the light
+    assert design.tone_source() == "DC 0 SIN(0 2e-08 2e+06)"
+    assert design.tone_source(1e-6) == "DC 1e-06 SIN(1e-06 2e-08 2e+06)"

@@ -15,8 +15,16 @@ from gigrx.spice import BenchError
 ROOT   = Path(__file__).parent.parent
 SOURCE = ROOT / "model" / "gigrx_tia.va"
 
-FIGURES = {"g_loop": 26.0, "p1_hz": 124e3, "rf_ohm": 163e3, "tau_i_s": 6e-9,
-           "stage_tau_a_s": 1e-9, "stage_lag_s": 15e-9, "v_os_v": 16e-3}
+DARK = {"g_loop": 26.0, "p1_hz": 124e3, "rf_ohm": 163e3, "tau_i_s": 6e-9,
+        "stage_tau_a_s": 1e-9, "stage_lag_s": 15e-9, "v_os_v": 16e-3}
+
+# the lit point equal to the dark one leaves the model linear
+FIGURES = dict(DARK, g_loop_lit=26.0, p1_lit_hz=124e3, tau_i_lit_s=6e-9, stage_tau_a_lit_s=1e-9,
+               stage_lag_lit_s=15e-9, level_dark_v=15.5e-3, level_lit_v=0.17)
+
+# a lit point with every parameter apart from the dark one
+LIT = dict(FIGURES, g_loop_lit=19.0, p1_lit_hz=150e3, tau_i_lit_s=4.5e-9, stage_tau_a_lit_s=2e-9,
+           stage_lag_lit_s=9e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -63,22 +71,42 @@ def test_input_offset_of_the_dark_level():
         modelfit.input_offset(15.5e-3, 0)
 
 
-def write_sweep(path, first="0.00000000e+00", out="4.50247103e-01"):
+def write_sweep(path, first="0.00000000e+00", out="4.50247103e-01", lit="6.05788248e-01"):
     path.write_text(" i-sweep v(out) v(vref)\n"
                     f" {first} {out} 4.34713987e-01\n"
-                    " 1.00000000e-06 6.05788248e-01 4.34713780e-01\n")
+                    " 5.00000000e-07 5.28000000e-01 4.34713900e-01\n"
+                    f" 1.00000000e-06 {lit} 4.34713780e-01\n")
 
 
-def test_dark_offset_from_the_sweep(tmp_path):
-    write_sweep(tmp_path / "dark.txt")
-    assert modelfit.read_dark_offset(tmp_path / "dark.txt") == pytest.approx(15.533e-3, rel=1e-4)
+def test_levels_from_the_sweep(tmp_path):
+    write_sweep(tmp_path / "levels.txt")
+    dark, lit = modelfit.read_levels(tmp_path / "levels.txt")
+    assert dark == pytest.approx(15.533e-3, rel=1e-4)
+    assert lit == pytest.approx(0.171074468, rel=1e-6)
 
 
-@pytest.mark.parametrize("first, out", [("1.00000000e-07", "4.50247103e-01"), ("0.00000000e+00", "4.502x7103e-01")])
-def test_dark_offset_refuses_a_bad_sweep(tmp_path, first, out):
-    write_sweep(tmp_path / "dark.txt", first, out)
+@pytest.mark.parametrize("first, out, lit", [("1.00000000e-07", "4.50247103e-01", "6.05788248e-01"),
+                                             ("0.00000000e+00", "4.502x7103e-01", "6.05788248e-01"),
+                                             ("0.00000000e+00", "6.05788248e-01", "4.50247103e-01")])
+def test_levels_refuse_a_bad_sweep(tmp_path, first, out, lit):
+    # a sweep not from dark, a garbled value, and an output that falls with light
+    write_sweep(tmp_path / "levels.txt", first, out, lit)
     with pytest.raises(BenchError):
-        modelfit.read_dark_offset(tmp_path / "dark.txt")
+        modelfit.read_levels(tmp_path / "levels.txt")
+
+
+def test_levels_need_the_lit_point(tmp_path):
+    write_sweep(tmp_path / "levels.txt")
+    with pytest.raises(BenchError, match="no point at 2e-06"):
+        modelfit.read_levels(tmp_path / "levels.txt", light=2e-6)
+
+
+def test_lit_figures_take_names_of_their_own():
+    found = {"g_loop": 1, "p1_hz": 2, "tau_i_s": 3, "stage_tau_a_s": 4, "stage_lag_s": 5, "stage_change_db": 6,
+             "stage_fit_deg": 7}
+    assert modelfit.lit_names(found) == {"g_loop_lit": 1, "p1_lit_hz": 2, "tau_i_lit_s": 3, "stage_tau_a_lit_s": 4,
+                                         "stage_lag_lit_s": 5, "stage_change_lit_db": 6, "stage_fit_lit_deg": 7}
+    assert {figure for _, figure, _ in modelfit.PARAMETERS} <= set(FIGURES)
 
 
 # ----------------------------------------------------------------------------
@@ -164,19 +192,37 @@ def compiled(tmp_path_factory):
     return folder / "gigrx_tia.osdi"
 
 
-def forward_deck(figures, control):
-    return "\n".join(["* forward amplifier of the model", modelfit.model_card(figures),
-                      "Vref vref 0 DC 0.6", "Vin in vref DC 0 AC 1 SIN(0 1m 2meg)", "Ntia in vref out gigrx_tia_fit",
+def forward_deck(figures, control, input_v=0.0, extra=""):
+    return "\n".join(["* forward amplifier of the model", modelfit.model_card(figures) + extra,
+                      "Vref vref 0 DC 0.6", f"Vin in vref DC {input_v:g} AC 1 SIN(0 1m 2meg)",
+                      "Ntia in vref out gigrx_tia_fit",
                       ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
 
 
-def expected_forward(figures, frequency):
+def expected_forward(figures, frequency, point=""):
     s = 2j * math.pi * np.asarray(frequency)
 
     def pade(tau):
         return (1 - s * tau / 2) / (1 + s * tau / 2)
 
-    return -figures["g_loop"] * pade(figures["tau_i_s"]) * pade(figures["stage_tau_a_s"]) / (1 + s * figures["stage_lag_s"])
+    return (-figures[f"g_loop{point}"] * pade(figures[f"tau_i{point}_s"]) * pade(figures[f"stage_tau_a{point}_s"])
+            / (1 + s * figures[f"stage_lag{point}_s"]))
+
+
+@pytest.mark.parametrize("point, level", [("", "level_dark_v"), ("_lit", "level_lit_v")])
+def test_model_follows_the_output_level(compiled, tmp_path, point, level):
+    # The input offset that puts the output at the fitted level makes x = 0
+    # or 1. A tau_level of 1 s leaves the level's own slope below 1 Hz.
+    input_v = LIT["v_os_v"] - LIT[level] / LIT[f"g_loop{point}"]
+    deck = forward_deck(LIT, "ac dec 20 1k 1g\nwrdata forward.txt v(out) i(vin)", input_v, " tau_level=1")
+    spice.run_ngspice(tmp_path, "forward", deck, ["forward.txt"], osdi=[compiled])
+    data = spice.read_wrdata(tmp_path / "forward.txt", complex_data=True)
+    frequency = data["frequency"]
+    assert np.allclose(data["v(out)"], expected_forward(LIT, frequency, point), rtol=1e-4, atol=1e-9)
+
+    # the lit input capacitance, whose pole differs by a fifth from the dark one
+    capacitance = modelfit.input_capacitance(2 * math.pi * LIT[f"p1{point}_hz"], LIT["rf_ohm"])
+    assert np.allclose(-data["i(vin)"], 2j * math.pi * frequency * capacitance, rtol=1e-4)
 
 
 def test_forward_response_of_the_model(compiled, tmp_path):
