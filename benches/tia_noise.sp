@@ -51,6 +51,12 @@ write noise_out.raw all
 setplot noise4
 echo "in_out_rms_a = $&inoise_total"
 
+* decision point over the band that the long records pass, for their noise
+noise v(xrx.out, xrx.thr) iph dec 20 957.3 100meg
+setplot noise6
+echo "out_wide_rms_v = $&onoise_total"
+echo "out_wide_rms_v = $&onoise_total" > out_wide_rms_v.txt
+
 * RF from a 100 nA step, the reference for its 4kT/R check
 op
 let drop = v(xrx.out) - v(pd)

@@ -19,7 +19,6 @@ PATTERNS     = {"prbs7": (prbs.prbs7, 16 * 127), "prbs9": (prbs.prbs9, 4 * 511)}
 RAMP_S       = 5e-6
 TAIL_BITS    = 4
 NOISE_STEP_S = 50e-9
-NOISE_BAND   = (1e3, 2e6)
 EYE_PHASES   = 100
 DARK_S       = 10e-6
 HISTOGRAM_UI = 0.005
@@ -30,21 +29,27 @@ THRESHOLD_INSTANCES = ("Xbias", "Xref", "Xrep", "Xslc")
 # Noise source
 # ----------------------------------------------------------------------------
 
-def noise_sigma(rms, step=NOISE_STEP_S, band=NOISE_BAND):
-    """Standard deviation of held Gaussian samples whose power within band is rms^2.
+def noise_sigma(rms, frequency, response, step=NOISE_STEP_S):
+    """Standard deviation of held Gaussian samples whose power through response is rms^2.
 
     Samples held for step seconds have the one-sided density
-    2 sigma^2 step sinc^2(f step).
+    2 sigma^2 step sinc^2(f step), which response (V/A, or 1 for the
+    current itself) shapes over the frequencies of its sweep.
     """
     rms = measure.positive_number("rms noise", rms)
     step = measure.positive_number("noise step", step)
-    low, high = band
-    if not 0 < low < high < 0.5 / step:
-        raise ValueError(f"the band {low:.4g} to {high:.4g} Hz must lie below half the sample rate")
-    frequency = np.linspace(low, high, 20001)
-    density = np.sinc(frequency * step) ** 2
-    share = float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
-    return rms / math.sqrt(2 * step * share)
+    frequency, response = measure.sweep(frequency, response)
+    density = 2 * step * np.sinc(frequency * step) ** 2 * np.abs(response) ** 2
+    power = float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+    if not power > 0:
+        raise ValueError("the response passes no noise")
+    return rms / math.sqrt(power)
+
+
+def read_response(path):
+    """Frequency and complex v(out) of a closed-loop run with 1 A AC from the photodiode."""
+    data = spice.read_wrdata(path, complex_data=True)
+    return spice.column(data, "frequency", path), spice.column(data, "v(out)", path)
 
 
 # ----------------------------------------------------------------------------
@@ -132,31 +137,35 @@ def record_deck(title, header, cells, figures, bits, sigma):
 # ----------------------------------------------------------------------------
 
 def corner_inputs(fit, noise, corner):
-    """Fitted figures, header and noise of one corner from the model_fit and tia_noise runs."""
+    """Fitted figures, header, model response and noise of one corner from the model_fit and tia_noise runs."""
     fit_folder = Path(fit) / "spec" / "model_fit" / corner
     noise_folder = Path(noise) / "spec" / "tia_noise" / corner
-    for path in (fit_folder / "command.log", fit_folder / "header.spice", noise_folder / "in_rms_a.txt",
-                 noise_folder / "cells.spice"):
+    for path in (fit_folder / "command.log", fit_folder / "header.spice", fit_folder / "model_loop_dark.txt",
+                 noise_folder / "in_rms_a.txt", noise_folder / "out_wide_rms_v.txt", noise_folder / "cells.spice"):
         if not path.is_file():
             raise BenchError(f"{path} does not exist; run the model_fit and tia_noise benches at {corner} first")
     figures = spice.read_figures((fit_folder / "command.log").read_text(errors="replace"))
     if "bw_error_pct" not in figures:
         raise BenchError(f"the model_fit run at {corner} fitted no model")
     # the figure has a file of its own, because the simulator's notes can break a line of run.log
-    noise = spice.read_figures((noise_folder / "in_rms_a.txt").read_text(errors="replace"))
-    if "in_rms_a" not in noise:
-        raise BenchError(f"the tia_noise run at {corner} wrote no in_rms_a")
-    return figures, fit_folder / "header.spice", noise_folder / "cells.spice", noise["in_rms_a"]
+    noise = {}
+    for name in ("in_rms_a", "out_wide_rms_v"):
+        noise.update(spice.read_figures((noise_folder / f"{name}.txt").read_text(errors="replace")))
+        if name not in noise:
+            raise BenchError(f"the tia_noise run at {corner} wrote no {name}")
+    return (figures, fit_folder / "header.spice", noise_folder / "cells.spice", noise,
+            read_response(fit_folder / "model_loop_dark.txt"))
 
 
 def run_record(fit, noise, out, corner, pattern, osdi):
-    figures, header, cells, in_rms = corner_inputs(fit, noise, corner)
+    figures, header, cells, noise, response = corner_inputs(fit, noise, corner)
     generator, count = PATTERNS[pattern]
     bits = generator(count)
     folder = Path(out) / corner / pattern
     folder.mkdir(parents=True, exist_ok=True)
 
-    sigma = noise_sigma(in_rms)
+    # the decision point's noise over the whole band that the model passes
+    sigma = noise_sigma(noise["out_wide_rms_v"], *response)
     deck = record_deck(f"gigrx long record, {pattern} at {corner}", header.resolve(), cells.resolve(), figures, bits, sigma)
     spice.run_ngspice(folder, "record", deck, ["slc.txt", "level.txt"], minutes=60, osdi=osdi)
 
@@ -171,8 +180,8 @@ def run_record(fit, noise, out, corner, pattern, osdi):
     data = spice.read_wrdata(folder / "level.txt")
     decision = data["v(out)"] - data["v(thr)"]
     height, phase = eye_height(data["time"], decision, prbs.START_S, prbs.UI_S, bits)
-    noise_rms = in_rms * figures["model_dark_zt_ohm"]
-    result.update(pulses=len(errors), eye_height_v=height, eye_phase_s=phase, in_rms_a=in_rms,
+    noise_rms = noise["out_wide_rms_v"]
+    result.update(pulses=len(errors), eye_height_v=height, eye_phase_s=phase, in_rms_a=noise["in_rms_a"],
                   noise_sigma_a=sigma, noise_rms_v=noise_rms, noise_margin=height / noise_rms,
                   record_noise_v=dark_noise(data["time"], decision, prbs.START_S - DARK_S, prbs.START_S))
     return result, histogram(errors)

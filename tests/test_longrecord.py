@@ -12,33 +12,66 @@ from gigrx.spice import BenchError
 
 UI = 500e-9
 
+# a closed-loop record as wrdata writes it: frequency, then v(out) as real and imaginary parts
+RESPONSE = ("frequency v(out) v(out)\n"
+            "1.000000000e+03 1.500000000e+05 -1.000000000e+02\n"
+            "1.000000000e+06 1.200000000e+05 -3.000000000e+04\n")
+
 
 # ----------------------------------------------------------------------------
 # Noise source
 # ----------------------------------------------------------------------------
 
+def band(low=1e3, high=2e6):
+    frequency = np.linspace(low, high, 20001)
+    return frequency, np.ones_like(frequency)
+
+
 def test_held_samples_carry_the_rms_in_band():
     rms, step = 1e-9, 50e-9
-    sigma = longrecord.noise_sigma(rms, step)
+    sigma = longrecord.noise_sigma(rms, *band(), step)
     generator = np.random.default_rng(3)
     samples = np.repeat(generator.normal(0, sigma, 2**16), 8)
     spectrum = np.fft.rfft(samples)
     frequency = np.fft.rfftfreq(samples.size, step / 8)
     density = 2 * np.abs(spectrum) ** 2 / (samples.size * 8 / step)
-    band = (frequency >= 1e3) & (frequency <= 2e6)
-    assert math.sqrt(np.sum(density[band]) * frequency[1]) == pytest.approx(rms, rel=0.03)
+    inside = (frequency >= 1e3) & (frequency <= 2e6)
+    assert math.sqrt(np.sum(density[inside]) * frequency[1]) == pytest.approx(rms, rel=0.03)
+
+
+def test_sigma_through_a_transimpedance():
+    # a flat 100 kohm to 2 MHz turns 1 nA in band into 100 uV at its output
+    frequency, flat = band()
+    assert longrecord.noise_sigma(100e-6, frequency, 1e5 * flat) == pytest.approx(
+        longrecord.noise_sigma(1e-9, frequency, flat), rel=1e-12)
+
+    # a single pole passes pi/2 times its corner in noise bandwidth, so a
+    # 2 MHz pole sized to the same rms needs 1/sqrt(pi/2) of the flat band's sigma
+    frequency = np.logspace(2, 10, 20001)
+    pole = 1 / (1 + 1j * frequency / 2e6)
+    ratio = longrecord.noise_sigma(1e-9, frequency, pole, 1e-12) / longrecord.noise_sigma(1e-9, *band(100, 2e6), 1e-12)
+    assert ratio == pytest.approx(1 / math.sqrt(math.pi / 2), rel=0.01)
 
 
 def test_sigma_scales_with_the_rms_and_the_step():
-    assert longrecord.noise_sigma(2e-9) == pytest.approx(2 * longrecord.noise_sigma(1e-9), rel=1e-12)
+    assert longrecord.noise_sigma(2e-9, *band()) == pytest.approx(2 * longrecord.noise_sigma(1e-9, *band()), rel=1e-12)
     # short steps spread the power thinly, so each sample must be larger
-    assert longrecord.noise_sigma(1e-9, 25e-9) == pytest.approx(math.sqrt(2) * longrecord.noise_sigma(1e-9, 50e-9), rel=0.02)
+    assert longrecord.noise_sigma(1e-9, *band(), 25e-9) == pytest.approx(
+        math.sqrt(2) * longrecord.noise_sigma(1e-9, *band(), 50e-9), rel=0.02)
 
 
-@pytest.mark.parametrize("rms, step", [(math.nan, 50e-9), (-1e-9, 50e-9), (1e-9, 500e-9), (1e-9, 0)])
+@pytest.mark.parametrize("rms, step", [(math.nan, 50e-9), (-1e-9, 50e-9), (1e-9, 0)])
 def test_bad_noise_refused(rms, step):
     with pytest.raises(ValueError):
-        longrecord.noise_sigma(rms, step)
+        longrecord.noise_sigma(rms, *band(), step)
+
+
+def test_response_that_passes_nothing_refused():
+    frequency, flat = band()
+    with pytest.raises(ValueError):
+        longrecord.noise_sigma(1e-9, frequency, 0 * flat)
+    with pytest.raises(ValueError):
+        longrecord.noise_sigma(1e-9, frequency[::-1], flat)
 
 
 def test_trrandom_takes_the_standard_deviation(tmp_path):
@@ -147,7 +180,9 @@ def test_unfitted_corner_refused(tmp_path):
         folder.mkdir(parents=True)
     (fit / "command.log").write_text("g_loop = 26.4\nstage_lag_s = -1e-08\n")
     (fit / "header.spice").write_text(".param vdd=1.2\n")
+    (fit / "model_loop_dark.txt").write_text(RESPONSE)
     (noise / "in_rms_a.txt").write_text("in_rms_a = 9.8E-10\n")
+    (noise / "out_wide_rms_v.txt").write_text("out_wide_rms_v = 2.5E-04\n")
     (noise / "cells.spice").write_text("* cells\n")
     with pytest.raises(BenchError, match="no model"):
         longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
@@ -160,6 +195,8 @@ def test_noise_figure_read_from_its_own_file(tmp_path):
         folder.mkdir(parents=True)
     (fit / "command.log").write_text("bw_error_pct = 4.5\n")
     (fit / "header.spice").write_text(".param vdd=1.2\n")
+    (fit / "model_loop_dark.txt").write_text(RESPONSE)
+    (noise / "out_wide_rms_v.txt").write_text("out_wide_rms_v = 2.5E-04\n")
     (noise / "cells.spice").write_text("* cells\n")
 
     # a run.log whose figure line was broken by a note is not read at all
@@ -168,8 +205,15 @@ def test_noise_figure_read_from_its_own_file(tmp_path):
         longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
 
     (noise / "in_rms_a.txt").write_text("in_rms_a = 9.8E-10\n")
-    assert longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")[3] == pytest.approx(9.8e-10)
+    _, _, _, noise_figures, (frequency, response) = longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
+    assert noise_figures == {"in_rms_a": pytest.approx(9.8e-10), "out_wide_rms_v": pytest.approx(2.5e-4)}
+    assert list(frequency) == [1e3, 1e6] and response[1] == pytest.approx(1.2e5 - 3e4j)
 
     (noise / "in_rms_a.txt").write_text("in_rms = 9.8E-10\n")
     with pytest.raises(BenchError, match="wrote no in_rms_a"):
+        longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
+
+    (noise / "in_rms_a.txt").write_text("in_rms_a = 9.8E-10\n")
+    (noise / "out_wide_rms_v.txt").unlink()
+    with pytest.raises(BenchError, match="out_wide_rms_v.txt does not exist"):
         longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
