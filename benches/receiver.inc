@@ -2,12 +2,13 @@
 * receiver.inc    receiver instance with its mode inputs held low
 * ============================================================================
 
-* test and range inputs held low through their drivers' impedance
+* test inputs held low through their drivers' impedance, range from gain_range
+.param gain_range = 0
 Vtest   test_d 0 0
 Rtest   test_d test 1k
 Vinj    inj_d 0  0
 Rinj    inj_d inj 1k
-Vrange  range_d 0 0
+Vrange  range_d 0 {gain_range * vddd}
 Rrange  range_d range 1k
 Crx     rx 0     5f
 Cready  ready 0  5f

@@ -26,17 +26,19 @@ save xrx.out
 
 * DC photocurrent of each state. The rows judge the dark and the 1 uA peak,
 * so their figures are printed for both; 1.5 uA is the peak with 50 %
-* margin and is printed under its own names alone.
+* margin and is printed under its own names alone. The low range takes
+* 8 times the light, as its threshold does.
 set states = ( dark lit peak15 )
 set lights = ( 0 1u 1.5u )
 set judged = ( 1 1 0 )
+let scale = 1 + 7 * (@vrange[dc] gt 0)
 
 let k = 0
 foreach state $states
   let k = k + 1
-  set light = $lights[$&k]
+  let light = $lights[$&k] * scale
   set use = $judged[$&k]
-  alter iph dc=$light
+  alter iph dc=$&light
 
   * transimpedance
   ac dec 50 1k 100meg

@@ -17,10 +17,14 @@ Xslc    out thr slc islc kick vdda vss               gigrx_slicer
 Xbrx    rx slc vddd vss                              sg13g2_buf_1
 Xbrdy   ready kick vddd vss                          sg13g2_buf_1
 
-* test current injector
-Xbtest  en test vddd vss                             sg13g2_buf_1
-Xbinj   data inj vddd vss                            sg13g2_buf_1
-Xinj    pd vdda en data iinj vdda vss                gigrx_injector
+* level shifters from the vddd pins
+Xlrange range rng rng_b vddd vdda vss                gigrx_level
+Xltest  test en test_b vddd vdda vss                 gigrx_level
+Xlinj   inj data inj_b vddd vdda vss                 gigrx_level
+
+* low gain range and test current injector
+Xrange  pd out rng rng_b vdda vss                    gigrx_range
+Xinj    pd vdda en data rng rng_b iinj vdda vss      gigrx_injector
 
 * estimated wire loads between the blocks
 Cw1     out  vss 10f

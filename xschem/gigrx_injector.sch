@@ -90,9 +90,11 @@ C {devices/iopin.sym} -900 -300 0 0 {name=p1 lab=pd}
 C {devices/iopin.sym} -900 -260 0 0 {name=p2 lab=dump}
 C {devices/ipin.sym} -900 -220 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -900 -180 0 0 {name=p4 lab=data}
-C {devices/ipin.sym} -900 -140 0 0 {name=p5 lab=bias}
-C {devices/iopin.sym} -900 -100 0 0 {name=p6 lab=vdda}
-C {devices/iopin.sym} -900 -60 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -900 -140 0 0 {name=p5 lab=range}
+C {devices/ipin.sym} -900 -100 0 0 {name=p6 lab=range_b}
+C {devices/ipin.sym} -900 -60 0 0 {name=p7 lab=bias}
+C {devices/iopin.sym} -900 -20 0 0 {name=p8 lab=vdda}
+C {devices/iopin.sym} -900 20 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MN0
 l=0.5u
 w=1u
@@ -262,3 +264,47 @@ value=3f
 format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 1700 650 2 0 {name=l61 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1700 750 2 0 {name=l62 sig_type=std_logic lab=vss}
+N -280 1030 -280 1100 {lab=gate_range}
+N -280 1100 -280 1170 {lab=gate_range}
+N -280 1100 380 1100 {lab=gate_range}
+N 420 1070 420 1000 {lab=sink}
+N 420 1000 500 1000 {lab=sink}
+N -320 1000 -360 1000 {lab=range}
+N -320 1200 -360 1200 {lab=range_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MN10
+l=8u
+w=7u
+ng=7
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1000 0 0 {name=MN11
+l=0.5u
+w=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1200 0 0 {name=MN12
+l=0.5u
+w=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 500 1000 2 0 {name=l101 sig_type=std_logic lab=sink}
+C {devices/lab_pin.sym} 420 1130 2 0 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1100 2 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 970 2 0 {name=l104 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} -280 1000 2 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -360 1000 0 0 {name=l106 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} -280 1230 2 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -280 1200 2 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -360 1200 0 0 {name=l109 sig_type=std_logic lab=range_b}
+C {devices/lab_pin.sym} -100 1100 2 0 {name=l110 sig_type=std_logic lab=gate_range}
+T {Low-range sink} -300 880 0 0 0.4 0.4 {}
+T {seven more MN3 fingers (1u/8u each), on while
+range is high, so the sink takes 8 uA and tracks
+the 8:1 fall of the feedback resistance} 550 1080 0 0 0.2 0.2 {layer=4}
+T {passes the sink gate in the low range} -150 960 0 0 0.2 0.2 {layer=4}
+T {holds the extra sink off in the high range} -150 1230 0 0 0.2 0.2 {layer=4}
