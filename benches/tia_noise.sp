@@ -51,7 +51,9 @@ write noise_out.raw all
 setplot noise4
 echo "in_out_rms_a = $&inoise_total"
 
-* RF from a 100 nA step, the reference for its 4kT/R check
+* RF from a 100 nA step, the reference for its 4kT/R check. The range is
+* set to 0 first, because the check is on the core's own RF.
+alter vrange dc=0
 op
 let drop = v(xrx.out) - v(pd)
 set dark_drop = "$&drop"

@@ -12,6 +12,7 @@ from .measure import positive_number
 from .spice import BenchError
 
 CELL           = "gigrx_tia_core"
+RANGE_CELL     = "gigrx_range"
 DESIGN_FACTOR  = 0.9
 TONE_HZ        = 2e6
 TONE_A         = 20e-9
@@ -91,6 +92,31 @@ def refine_capacitor(target_delay, first, second):
     return positive_number("refined C_D", c2 + (target_delay - tau2) * (c2 - c1) / (tau2 - tau1))
 
 
+def lead_capacitor(drawn_delay, target_delay, resistance):
+    """CF across RF2 whose zero at R_low CF takes the excess delay off the low range's loop.
+
+    The zero of the feedback network acts as a negative delay R_low CF at
+    the frequencies that set flatness, so the low range's effective delay
+    is its drawn delay less R_low CF.
+    """
+    drawn_delay = positive_number("low-range delay", drawn_delay)
+    target_delay = positive_number("low-range target delay", target_delay)
+    resistance = positive_number("low-range feedback resistance", resistance)
+    if drawn_delay <= target_delay:
+        raise ValueError(f"the low range's delay {drawn_delay:.4g} s is already below its target "
+                         f"{target_delay:.4g} s, so no lead is wanted")
+    return (drawn_delay - target_delay) / resistance
+
+
+def lead_delta_ratio(drawn_delay, resistance, capacitance, pole, delta_star):
+    """delta over delta* of the low range with its lead, (tau - R_low CF) p1 / delta*."""
+    effective = positive_number("low-range delay", drawn_delay) - \
+        positive_number("low-range feedback resistance", resistance) * positive_number("CF", capacitance)
+    if not effective > 0:
+        raise ValueError(f"CF of {capacitance:.4g} F takes more than the whole {drawn_delay:.4g} s delay")
+    return effective * positive_number("open-loop pole p1", pole) / positive_number("delta*", delta_star)
+
+
 def mim_constants(small, large, sides=MIM_SIDES_UM):
     """Area (F/um2) and edge (F/um) capacitance of cap_cmim from two square plates."""
     small = positive_number("small MIM capacitance", small)
@@ -150,6 +176,33 @@ def capacitor_side(text, side_um):
     return spice.set_parameters(text, CELL, delay_capacitor(text), w=f"{side_um:.2f}e-6", l=f"{side_um:.2f}e-6")
 
 
+def lead_capacitor_name(text):
+    return netlist.find_device(text, RANGE_CELL, "cap_cmim", [None, "out"])
+
+
+def plate_capacitance(text, name, area, edge):
+    """Capacitance of a drawn cap_cmim from its w and l in metres."""
+    values = spice.instance_parameters(text, RANGE_CELL, name)
+    try:
+        width, length = (metres(values[key]) * 1e6 for key in ("w", "l"))
+    except KeyError:
+        raise BenchError(f"{name} in {RANGE_CELL} has no w and l: {values}") from None
+    return area * width * length + 2 * edge * (width + length)
+
+
+def metres(value):
+    """A length as netlisted, 18e-6 or 18u."""
+    text = value.strip().lower()
+    scale = 1e-6 if text.endswith("u") else 1.0
+    try:
+        number = float(text[:-1] if text.endswith("u") else text) * scale
+    except ValueError:
+        raise BenchError(f"{value} is not a length") from None
+    if not 0 < number < 1e-3:
+        raise BenchError(f"{value} is not a plate side in metres")
+    return number
+
+
 class Design:
     def __init__(self, setup):
         self.setup = setup
@@ -157,6 +210,11 @@ class Design:
         self.text = setup.netlist.read_text(errors="replace")
         self.no_capacitor = spice.remove_instance(self.text, CELL, delay_capacitor(self.text))
         self.resistor, self.inner = netlist.feedback_segment(self.text, CELL)
+        self.selected = 0
+
+    def switch(self, probe=False):
+        """The range switch on the core's input, landing on the probe's RF side when the loop is opened."""
+        return spice.range_fixture(self.selected, {"pd": "in", "out": "rfp" if probe else "out"})
 
     def netlist(self, name, text):
         path = self.folder / f"{name}.cells.spice"
@@ -172,7 +230,7 @@ class Design:
         opened, added, driven = spice.open_loop(text, CELL, self.resistor, input_node=self.inner)
         if added != ["rfp"] or driven.lower() != "out":
             raise BenchError(f"RF in {CELL} is driven from {driven}, not from out")
-        fixture = "\n".join([spice.core_fixture(probe=True), spice.probe_sources(), body]).strip()
+        fixture = "\n".join([spice.core_fixture(probe=True), self.switch(probe=True), spice.probe_sources(), body]).strip()
         self.run(name, opened, fixture, spice.tian_control(spice.AC_SWEEP, name, vectors), [f"{name}_v.txt", f"{name}_i.txt"])
         return spice.tian_from_files(self.folder, name)
 
@@ -194,12 +252,12 @@ class Design:
         return stage.figures(frequency, loop_with, loop_without)
 
     def tone_delay(self, name, text):
-        body = spice.core_fixture(source=tone_source())
+        body = "\n".join([spice.core_fixture(source=tone_source()), self.switch()])
         self.run(name, text, body, tone_control(name), [f"{name}.txt"])
         return read_tone_delay(self.folder, name)
 
     def closed_loop(self, name, text):
-        frequency, response = spice.closed_loop_response(self.setup, name, text, CELL)
+        frequency, response = spice.closed_loop_response(self.setup, name, text, CELL, extra=self.switch())
         return (measure.low_frequency_value(frequency, response), measure.bandwidth_3db(frequency, response),
                 measure.peaking_db(frequency, response))
 
@@ -248,8 +306,40 @@ def main():
 
     # lag and all-pass parts of the netlist's own delay stage
     figures.update(design.stage_figures(frequency, loop_without)[0])
-
+    figures["delta_ratio_high"] = figures["delta_ratio"]
     spice.print_figures(figures)
+
+    # Low range. Its loop is solved again at its own pole and gain, with
+    # C_D as drawn, and CF across RF2 supplies the lead that the flat point
+    # asks for. delta_ratio is printed again so that its row judges both.
+    design.selected = 1
+    low = {}
+    drawn = design.text
+    without_lead = spice.remove_instance(drawn, RANGE_CELL, lead_capacitor_name(drawn))
+    frequency, loop_low = design.loop_gain("open_loop_low", spice.remove_instance(without_lead, CELL, delay_capacitor(drawn)))
+    gain_low, pole_low = loop_parameters(frequency, loop_low)
+    intrinsic_low = design.tone_delay("tone_no_cd_low", spice.remove_instance(without_lead, CELL, delay_capacitor(drawn)))
+    delay_low = design.tone_delay("tone_netlist_cd_low", without_lead)
+    target = solve_delay(gain_low, pole_low, intrinsic_low)
+    zt_low, _, _ = design.closed_loop("closed_loop_low_no_cf", without_lead)
+    resistance = zt_low * (1 + gain_low) / gain_low
+    low.update(g_loop_low=gain_low, p1_low_hz=pole_low / (2 * math.pi), tau_i_low_s=intrinsic_low,
+               tau_low_s=delay_low, delta_star_low=target["delta_star"], tau_target_low_s=target["tau"],
+               rf_low_ohm=resistance)
+
+    # CF from the lead, then confirmed in the closed loop
+    capacitance = lead_capacitor(delay_low, target["tau"], resistance)
+    side = square_side_um(capacitance, area, edge)
+    sized = spice.set_parameters(drawn, RANGE_CELL, lead_capacitor_name(drawn), w=f"{side:.2f}e-6", l=f"{side:.2f}e-6")
+    zt_sized, bandwidth_sized, peaking_sized = design.closed_loop("closed_loop_low", sized)
+    low.update(cf_f=capacitance, cf_side_um=side, zt_low_ohm=zt_sized, bw_low_hz=bandwidth_sized,
+               peaking_low_db=peaking_sized)
+
+    # the netlist's own CF at this corner
+    drawn_lead = plate_capacitance(drawn, lead_capacitor_name(drawn), area, edge)
+    ratio = lead_delta_ratio(delay_low, resistance, drawn_lead, pole_low, target["delta_star"])
+    low.update(cf_netlist_f=drawn_lead, delta_ratio_low=ratio, delta_ratio=ratio)
+    spice.print_figures(low)
 
 
 if __name__ == "__main__":

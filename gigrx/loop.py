@@ -15,17 +15,18 @@ PROBE_NETS = ("rfp", "rfd")
 # 1.5 uA peak (50 % margin) is printed alone. The replica only ever takes the
 # half-peak current, so its loop has one operating point. The photocurrent
 # on the core moves only the slicer, which loads the replica's output
-# differently with rx low and high.
+# differently with rx low and high. The low range takes RANGE_RATIO times
+# the core's light.
 STATES = {
     "gigrx_tia_core":    (("dark", 0.0, True), ("lit", 1e-6, True), ("peak15", 1.5e-6, False)),
     "gigrx_tia_replica": (("rx_low", 0.0, True), ("rx_high", 1e-6, True)),
 }
 
 
-def control(states, driver):
+def control(states, driver, scale=1):
     steps = []
     for name, light, _ in states:
-        steps += [f"alter iph dc={light:g}", spice.tian_control(spice.AC_SWEEP, name, driver=driver)]
+        steps += [f"alter iph dc={light * scale:g}", spice.tian_control(spice.AC_SWEEP, name, driver=driver)]
     return "\n".join(steps)
 
 
@@ -64,8 +65,13 @@ def main():
 
     fixture, nets = spice.receiver_fixture(text, cell, PROBE_NETS[:len(added)])
     driver = nets[driven]
+
+    # RF2 lands on the probe's RF side with RF, or the low range's loop stays closed
+    selected = spice.gain_range()
+    scale = spice.RANGE_RATIO if selected and cell == "gigrx_tia_core" else 1
+    switch = spice.range_fixture(selected, {driver: PROBE_NETS[0]} if cell == "gigrx_tia_core" else {})
     deck = spice.deck_text(f"gigrx loop gain of {cell}", setup.header, cells_path,
-                           "\n".join([fixture, spice.probe_sources(driver)]), control(states, driver))
+                           "\n".join([fixture, switch, spice.probe_sources(driver)]), control(states, driver, scale))
     spice.run_ngspice(setup.folder, "loop", deck, [f"{name}_{part}.txt" for name, _, _ in states for part in "vi"])
     spice.print_figures(margins(setup.folder, states, driver))
 

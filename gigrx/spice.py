@@ -461,12 +461,52 @@ def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=
     return "\n".join(lines), probed_nets
 
 
-def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEEP):
-    """Frequency and v(out) of the core's closed loop with 1 A AC from the photodiode."""
+# The range switch is driven through its own level shifter from a vddd pin
+# source, as in receiver.inc. gain_range comes from the row's at = {...},
+# which signoff passes to a command bench as SIGNOFF_GAIN_RANGE.
+
+RANGE_CELLS     = ("gigrx_range", "gigrx_level")
+RANGE_INSTANCES = ("Xlrange", "Xrange")
+RANGE_RATIO     = 8
+
+
+def gain_range():
+    value = os.environ.get("SIGNOFF_GAIN_RANGE", "0").strip() or "0"
+    try:
+        selected = float(value)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_GAIN_RANGE is {value!r}, not 0 or 1") from None
+    if selected not in (0, 1):
+        raise BenchError(f"SIGNOFF_GAIN_RANGE is {value}, not 0 or 1")
+    return int(selected)
+
+
+def range_fixture(selected, nets=None, top_text=None):
+    """The range switch and its level shifter as wired in the top level, with the range pin at selected.
+
+    nets renames top-level nets for this fixture, for example out to the
+    loop probe's RF side, so that the probe opens RF2 as well as RF.
+    """
+    if top_text is None:
+        top_text = TOP_LEVEL.read_text(errors="replace")
+    renamed = {"vss": "0", "gnd": "0", **{key.lower(): value for key, value in (nets or {}).items()}}
+    elements = {words[0].lower(): words for words in statements_of(top_text, TOP_CELL)}
+    lines = ["Vddd vddd 0 {vddd}", f"Vrange range_d 0 {{{selected} * vddd}}", "Rrange range_d range 1k"]
+    for name in RANGE_INSTANCES:
+        words = elements.get(name.lower())
+        if words is None:
+            raise BenchError(f"the top level holds no instance {name}")
+        lines.append(" ".join([name] + [renamed.get(node.lower(), node) for node in words[1:-1]] + [words[-1]]))
+    return "\n".join(lines)
+
+
+def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEEP, extra=""):
+    """Frequency and v(out) of the core's closed loop with 1 A AC from the photodiode; extra adds fixture lines."""
     netlist = setup.folder / f"{name}.cells.spice"
     netlist.write_text(text)
+    fixture = "\n".join([core_fixture(cell, source="DC 0 AC 1"), extra]).strip()
     deck = deck_text(f"gigrx closed loop, {name}", setup.header, netlist,
-                     core_fixture(cell, source="DC 0 AC 1"), f"ac {sweep}\nwrdata {name}.txt v(out)")
+                     fixture, f"ac {sweep}\nwrdata {name}.txt v(out)")
     run_ngspice(setup.folder, name, deck, [f"{name}.txt"])
     path = setup.folder / f"{name}.txt"
     data = read_wrdata(path, complex_data=True)

@@ -57,8 +57,8 @@ spiceprefix=X
 body=vss
 b=0}
 C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=CF
-w=18e-6
-l=18e-6
+w=14e-6
+l=14e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
@@ -82,8 +82,8 @@ for the hole mobility; together under
 T {RF2 = RF/7, so RF falls by 8
 (same rhigh width as RF, so
 the ratio holds over corners)} 640 200 0 0 0.2 0.2 {layer=4}
-T {CF across RF2, in circuit only with
-the switch on. Its zero at RF_low CF
-cancels the excess delay of the
-low range; side from gigrx.design} 840 200 0 0 0.2 0.2 {layer=4}
+T {CF 14 um square (0.31 pF), across RF2 so that
+it is in circuit only with the switch on. Its zero
+at RF_low CF takes the low range's excess delay
+off the loop; gigrx.design asks for 12.5 to 15.1 um} 840 200 0 0 0.2 0.2 {layer=4}
 T {wire load} 480 200 0 0 0.2 0.2 {layer=4}
