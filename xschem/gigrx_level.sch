@@ -35,7 +35,8 @@ N 240 -200 240 -280 {lab=hi}
 N 240 -280 700 -280 {lab=hi}
 N 700 -280 700 -80 {lab=hi}
 N 700 -80 620 -80 {lab=hi}
-N 700 -80 850 -80 {lab=hi}
+N 700 -80 800 -80 {lab=hi}
+N 800 -80 850 -80 {lab=hi}
 N 880 -200 850 -200 {lab=hi}
 N 850 -200 850 -80 {lab=hi}
 N 850 -80 850 100 {lab=hi}
@@ -45,9 +46,12 @@ N 920 -50 920 70 {lab=out_b}
 N 920 -50 1000 -50 {lab=out_b}
 N 320 20 450 20 {lab=hb}
 N 450 20 450 230 {lab=hb}
-N 450 230 1150 230 {lab=hb}
+N 450 230 760 230 {lab=hb}
+N 760 230 1150 230 {lab=hb}
 N 1150 230 1150 100 {lab=hb}
 N 1150 100 1180 100 {lab=hb}
+N 800 70 800 -80 {lab=hi}
+N 760 100 760 230 {lab=hb}
 N 1150 100 1150 -200 {lab=hb}
 N 1150 -200 1180 -200 {lab=hb}
 N 1220 -170 1220 -50 {lab=out}
@@ -90,7 +94,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MP1
 l=0.5u
-w=0.3u
+w=0.6u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -155,18 +159,30 @@ C {devices/lab_pin.sym} 320 -120 2 0 {name=l22 sig_type=std_logic lab=hb}
 C {devices/lab_pin.sym} 150 -100 2 0 {name=l23 sig_type=std_logic lab=in_b}
 C {devices/lab_pin.sym} 620 -80 2 0 {name=l24 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 1000 -50 2 0 {name=l25 sig_type=std_logic lab=out_b}
-C {devices/lab_pin.sym} 1300 -50 2 0 {name=l26 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 100 0 0 {name=MN5
+l=1u
+w=0.3u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 800 130 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 100 2 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -50 2 0 {name=l28 sig_type=std_logic lab=out}
 T {Input inverter at vddd} -100 -420 0 0 0.4 0.4 {}
 T {Cross-coupled latch at vdda} 280 -420 0 0 0.4 0.4 {}
 T {Output inverters at vdda} 880 -420 0 0 0.4 0.4 {}
 T {stdcell sizes} 40 -260 0 0 0.2 0.2 {layer=4}
 T {half the PMOS width} 40 40 0 0 0.2 0.2 {layer=4}
 T {pull-downs 1u/0.13u, driven from vddd;
-they overpower the 0.3u/0.5u pull-ups
+they overpower the pull-ups and the keeper
 with vddd at 1.08 V and vdda at 1.32 V} 340 130 0 0 0.2 0.2 {layer=4}
-T {weak pull-ups 0.3u/0.5u. With vddd absent both
-pull-downs are off and the latch only holds,
-so neither supply order draws static current} 640 -250 0 0 0.2 0.2 {layer=4}
+T {pull-ups 0.6u/0.5u on hb and 0.3u/0.5u on hi.
+With vddd absent both pull-downs are off, so the
+stronger pull-up and MN5 settle hb high and out
+low; without them both nodes sat near vdda - Vtp
+and the output stages conducted} 640 -250 0 0 0.2 0.2 {layer=4}
+T {keeper 0.3u/1u, off whenever hb is low} 740 260 0 0 0.2 0.2 {layer=4}
 T {output stages drive the range switch
 gates (about 30 fF); both outputs load
 the latch alike} 940 130 0 0 0.2 0.2 {layer=4}
