@@ -210,10 +210,16 @@ class Design:
         self.text = setup.netlist.read_text(errors="replace")
         self.no_capacitor = spice.remove_instance(self.text, CELL, delay_capacitor(self.text))
         self.resistor, self.inner = netlist.feedback_segment(self.text, CELL)
-        self.selected = 0
+        self.selected = None
 
     def switch(self, probe=False):
-        """The range switch on the core's input, landing on the probe's RF side when the loop is opened."""
+        """The range switch on the core's input, landing on the probe's RF side when the loop is opened.
+
+        A bench that leaves selected at None (the model fit) runs the core
+        without the switch, so its netlist needs no range cells.
+        """
+        if self.selected is None:
+            return ""
         return spice.range_fixture(self.selected, {"pd": "in", "out": "rfp" if probe else "out"})
 
     def netlist(self, name, text):
@@ -252,7 +258,7 @@ class Design:
         return stage.figures(frequency, loop_with, loop_without)
 
     def tone_delay(self, name, text):
-        body = "\n".join([spice.core_fixture(source=tone_source()), self.switch()])
+        body = "\n".join([spice.core_fixture(source=tone_source()), self.switch()]).strip()
         self.run(name, text, body, tone_control(name), [f"{name}.txt"])
         return read_tone_delay(self.folder, name)
 
@@ -263,6 +269,7 @@ class Design:
 
 def main():
     design = Design(spice.setup())
+    design.selected = 0
     figures = {}
 
     # open loop and intrinsic delay
