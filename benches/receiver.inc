@@ -1,5 +1,5 @@
 * ============================================================================
-* receiver.inc    receiver instance with its mode inputs held low
+* receiver.inc    receiver instance and its mode inputs
 * ============================================================================
 
 * test inputs held low through their drivers' impedance. range follows
