@@ -57,7 +57,9 @@ setplot noise6
 echo "out_wide_rms_v = $&onoise_total"
 echo "out_wide_rms_v = $&onoise_total" > out_wide_rms_v.txt
 
-* RF from a 100 nA step, the reference for its 4kT/R check
+* RF from a 100 nA step, the reference for its 4kT/R check. The range is
+* set to 0 first, because the check is on the core's own RF.
+alter vrange dc=0
 op
 let drop = v(xrx.out) - v(pd)
 set dark_drop = "$&drop"
