@@ -143,6 +143,23 @@ def time_high(time, voltage, threshold, stop):
     return float(total)
 
 
+def first_rise(time, voltage, threshold):
+    """Time of the first rising crossing of threshold, for the ready output.
+
+    ready must start low, because a record that begins high has no rise to
+    report, and it must rise before the record ends.
+    """
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if not math.isfinite(threshold):
+        raise BenchError("threshold must be finite")
+    if voltage[0] > threshold:
+        raise BenchError(f"the record starts high at {time[0]:.4g} s, so it has no first rise")
+    rising = [moment for moment, up in crossings(time, voltage, threshold) if up]
+    if not rising:
+        raise BenchError(f"the record never rises above {threshold:.4g} V up to {time[-1]:.4g} s")
+    return rising[0]
+
+
 # ----------------------------------------------------------------------------
 # Threshold on the slow ramp
 # ----------------------------------------------------------------------------
@@ -211,13 +228,24 @@ def main():
     parser.add_argument("--bits", type=int, default=prbs.BITS)
     parser.add_argument("--threshold", type=float, help="volts; default half of $SIGNOFF_VDDD")
     parser.add_argument("--level", type=Path, help="wrdata file of v(out) over the slow ramp, for the threshold figures")
+    parser.add_argument("--dark", action="store_true", help="no pattern: print only the time rx is high over the whole record")
+    parser.add_argument("--ready", type=Path, help="wrdata file of v(ready), for the time it first rises")
     options = parser.parse_args()
 
     time, voltage = read_rx(spice.in_run_folder(options.file))
-
     threshold = spice.logic_threshold(options.threshold)
-    result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
-    result["dark_high_s"] = time_high(time, voltage, threshold, options.start)
+
+    # dark power-up record or pattern
+    if options.dark:
+        if options.level is not None:
+            raise BenchError("a dark record has no threshold ramp, so --level does not apply")
+        result = {"dark_high_s": time_high(time, voltage, threshold, time[-1])}
+    else:
+        result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
+        result["dark_high_s"] = time_high(time, voltage, threshold, options.start)
+    if options.ready is not None:
+        ready_time, ready = read_rx(spice.in_run_folder(options.ready))
+        result["ready_s"] = first_rise(ready_time, ready, threshold)
     if options.level is not None:
         out_time, out = read_rx(spice.in_run_folder(options.level))
         result.update(ramp_threshold(time, voltage, out_time, out, threshold, prbs.RAMP_START_S,

@@ -13,9 +13,13 @@ Xcore   pd vref out icore vdda vss                   gigrx_tia_core
 Xrep    inr vref thr irep vdda vss                   gigrx_tia_replica
 
 * slicer and output buffer
-Xslc    out thr slc islc kick vdda vss               gigrx_slicer
+Xslc    out thr slc islc lift release vdda vss       gigrx_slicer
 Xbrx    rx slc vddd vss                              sg13g2_buf_1
-Xbrdy   ready kick vddd vss                          sg13g2_buf_1
+
+* power-up blanking and ready
+* acquired is wired to vdda until the ambient servo lands and drives it
+Xpwr    pgate nbias vdda blank lift release vdda vss gigrx_powerup
+Xbrdy   ready release vddd vss                       sg13g2_buf_1
 
 * test current injector
 Xbtest  en test vddd vss                             sg13g2_buf_1
@@ -28,5 +32,6 @@ Cw2     thr  vss 10f
 Cw3     vref vss 20f
 Cw4     slc  vss 5f
 Cw5     pd   vss 20f
+Cw6     release vss 10f
 
 .ends gigrx

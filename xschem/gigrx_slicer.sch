@@ -104,7 +104,8 @@ C {devices/ipin.sym} -900 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -900 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -900 -220 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -900 -180 0 0 {name=p4 lab=bias}
-C {devices/opin.sym} -900 -140 0 0 {name=p7 lab=kick}
+C {devices/ipin.sym} -900 -140 0 0 {name=p7 lab=lift}
+C {devices/ipin.sym} -900 -120 0 0 {name=p8 lab=release}
 C {devices/iopin.sym} -900 -100 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -900 -60 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MN0
@@ -308,27 +309,7 @@ value=3f
 format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 900 600 2 0 {name=l73 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 900 700 2 0 {name=l74 sig_type=std_logic lab=vss}
-T {power-up blanking: kick lags vdda by RS CS (about 5 us), so MS1 lifts thr above out and MS2 holds the output low until the slicer is biased} 4400 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 4400 -300 0 0 {name=RS
-w=1e-6
-l=735e-6
-m=1
-model=rhigh
-spiceprefix=X
-body=vss
-b=0}
-C {lab_pin.sym} 4400 -330 0 0 {name=l75 lab=vdda}
-C {lab_pin.sym} 4400 -270 0 0 {name=l76 lab=kick}
-T {1 Mohm} 4440 -260 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 -300 0 0 {name=CS
-w=60e-6
-l=60e-6
-m=1
-model=cap_cmim
-spiceprefix=X}
-C {lab_pin.sym} 4800 -330 0 0 {name=l77 lab=kick}
-C {lab_pin.sym} 4800 -270 0 0 {name=l78 lab=vss}
-T {5.4 pF: releases 4 to 9 us after a 5 us ramp} 4840 -260 0 0 0.18 0.18 {}
+T {power-up blanking from gigrx_powerup: lift lets thr go first, so it settles from above while release still holds the output low} 4400 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 100 0 0 {name=MS1
 w=2u
 l=1u
@@ -338,7 +319,7 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 4420 130 0 0 {name=l79 lab=inn}
 C {lab_pin.sym} 4420 70 0 0 {name=l80 lab=vdda}
-C {lab_pin.sym} 4380 100 2 1 {name=l81 lab=kick}
+C {lab_pin.sym} 4380 100 2 1 {name=l81 lab=lift}
 C {lab_pin.sym} 4420 100 0 0 {name=l82 lab=vdda}
 T {pulls thr to vdda, so it settles from above} 4440 140 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 100 0 0 {name=MS2
@@ -350,6 +331,6 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 4820 130 0 0 {name=l83 lab=slice_b}
 C {lab_pin.sym} 4820 70 0 0 {name=l84 lab=vdda}
-C {lab_pin.sym} 4780 100 2 1 {name=l85 lab=kick}
+C {lab_pin.sym} 4780 100 2 1 {name=l85 lab=release}
 C {lab_pin.sym} 4820 100 0 0 {name=l86 lab=vdda}
 T {outruns MN6 while the pair is below threshold} 4840 140 0 0 0.18 0.18 {}

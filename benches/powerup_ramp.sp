@@ -1,0 +1,33 @@
+gigrx power-up: supplies and ibias ramped together over 1 ms in the dark
+* ============================================================================
+* powerup_ramp.sp    slow supply ramp with the bias, rx must stay low
+* ============================================================================
+
+.include $ROOT/spice/gigrx.spice
+
+* supplies and bias
+Vdda    vdda  0  pwl(0 0 1m {vdd})
+Vddd    vddd  0  pwl(0 0 1m {vddd})
+Ibias   0 ibias  pwl(0 0 1m 2u)
+
+* dark photodiode
+Iph     pdi 0    0
+Cpd     pdi 0    5p
+Rpd     pdi pd   100
+
+* receiver, test inputs low
+.include $ROOT/benches/receiver.inc
+
+.control
+set num_threads=1
+save rx ready xrx.release xrx.lift xrx.xpwr.sense xrx.xpwr.timer xrx.thr xrx.out vdda
+
+* the supply detector trips 0.7 to 0.95 ms into the ramp, so the run goes on
+* for 80 us past its end to see the blanking end and thr settle
+tran 20n 1.08m 0 20n
+
+wrdata powerup_rx.txt v(rx)
+wrdata powerup_ready.txt v(ready)
+.endc
+
+.end
