@@ -20,7 +20,7 @@ Rpd     pdi pd   100
 
 .control
 set num_threads=1
-save rx ready xrx.release xrx.lift xrx.xpwr.sense xrx.xpwr.timer xrx.thr xrx.out vdda
+save rx ready
 
 * the supply detector trips 0.7 to 0.95 ms into the ramp, so the run goes on
 * for 80 us past its end to see the blanking end and thr settle

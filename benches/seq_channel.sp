@@ -29,9 +29,8 @@ Xrx pd ibias test inj range rx ready vdda vddd vss gigrx
 * Clock, reset and test
 * ----------------------------------------------------------------------------
 
-* test follows the supply ramp and is high when rst_n is released, so the
-* run starts at reset release and its 35 us hold covers the reference and
-* threshold filters at ss_cold.
+* test follows the supply ramp and is high when rst_n is released. The run
+* starts when ready rises at the end of the receiver's power-up blanking.
 Vclk   clk    0    PULSE(0 {vddd} 0 2n 2n 29.25n 62.5n)
 Vrst   rst_n  0    PWL(0 0 5u 0 5.002u {vddd})
 Vtest  test_src 0  PWL(0 0 5u {vddd})
@@ -43,11 +42,11 @@ Rtest  test_src test 1k
 
 * Both thresholds sit at vddd/2, because an input between them reads X and
 * Icarus would count a clock edge through X twice.
-Aadc   [clk rst_n test_src rx] [clk_d rst_d test_d rx_d] to_logic
+Aadc   [clk rst_n test_src ready rx] [clk_d rst_d test_d ready_d rx_d] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * The wrapper adds the sequencer's compare count to its outputs.
-Aseq   [clk_d rst_d test_d rx_d]
+Aseq   [clk_d rst_d test_d ready_d rx_d]
 +      [inj_d pass_d done_d err_d5 err_d4 err_d3 err_d2 err_d1 err_d0
 +       chk_d5 chk_d4 chk_d3 chk_d2 chk_d1 chk_d0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gigrx_seq_probe.vvp"]
@@ -70,30 +69,30 @@ Rrange range_d range 1k
 
 .control
 set num_threads=1
-save v(vddd) v(inj) v(rx) v(pass) v(done) v(err5) v(err4) v(err3) v(err2) v(err1) v(err0)
+save v(vddd) v(inj) v(rx) v(ready) v(pass) v(done) v(err5) v(err4) v(err3) v(err2) v(err1) v(err0)
 save v(chk5) v(chk4) v(chk3) v(chk2) v(chk1) v(chk0)
-tran 10n 60u
+tran 10n 80u
 
 * edges of the pattern for the latency
 set wr_singlescale
 set wr_vecnames
 wrdata seq_edges.txt v(inj) v(rx)
 
-meas tran level_vddd find v(vddd)  at=59.9u
-meas tran level_pass find v(pass)  at=59.9u
-meas tran level_done find v(done)  at=59.9u
-meas tran level_err5 find v(err5)  at=59.9u
-meas tran level_err4 find v(err4)  at=59.9u
-meas tran level_err3 find v(err3)  at=59.9u
-meas tran level_err2 find v(err2)  at=59.9u
-meas tran level_err1 find v(err1)  at=59.9u
-meas tran level_err0 find v(err0)  at=59.9u
-meas tran level_chk5 find v(chk5)  at=59.9u
-meas tran level_chk4 find v(chk4)  at=59.9u
-meas tran level_chk3 find v(chk3)  at=59.9u
-meas tran level_chk2 find v(chk2)  at=59.9u
-meas tran level_chk1 find v(chk1)  at=59.9u
-meas tran level_chk0 find v(chk0)  at=59.9u
+meas tran level_vddd find v(vddd)  at=79.9u
+meas tran level_pass find v(pass)  at=79.9u
+meas tran level_done find v(done)  at=79.9u
+meas tran level_err5 find v(err5)  at=79.9u
+meas tran level_err4 find v(err4)  at=79.9u
+meas tran level_err3 find v(err3)  at=79.9u
+meas tran level_err2 find v(err2)  at=79.9u
+meas tran level_err1 find v(err1)  at=79.9u
+meas tran level_err0 find v(err0)  at=79.9u
+meas tran level_chk5 find v(chk5)  at=79.9u
+meas tran level_chk4 find v(chk4)  at=79.9u
+meas tran level_chk3 find v(chk3)  at=79.9u
+meas tran level_chk2 find v(chk2)  at=79.9u
+meas tran level_chk1 find v(chk1)  at=79.9u
+meas tran level_chk0 find v(chk0)  at=79.9u
 
 let half     = level_vddd / 2
 let pass_bit = level_pass gt half

@@ -11,11 +11,11 @@ set io_share 0.2
 # Ports
 # ----------------------------------------------------------------------------
 
-# test, rx and rst_n are asynchronous, so their input delay only bounds the
-# wire to the first register. Every register but the synchronisers keeps its
-# reset value until test has passed its synchroniser, so a late release of
-# rst_n can only delay a run by one clock. Its recovery and removal are
-# timed all the same.
+# test, ready, rx and rst_n are asynchronous, so their input delay only
+# bounds the wire to the first register. Every register but the synchronisers
+# keeps its reset value until test and ready have passed their synchronisers,
+# so a late release of rst_n can only delay a run by one clock. Its recovery
+# and removal are timed all the same.
 set_input_delay  [expr {$io_share * $period}] -clock clk [all_inputs -no_clocks]
 set_output_delay [expr {$io_share * $period}] -clock clk [all_outputs]
 

@@ -10,6 +10,7 @@ module gigrx_channel #(
     parameter realtime FALL_NS = 81.7
 ) (
     input  logic test,
+    input  logic ready,
     input  logic inj,
     input  logic flip,
     output logic rx
@@ -39,10 +40,11 @@ module gigrx_channel #(
 
     // flip inverts the injected bit ahead of the delay, so a flipped bit
     // reaches rx with the channel's own latency. It is for testbenches and
-    // is tied low in use. With test low the injector is off and rx is low.
+    // is tied low in use. With test low the injector is off and rx is low,
+    // and with ready low the power-up blanking holds rx low.
     logic light;
 
-    assign light = test & (inj ^ flip);
+    assign light = test & ready & (inj ^ flip);
 
     // Each edge takes its own latency from one of two delayed copies. A one
     // then lasts FALL_NS - RISE_NS longer than it was sent, as on the

@@ -12,6 +12,7 @@ module gigrx_seq #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
+    input  logic       ready,
     input  logic       rx,
     output logic       inj,
     output logic       pass,
@@ -38,6 +39,7 @@ module gigrx_seq #(
     logic [LATENCY:0]   sent;
     logic [LATENCY:0]   strobe;
     logic [1:0]         test_sync;
+    logic [1:0]         ready_sync;
     logic [1:0]         rx_sync;
 
     logic               running;
@@ -54,15 +56,20 @@ module gigrx_seq #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            test_sync <= '0;
-            rx_sync   <= '0;
+            test_sync  <= '0;
+            ready_sync <= '0;
+            rx_sync    <= '0;
         end else begin
-            test_sync <= {test_sync[0], test};
-            rx_sync   <= {rx_sync[0], rx};
+            test_sync  <= {test_sync[0], test};
+            ready_sync <= {ready_sync[0], ready};
+            rx_sync    <= {rx_sync[0], rx};
         end
     end
 
-    assign running = test_sync[1];
+    // The hold starts once both test and ready are high, because rx is held
+    // low until the receiver's power-up blanking ends. A fall of ready clears
+    // the run like a fall of test.
+    assign running = test_sync[1] & ready_sync[1];
 
     // ------------------------------------------------------------------------
     // Hold and send

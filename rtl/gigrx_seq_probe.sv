@@ -8,6 +8,7 @@ module gigrx_seq_probe (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
+    input  logic       ready,
     input  logic       rx,
     output logic       inj,
     output logic       pass,

@@ -16,6 +16,7 @@ module gigrx_seq_reset_tb;
     logic       clk;
     logic       rst_n;
     logic       test;
+    logic       ready;
     logic       flip;
     logic       inj;
     logic       rx;
@@ -24,11 +25,11 @@ module gigrx_seq_reset_tb;
     logic [5:0] err;
 
     gigrx_seq sequencer (
-        .clk(clk), .rst_n(rst_n), .test(test), .rx(rx),
+        .clk(clk), .rst_n(rst_n), .test(test), .ready(ready), .rx(rx),
         .inj(inj), .pass(pass), .done(done), .err(err)
     );
 
-    gigrx_channel channel (.test(test), .inj(inj), .flip(flip), .rx(rx));
+    gigrx_channel channel (.test(test), .ready(ready), .inj(inj), .flip(flip), .rx(rx));
 
     // ------------------------------------------------------------------------
     // Output checks
@@ -64,7 +65,7 @@ module gigrx_seq_reset_tb;
     always @(posedge done) if (checking) runs_completed++;
 
     // ------------------------------------------------------------------------
-    // Power-up and a run with TEST toggled
+    // Power-up, a late READY and a run with TEST toggled
     // ------------------------------------------------------------------------
 
     task automatic clocks(int count);
@@ -83,6 +84,7 @@ module gigrx_seq_reset_tb;
         #100;
         rst_n    = 1'b0;
         test     = 1'b0;
+        ready    = 1'b0;
         flip     = 1'b0;
         checking = 1'b1;
 
@@ -99,8 +101,11 @@ module gigrx_seq_reset_tb;
         rst_n = 1'b1;
         clocks(20);
 
-        // TEST falls 20 bits into the pattern
+        // READY rises 30 bits after TEST, and TEST falls 20 bits into the
+        // pattern
         test = 1'b1;
+        clocks(30 * BIT_CLOCKS);
+        ready = 1'b1;
         clocks(70 * BIT_CLOCKS + 20 * BIT_CLOCKS);
         test = 1'b0;
         clocks(20);

@@ -16,6 +16,7 @@ module gigrx_seq_lane #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test,
+    input  logic       ready,
     input  logic       flip,
     output logic       inj,
     output logic       rx,
@@ -26,12 +27,12 @@ module gigrx_seq_lane #(
 );
 
     gigrx_seq #(.LATENCY(LATENCY)) sequencer (
-        .clk(clk), .rst_n(rst_n), .test(test), .rx(rx),
+        .clk(clk), .rst_n(rst_n), .test(test), .ready(ready), .rx(rx),
         .inj(inj), .pass(pass), .done(done), .err(err)
     );
 
     gigrx_channel #(.RISE_NS(RISE_NS), .FALL_NS(FALL_NS)) channel (
-        .test(test), .inj(inj), .flip(flip), .rx(rx)
+        .test(test), .ready(ready), .inj(inj), .flip(flip), .rx(rx)
     );
 
     // compare count, seen from the bench only
@@ -106,6 +107,7 @@ module gigrx_seq_tb;
     logic             clk = 1'b0;
     logic             rst_n;
     logic             test;
+    logic             ready;
     logic             flip;
     logic [LANES-1:0] inj;
     logic [LANES-1:0] rx;
@@ -133,7 +135,7 @@ module gigrx_seq_tb;
         gigrx_seq_lane #(
             .LATENCY(lane_latency(k)), .RISE_NS(lane_rise(k)), .FALL_NS(lane_fall(k))
         ) dut (
-            .clk(clk), .rst_n(rst_n), .test(test), .flip(flip),
+            .clk(clk), .rst_n(rst_n), .test(test), .ready(ready), .flip(flip),
             .inj(inj[k]), .rx(rx[k]), .pass(pass[k]), .done(done[k]),
             .err(err[k]), .bits(bits[k])
         );
@@ -265,8 +267,8 @@ module gigrx_seq_tb;
         end
     endtask
 
-    // Waits from a TEST rise, or from reset release with TEST high, for the
-    // first pattern bit, which is a one, at most the hold and a few clocks.
+    // Waits from a TEST or READY rise, or from reset release with both high,
+    // for the first pattern bit, which is a one, at most the hold and a few clocks.
     bit pattern_found;
     int hold_waited;
 
@@ -361,9 +363,10 @@ module gigrx_seq_tb;
             $display("lane %-12s latency %0d  rise_ns %0.1f  fall_ns %0.1f",
                      lane_name(k), lane_latency(k), lane_rise(k), lane_fall(k));
 
-        // power-up
+        // power-up, with the receiver's blanking already over
         rst_n = 1'b0;
         test  = 1'b0;
+        ready = 1'b1;
         flip  = 1'b0;
         clocks(2);
         powered = 1'b1;
@@ -442,6 +445,47 @@ module gigrx_seq_tb;
         full_run('0);
         lower_test();
         end_case("test_falls_mid_run");
+
+        // READY rises long after TEST, as with a late bias: nothing is sent
+        // while it is low, and the hold starts from its rise
+        begin_case();
+        @(negedge clk);
+        ready = 1'b0;
+        clocks(SYNC_CLOCKS);
+        raise_test();
+        clocks(2 * HOLD_CLOCKS);
+        expect_cleared("with READY low");
+        @(negedge clk);
+        ready = 1'b1;
+        expect_clean = 1'b1;
+        pattern_slots('0, -1, started);
+        if (started) expect_result(0);
+        lower_test();
+        end_case("ready_rises_late");
+
+        // READY falls with two errors counted, which clears the run, then a
+        // clean run from its next rise
+        begin_case();
+        expect_clean = 1'b0;
+        raise_test();
+        pattern_slots(slot(2) | slot(7), 16, started);
+        clocks(BIT_CLOCKS / 2);
+        for (int k = 0; k < LANES; k++)
+            if (err[k] !== 6'd2 || done[k] !== 1'b0)
+                fail($sformatf("%s: err %0d done %b at bit 16, expected 2 and 0", lane_name(k), err[k], done[k]));
+        @(negedge clk);
+        ready = 1'b0;
+        clocks(SYNC_CLOCKS);
+        expect_cleared("after READY falls");
+        clocks(40);
+        expect_cleared("with READY low");
+        @(negedge clk);
+        ready = 1'b1;
+        expect_clean = 1'b1;
+        pattern_slots('0, -1, started);
+        if (started) expect_result(0);
+        lower_test();
+        end_case("ready_falls_mid_run");
 
         // reset with two errors counted and TEST high, then the run restarts
         begin_case();
