@@ -5,7 +5,8 @@ gigrx prbs: 64 bits of PRBS7 at 2 Mb/s through the whole channel
 
 .include $ROOT/spice/gigrx.spice
 
-* supplies ramp up with the bias, then 35 us of dark, in which rx must stay low
+* supplies ramp up with the bias, then 35 us of dark, in which rx must stay
+* low and ready must rise
 Vdda    vdda  0  pwl(0 0 5u {vdd})
 Vddd    vddd  0  pwl(0 0 5u {vddd})
 Ibias   0 ibias  pwl(0 0 5u 2u)
@@ -21,12 +22,13 @@ Rpd     pdi pd   100
 
 .control
 set num_threads=1
-save rx xrx.out xrx.thr
+save rx ready xrx.out xrx.thr
 
 tran 5n 90.5u 0 5n
 wrdata prbs_rx.txt v(rx)
 wrdata prbs_out.txt v(xrx.out)
 wrdata prbs_thr.txt v(xrx.thr)
+wrdata prbs_ready.txt v(ready)
 .endc
 
 .end

@@ -23,7 +23,7 @@ NOISE_BAND   = (1e3, 2e6)
 EYE_PHASES   = 100
 DARK_S       = 10e-6
 HISTOGRAM_UI = 0.005
-THRESHOLD_INSTANCES = ("Xbias", "Xref", "Xrep", "Xslc")
+THRESHOLD_INSTANCES = ("Xbias", "Xref", "Xrep", "Xslc", "Xpwr")
 
 
 # ----------------------------------------------------------------------------

@@ -156,7 +156,8 @@ def test_replica_drives_the_slicer_input(bench):
     figures(loop(bench, "gigrx_tia_replica", rx_low=8, rx_high=6))
     text = deck(bench)
     assert re.search(r"(?m)^Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica$", text)
-    assert re.search(r"(?m)^Xslc out thr slc islc kick vdda 0 gigrx_slicer$", text)
+    assert re.search(r"(?m)^Xslc out thr slc islc lift release vdda 0 gigrx_slicer$", text)
+    assert re.search(r"(?m)^Xpwr pgate nbias vdda blank lift release vdda 0 gigrx_powerup$", text)
     assert re.search(r"(?m)^Cw2 thr 0 10f$", text) and re.search(r"(?m)^Vprobe rfp thr DC 0 AC 1$", text)
     assert "wrdata rx_low_v.txt v(thr) v(rfp)" in text
 

@@ -284,3 +284,74 @@ def test_time_high_needs_the_whole_lead_in(stop):
     time, voltage = burst_wave([], stop=40e-6)
     with pytest.raises(BenchError):
         decode.time_high(time, voltage, VDDD / 2, stop)
+
+
+# ----------------------------------------------------------------------------
+# Ready and dark power-up records
+# ----------------------------------------------------------------------------
+
+def step_wave(rise, stop=60e-6, step=10e-9, low=0.0):
+    """ready on a 10 ns grid: low, then high from rise with a 20 ns edge."""
+    time = np.arange(0, stop, step)
+    return time, np.interp(time, [rise - 10e-9, rise + 10e-9], [low, VDDD])
+
+
+@pytest.mark.parametrize("rise", [16.4e-6, 22.7e-6])
+def test_first_rise_finds_the_edge(rise):
+    assert decode.first_rise(*step_wave(rise), VDDD / 2) == pytest.approx(rise, abs=1e-9)
+
+
+def test_first_rise_takes_the_first_of_two():
+    time, voltage = burst_wave([(5e-6, 7e-6), (20e-6, 30e-6)])
+    assert decode.first_rise(time, voltage, VDDD / 2) == pytest.approx(5e-6, abs=1e-9)
+
+
+def test_first_rise_ignores_a_fall():
+    time, voltage = step_wave(18e-6)
+    with pytest.raises(BenchError):
+        decode.first_rise(time, VDDD - voltage, VDDD / 2)
+
+
+@pytest.mark.parametrize("voltage", [0.0, VDDD])
+def test_first_rise_needs_a_rise(voltage):
+    time = np.arange(0, 60e-6, 10e-9)
+    with pytest.raises(BenchError):
+        decode.first_rise(time, np.full_like(time, voltage), VDDD / 2)
+
+
+def test_command_dark_record_with_ready(tmp_path):
+    time, voltage = burst_wave([(70e-6, 72.5e-6)], stop=100e-6)
+    write_rx(tmp_path / "rx.txt", time, voltage)
+    write_rx(tmp_path / "ready.txt", *step_wave(21e-6, stop=time[-1] + 1e-9))
+    done = command("rx.txt", tmp_path, "--dark", "--ready", "ready.txt")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert set(figures) == {"dark_high_s", "ready_s"}
+    assert float(figures["dark_high_s"]) == pytest.approx(2.5e-6, abs=5e-9)
+    assert float(figures["ready_s"]) == pytest.approx(21e-6, abs=5e-9)
+
+
+def test_command_dark_record_counts_to_its_end(tmp_path):
+    time, voltage = burst_wave([(90e-6, 200e-6)], stop=100e-6)
+    write_rx(tmp_path / "rx.txt", time, voltage)
+    done = command("rx.txt", tmp_path, "--dark")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split(" = ")[1]) == pytest.approx(time[-1] - 90e-6, abs=5e-9)
+
+
+@pytest.mark.parametrize("ready", ["never", "garbled", "missing"])
+def test_command_fails_without_a_ready_rise(tmp_path, ready):
+    time, voltage = burst_wave([], stop=100e-6)
+    write_rx(tmp_path / "rx.txt", time, voltage)
+    if ready == "never":
+        write_rx(tmp_path / "ready.txt", time, voltage)
+    elif ready == "garbled":
+        (tmp_path / "ready.txt").write_text("time v(ready)\n0 0\n1e-6 x\n")
+    done = command("rx.txt", tmp_path, "--dark", "--ready", "ready.txt")
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_command_dark_record_refuses_a_level_ramp(tmp_path):
+    write_rx(tmp_path / "rx.txt", *burst_wave([], stop=100e-6))
+    done = command("rx.txt", tmp_path, "--dark", "--level", "rx.txt")
+    assert done.returncode != 0 and done.stdout == ""

@@ -23,7 +23,13 @@ XRF out in vss rhigh w=1e-6 l=452e-6 m=1 b=0
 XCIN in vss cap_cmim w=32e-6 l=32e-6 m=1
 .ends
 
-.subckt gigrx_slicer inp inn out bias kick vdda vss
+.subckt gigrx_slicer inp inn out bias lift release vdda vss
 XMN2 nega inp tail vss sg13_lv_nmos w=10u l=1u ng=2
 XMN3 negb inn tail vss sg13_lv_nmos w=10u l=1u ng=2
+XMS1 inn lift vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
+.ends
+
+.subckt gigrx_powerup pgate nbias acquired blank lift release vdda vss
+XMP3 charge pgate vdda vdda sg13_lv_pmos w=1u l=8u ng=1
+XMP6 lift early vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 .ends
