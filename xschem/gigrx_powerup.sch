@@ -146,8 +146,8 @@ below 25 nA at ff hot} 300 250 0 0 0.2 0.2 {layer=4}
 T {weak PMOS: trips near VTn,
 at 0.2 to 0.3 V on CT} 800 -330 0 0 0.2 0.2 {layer=4}
 T {weak NMOS: trips at 0.53 to 0.75 V
-on CT, after the threshold has
-settled from above} 1300 -330 0 0 0.2 0.2 {layer=4}
+on CT, so release follows lift
+by 6 to 16 us} 1300 -330 0 0 0.2 0.2 {layer=4}
 T {acquired comes from the ambient servo} 1700 230 0 0 0.2 0.2 {layer=4}
 T {drives MS2 in the slicer and the
 ready buffer, and follows vdda
