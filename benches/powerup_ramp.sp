@@ -22,8 +22,8 @@ Rpd     pdi pd   100
 set num_threads=1
 save rx ready
 
-* the supply detector trips 0.7 to 0.95 ms into the ramp, so the run goes on
-* for 80 us past its end to see the blanking end and thr settle
+* ready rises 0.50 to 0.92 ms into the ramp (vdda 0.66 to 0.99 V), and the
+* run goes on for 80 us past the ramp so that thr is seen to settle
 tran 20n 1.08m 0 20n
 
 wrdata powerup_rx.txt v(rx)
