@@ -11,7 +11,7 @@ PYTHON   := $(VENV)/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/gigrx.toml
 CELLS    := gigrx_bias gigrx_reference gigrx_tia_core gigrx_tia_replica \
-            gigrx_slicer gigrx_injector
+            gigrx_slicer gigrx_injector gigrx_ambient
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/gigrx_seq.vvp
 SEQ_PROBE := build/rtl/gigrx_seq_probe.vvp

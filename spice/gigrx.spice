@@ -17,6 +17,10 @@ Xslc    out thr slc islc kick vdda vss               gigrx_slicer
 Xbrx    rx slc vddd vss                              sg13g2_buf_1
 Xbrdy   ready kick vddd vss                          sg13g2_buf_1
 
+* overload clamp and ambient-light servo
+Xamb    pd out inr slc blank acquired pgate nbias vdda vss gigrx_ambient
+Xblank  blank kick vdda vss                          sg13g2_inv_1
+
 * test current injector
 Xbtest  en test vddd vss                             sg13g2_buf_1
 Xbinj   data inj vddd vss                            sg13g2_buf_1
@@ -28,5 +32,6 @@ Cw2     thr  vss 10f
 Cw3     vref vss 20f
 Cw4     slc  vss 5f
 Cw5     pd   vss 20f
+Cw6     acquired vss 2f
 
 .ends gigrx
