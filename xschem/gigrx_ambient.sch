@@ -279,9 +279,9 @@ T {string sink, 0.25 uA from nbias;
 sets Delta and the lock level} 280 0 0 0 0.16 0.16 {layer=4}
 T {Overload clamp} 680 -1400 0 0 0.5 0.5 {}
 T {clamp tail, 1 uA} 640 0 0 0 0.16 0.16 {layer=4}
-T {quarter width of XMC2: 35 to 60 mV
-of offset, so the clamp stays off
-until pd falls well below inr} 800 0 0 0 0.16 0.16 {layer=4}
+T {narrower than XMC2: with the dead zone
+the clamp starts when pd falls about
+25 mV below inr, past any data swing} 800 0 0 0 0.16 0.16 {layer=4}
 T {reference side on inr} 960 0 0 0 0.16 0.16 {layer=4}
 T {sense diode} 1120 0 0 0 0.16 0.16 {layer=4}
 T {sense mirror 1:1} 1280 0 0 0 0.16 0.16 {layer=4}
@@ -328,7 +328,9 @@ T {on while fast} 6520 0 0 0 0.16 0.16 {layer=4}
 T {10 pF hold: 1 mV/us slow,
 20 mV/us fast} 6680 0 0 0 0.16 0.16 {layer=4}
 T {Ambient source} 7080 -1400 0 0 0.5 0.5 {}
-T {source transconductor} 7040 0 0 0 0.16 0.16 {layer=4}
+T {long L: at 1 V of VDS a short device
+leaks nanoamperes with the hold at 0,
+which XMT2 multiplies by 20} 7040 0 0 0 0.16 0.16 {layer=4}
 T {250 k degeneration: about 65 uS at
 20 uA, so the servo gain spreads less} 7200 0 0 0 0.16 0.16 {layer=4}
 T {source diode} 7360 0 0 0 0.16 0.16 {layer=4}
@@ -354,8 +356,8 @@ T {Forced-acquisition timer} 10800 -1400 0 0 0.5 0.5 {}
 T {timer current, 50 nA} 10760 0 0 0 0.16 0.16 {layer=4}
 T {charges while slc is high} 10920 0 0 0 0.16 0.16 {layer=4}
 T {clears while slc is low} 11080 0 0 0 0.16 0.16 {layer=4}
-T {0.75 pF: 9 us at tt, above
-6 us at the fast corner} 11240 0 0 0 0.16 0.16 {layer=4}
+T {1 pF: about 10 us at tt, so the
+fast corner stays above 6 us} 11240 0 0 0 0.16 0.16 {layer=4}
 T {timer threshold} 11560 0 0 0 0.16 0.16 {layer=4}
 T {fast while blank, forced or below} 11880 0 0 0 0.16 0.16 {layer=4}
 T {Junction areas are left at zero, so the PDK MOS subcircuit computes them from w and ng.
@@ -402,7 +404,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MC1
 l=2u
-w=1u
+w=1.5u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -635,8 +637,8 @@ m=1
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7080 0 0 0 {name=MT0
-l=1u
-w=4u
+l=8u
+w=2u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -784,8 +786,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/cap_cmim.sym} 11280 0 0 0 {name=CR
-w=22.4e-6
-l=22.4e-6
+w=25.8e-6
+l=25.8e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
