@@ -17,8 +17,7 @@ Xslc    out thr slc islc lift release vdda vss       gigrx_slicer
 Xbrx    rx slc vddd vss                              sg13g2_buf_1
 
 * power-up blanking and ready
-* acquired is wired to vdda until the ambient servo lands and drives it
-Xpwr    pgate nbias vdda blank lift release vdda vss gigrx_powerup
+Xpwr    pgate nbias acquired blank lift release vdda vss gigrx_powerup
 Xbrdy   ready release vddd vss                       sg13g2_buf_1
 
 * level shifters from the vddd pins
@@ -30,6 +29,9 @@ Xlinj   inj data inj_b vddd vdda vss                 gigrx_level
 Xrange  pd out rng rng_b vdda vss                    gigrx_range
 Xinj    pd vdda en data rng rng_b iinj vdda vss      gigrx_injector
 
+* overload clamp and ambient-light servo
+Xamb    pd out inr slc blank acquired pgate nbias vdda vss gigrx_ambient
+
 * estimated wire loads between the blocks
 Cw1     out  vss 10f
 Cw2     thr  vss 10f
@@ -37,5 +39,6 @@ Cw3     vref vss 20f
 Cw4     slc  vss 5f
 Cw5     pd   vss 20f
 Cw6     release vss 10f
+Cw7     acquired vss 2f
 
 .ends gigrx

@@ -33,3 +33,8 @@ XMS1 inn lift vdda vdda sg13_lv_pmos w=2u l=1u ng=1 m=1
 XMP3 charge pgate vdda vdda sg13_lv_pmos w=1u l=8u ng=1
 XMP6 lift early vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 .ends
+
+.subckt gigrx_ambient pd out inr slc blank acquired pgate nbias vdda vss
+XMT1 pd hold vdda vdda sg13_lv_pmos w=1u l=2u ng=1
+XMA1 acquired hold vss vss sg13_lv_nmos w=1u l=1u ng=1
+.ends
