@@ -51,7 +51,9 @@ pd            analog in  photodiode cathode; the anode is at vss
 ibias         analog in  2 uA bias reference into a diode-connected NMOS
 test          in         test mode: enables the injector and starts the sequencer
 inj           in         injector data from the sequencer, 1 = test current on pd
+range         in         gain range: 0 = high gain, 1 = low gain (RF/7.9)
 rx            out        slicer data, high for light
+ready         out        high once the power-up blanking has ended and rx is valid
 vdda          supply     analog supply
 vddd          supply     supply of the pin buffers and the sequencer
 vss           supply     common ground
@@ -207,16 +209,34 @@ Latency) and 71.9 to 94.0 ns over the corner crossings.
 ==========
 
 The reference filter and the threshold low-pass settle in about 35 us
-after the supply ramp at ss_cold, so the receiver needs that much dark
-before data, and the sequencer's hold provides it in test mode. While the
-supply ramps, the slicer blanks itself. A node lags vdda through a 1 Mohm
-rhigh and a 5.4 pF MIM, so two PMOS devices conduct during the ramp. One
-lifts thr to vdda, from where it settles onto its level from above, and the
-other holds the slicer's output low until its input pair is biased. Both
-are off in operation. With the supplies and ibias ramped over 5 us and no
-light, rx stays low from power-up until the first light at every corner
-and in every mismatch sample of the run of section 4, and at the twelve
-corner crossings.
+after the supply ramp at ss_cold, and the slicer is blanked until they
+have. The blanking is released by the bias (gigrx_powerup). A 25 nA
+current mirrored from ibias charges a 0.6 pF MIM, so nothing charges
+without ibias, and a supply sense clears the capacitor while vdda is below
+0.80 V (ff_cold) to 1.00 V (ss_hot). An early trip of the capacitor lets
+thr go from vdda (lift), and a late trip releases the slicer's output and
+raises ready. The table below gives when ready rises and when thr is within
+1 mV of its level, from the prbs and power-up benches on the schematics
+(core extracted) in the sign-off runs of the power-up cell.
+
+=========  ==============  ==============  ==============  ===============
+Corner     ready, 5 us     thr within      ready, 1 ms     ready, ibias
+           ramp (us)       1 mV (us)       ramp (us)       at 105 us (us)
+=========  ==============  ==============  ==============  ===============
+tt         18.4            30.2            683             120.3
+ss_cold    18.3            38.1            814             120.2
+ss_hot     20.3            34.1            919             122.4
+ff_cold    16.4            24.8            500             117.9
+ff_hot     22.7            19.4            557             128.3
+=========  ==============  ==============  ==============  ===============
+
+rx stays low in the dark over a 5 us and a 1 ms ramp, with ibias 100 us
+late and over a supply step from 1.08 to 1.32 V in 100 ns, at every
+corner, and the step moves thr by at most 0.94 mV. The sequencer starts
+its hold when ready rises, so its self-test passes with ibias 100 us late.
+A dip of vdda to 0.8 V in 200 ns for 2 us restarts the blanking at tt, but
+at ss_hot rx rose for 190 ns before the supply sense reacted, and no row
+holds the dip yet.
 
 8 Range of photocurrent
 =======================
@@ -332,7 +352,70 @@ with the core extracted and the other blocks from their schematics.
 
    Layout of gigrx_tia_core.
 
-13 Not met and not covered
+13 Modes
+========
+
+13.1 Second gain range
+----------------------
+
+With range high, gigrx_range switches RF2 (rhigh 1u by 15.7u) across RF
+through a transmission gate on the pd side, so the transimpedance falls by
+7.83 to 7.96 and the threshold in photocurrent rises by the same factor,
+since the replica is unchanged and both resistors are rhigh of one width.
+CF (a 14 um MIM, 0.31 pF) sits across RF2 and so is switched with it. The
+design script solves the flat point at the low range's own loop gain and
+pole and prints delta_ratio for each range. range, test and inj reach vdda
+devices through level shifters (gigrx_level), which hold their outputs low
+while vddd is absent. In the low range the injector sinks 8 uA.
+
+The table below gives the low range's figures at the five corners from the
+sign-off runs of the range block (new cells from their schematics, core
+extracted, AC dark and at 8 uA DC).
+
+=============================  ========  ========  ========  ========  ========
+Figure                         tt        ss_cold   ss_hot    ff_cold   ff_hot
+=============================  ========  ========  ========  ========  ========
+transimpedance (kohm)          17.5      27.5      18.8      15.7      10.6
+bandwidth, dark (MHz)          13.9      12.0      11.1      18.6      16.4
+peaking, lit (dB)              0.75      0.23      0.36      1.51      1.08
+phase margin (deg)             54.2      55.6      58.1      48.7      55.4
+noise (nA, 1 kHz to 2 MHz)     3.58      2.18      3.67      3.51      6.24
+switch Ron / RF2 (%)           0.44      2.75      1.59      0.24      0.35
+delta_ratio, low range         0.858     0.740     0.787     1.008     0.956
+=============================  ========  ========  ========  ========  ========
+
+64 bits of PRBS7 at 6 uA peaks decode without error with a pulse-width
+error of at most 0.061 UI, the range changes in either direction within
+20 us, and the sequencer passes its self-test in the low range at every
+corner. The range and test pins drive the switch and the injector at full
+level with vddd at the other end of its range from vdda. Peaks of 50 uA
+decode without error, but their pulse-width error reaches 0.48 UI at
+ss_cold, because the TIA overloads without the clamp (section 14).
+
+13.2 Clamp and ambient-light servo
+----------------------------------
+
+gigrx_ambient (a clamp from vdda into pd that senses pd against inr, and a
+servo that follows the dark level through bottom holds, with a forced
+acquisition timer of 8.1 to 10.5 us) is drawn as a schematic and has its
+own benches, but it is not wired into the receiver. With it in place the
+servo removed the DC photocurrent that the AC, loop, headroom and
+threshold-ramp benches apply as the data's peak, so those rows of the
+specification failed (transimpedance 7.6 kohm at 1 uA at tt, headroom
+-73 mV at ss_cold). The receiver therefore tolerates about 0.3 uA of
+ambient light and peaks up to 2 to 3.5 uA in the high range, as in
+section 8.
+
+13.3 Photodiode capacitance
+---------------------------
+
+The loop is sized for 5 pF. A 2.5 pF photodiode gives 3.2 to 4.2 dB of
+peaking at ff_cold and ss_cold and a 4 pF one 1.37 dB, in the runs of the
+review of the complete receiver (gigrx Design Review Findings, section 6),
+which no bench of the project repeats. The photodiode must therefore be at
+least 4 pF.
+
+14 Not met and not covered
 ==========================
 
 The items below are unmet or outside what was run.
@@ -343,8 +426,9 @@ The items below are unmet or outside what was run.
   and ff_cold (1.07), within the plan's bound of 1.3.
 * The delay stage is mostly a lag (section 5), and the bandwidth gain falls
   below 1.4 away from typical.
-* There is no clamp against overload, no second gain range and no rejection
-  of ambient light (section 8).
+* The clamp and the ambient-light servo are not wired into the receiver
+  (section 13.2), so overload beyond 2 uA in the high range and 50 uA in
+  the low range and ambient light above about 0.3 uA are not handled.
 * Only the amplifier core is drawn and extracted. The bias, reference,
   replica, slicer and injector are simulated from their schematics with
   estimated wire loads.

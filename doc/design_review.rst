@@ -330,12 +330,12 @@ had no part in it, and each case below was shown by a short run.
        out. At ss_cold rx also rose from 2.8 to 3.3 us, while both slicer
        inputs were still below threshold and its output was undefined.
      - high
-     - The slicer blanks itself at power-up. A node kick lags vdda through
-       RS (1 Mohm rhigh) and CS (5.4 pF MIM), so two PMOS devices are on
-       while vdda ramps. MS1 lifts thr to vdda, from where it settles onto
-       its level from above, and MS2 holds the output stage low until the
-       input pair is biased. Both are off in operation (VSG = 0), so noise,
-       offset and the 35 us lead-in are unchanged.
+     - The slicer blanks itself at power-up. MS1 lifts thr to vdda, from
+       where it settles onto its level from above, and MS2 holds the output
+       stage low until the input pair is biased. Both are off in operation
+       (VSG = 0), so noise, offset and the 35 us lead-in are unchanged.
+       They were first driven by an RC on vdda and are now driven by the
+       power-up cell (R20).
      - dark_after_power_up and dark_after_power_up_mismatch project rows
        from the prbs bench (yes)
    * - R18
@@ -383,3 +383,165 @@ Lesser findings of the same reading and what was done with each:
 * The headroom bench failed once because ngspice wrote a note into a
   figure's line. The command benches now read figures from ngspice's
   standard output alone, and a test covers an interleaved note.
+
+6 Review of the complete receiver
+=================================
+
+The receiver with its model, sequencer sign-off and datasheet was read by
+a reviewer who had no part in it, and each case below was shown by short
+runs at one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by (exists)
+   * - R20
+     - The blanking followed vdda alone. With the supplies ramped in 5 us
+       and ibias 30 us later, rx was high in the dark for 7.6 us at tt,
+       and a slow ramp of 20 to 200 us gave 5.8 to 17 us of rx high at
+       ss_cold. A step of vdda within its range left the RC behind, and
+       MS1 lifted thr by 8.3 mV.
+     - high
+     - A new cell, gigrx_powerup, releases the blanking from the bias. A
+       25 nA current mirrored from pgate charges a 0.6 pF MIM, so without
+       ibias nothing charges. A supply sense from nbias clears the
+       capacitor while vdda is below 0.80 to 1.00 V. An early trip on the
+       capacitor releases MS1 (lift) and a late trip, gated by the servo's
+       acquired, releases MS2 (release) and raises ready. Both gate
+       voltages come from inverter outputs on vdda, so a supply step
+       moves them with the supply.
+     - dark_slow_ramp (1 ms ramp), dark_late_bias (ibias 100 us late),
+       dark_supply_step and threshold_supply_step, ready_after_ramp, with
+       the planted fault timer_on_nbias (yes)
+   * - R21
+     - The model was fitted and compared in the dark only. At 1 uA DC the
+       transistors' bandwidth was 13 to 16 % above the model's, because the
+       delay device's current rises with light.
+     - medium
+     - G, the input capacitance, tau_i, tau_a and tau_s are fitted in the
+       dark and at 1 uA DC and follow the output level between the two
+       points (gigrx Long Records, section 1). model_fit prints
+       bw_error_pct for both states, 2.98 to 4.88 % on the extracted core
+       in the run of that document.
+     - model_bandwidth row on both printed errors at every corner (yes)
+
+7 Review of the modes
+=====================
+
+The plan of the modes (the clamp, the second gain range, ambient-light
+rejection and power-up from the bias) was read by two reviewers who had no
+part in it, working by arithmetic on the figures of the built receiver.
+The table gives each finding with what was built. Section 9 of the
+datasheet gives the figures of the modes and what is not met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by (exists)
+   * - M1
+     - With 20 uA of ambient at power-up, a servo slow enough for the data
+       needs about 0.4 ms to acquire, while the bias is up in microseconds,
+       so rx reads light for hundreds of bits.
+     - high
+     - The blanking ends only when the servo's acquired is high, and the
+       servo acquires fast (about 20 mV/us) while blank is high.
+     - ambient_errors and ambient_duty (20 uA from power-up, data decoded
+       from 149.5 us) (yes)
+   * - M2
+     - A servo that integrates out toward the dark level settles on the
+       mean of PRBS7, which leaves the ones within 2 mV of the threshold.
+     - high
+     - The servo raises its source only while slc is low (about 1 mV/us)
+       and holds while it is high, so it follows the zeros.
+     - ambient_errors, ambient_duty, ambient_step_rise (yes)
+   * - M3
+     - With the drawn C_D alone the low range's phase margin falls to
+       about 42 to 44 deg and delta/delta* rises to about 1.8.
+     - high
+     - The design script solves the flat point at the low range's own G
+       and p1 and sizes CF (0.31 pF MIM) across RF2, so CF is switched
+       with the range. delta_ratio is printed for both ranges.
+     - delta_ratio row on both ranges; low_range_phase_margin,
+       low_range_peaking and low_range_bandwidth (yes)
+   * - M4
+     - A servo target at VREF moves the threshold to 0.71 of the swing at
+       ff_hot, because the core's input sits 20 mV above VREF.
+     - medium
+     - The target is a tap 10 to 23 mV below out compared with inr, the
+       replica's input, which carries the same systematic offset.
+     - ambient rows at ff_hot; span_duty at 0.65 uA (yes)
+   * - M5
+     - A clamp across RF draws overload current through M5, which leaves
+       saturation near 5 uA at ss_cold.
+     - medium
+     - The clamp is a PMOS source from vdda into pd (XMC7), driven from a
+       PMOS pair that compares pd with inr through a dead zone.
+     - span_errors and span_duty at 10 uA, low_range_span_errors and
+       low_range_overload_duty at 50 uA (yes)
+   * - M6
+     - The clamp closes a second loop of gain gm times the transimpedance
+       that crosses near 16 MHz with under 30 deg of margin.
+     - high
+     - The clamp senses pd, whose 5 pF is its dominant pole, and has its
+       own gate. Its loop crosses at 1.2 to 2.0 MHz.
+     - clamp_phase_margin at 10 uA DC (yes); the loop at 50 uA in the low
+       range has no row yet (pending)
+   * - M7
+     - Acquisition on the blanked rx reads every bit as zero and removes
+       the data's mean as well.
+     - high
+     - Acquisition while blank is high runs on bottom holds of out's taps,
+       not on rx.
+     - ambient_errors (yes); the low range's ambient row with 8 uA peaks
+       is not built (pending)
+   * - M8
+     - Nothing lowers the source quickly after a fall of the ambient
+       light, and a clamp that shares the servo's gate writes its current
+       into the held value.
+     - high
+     - A second comparator (below) lowers the source fast when out sits
+       60 to 90 mV under its target, and the clamp has a gate of its own.
+     - ambient_step_fall (yes)
+   * - M9
+     - An eight-bit forced-acquisition timer cuts PRBS7's seven ones at
+       its fast corner.
+     - medium
+     - The timer is 50 nA into 1 pF while slc is high, 8.1 to 10.5 us at
+       the five corners.
+     - ambient_timer row, at least 6 us (yes)
+   * - M10
+     - The sequencer's hold started when test rose, while the blanking can
+       last past 100 us with a late ibias or ambient light.
+     - medium
+     - The sequencer takes ready through two flops and starts its 70-bit
+       hold on ready with test high. ready falling clears the run.
+     - sequencer_late_pass, _errors and _bits (ibias 100 us late);
+       seq_rtl cases ready_rises_late and ready_falls_mid_run (yes)
+
+Lesser findings of the same reading and what was done with each:
+
+* The low range starts at 6 uA, 1.5 times its threshold, and the span
+  rows run at 6 and 50 uA.
+* Every sign-off corner sets vddd equal to vdda, so the split_supply
+  bench sets vddd at the opposite end of its range (1.32 V at the ss
+  corners, 1.08 V at tt and the ff corners), and the level shifters drive
+  the switch and the injector to full level there.
+* The low range's noise from RF grows with the square root of k, so its
+  row is held at 8 times 1.5 nA.
+* The servo's source adds shot noise with ambient light present. The noise
+  row stays a dark row, and with light the receiver is judged by decoding.
+* The switch's on-resistance, which no reviewer checked, is held by the
+  switch_resistance row within 5 % of RF2. The range switch's charge
+  injection, the clamp at ss_hot and the servo's flicker noise were not
+  checked by a row of their own.
+

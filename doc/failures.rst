@@ -239,7 +239,8 @@ inputs were below threshold and the output stage floated. The slicer now
 holds thr at vdda and its output low while a node kick lags the supply
 through a 1 Mohm and 5.4 pF low-pass, so thr settles from above. The prbs
 bench prints the time rx spends high before the pattern (dark_high_s),
-which is zero at tt and ss_cold.
+which is zero at tt and ss_cold. The low-pass was later replaced by the
+power-up cell (section 4.9).
 
 3 Notes from the model, the sequencer benches and the flow
 ==========================================================
@@ -312,3 +313,92 @@ The first constraints put a false path on rst_n on the claim that it is
 released while test is low, while the channel bench releases it with test
 high. rst_n now has the input delay of the other asynchronous inputs, so
 its recovery and removal are timed.
+
+4 Notes from the modes
+======================
+
+4.1 Clamp sensing out through a slow pole
+-----------------------------------------
+
+The first clamp sensed a tap on out through a 1.4 us low-pass. At 10 uA
+peaks it relaxed into an oscillation, with out swinging from 0.20 to
+1.07 V and pd discharging (3 errors in 64 bits), because the slow sense
+node kept the clamp fully on after the TIA came out of saturation.
+Anti-parallel diodes across the level string did not help (27 errors). The
+clamp now senses pd against inr through a dead zone, and the photodiode's
+5 pF is its dominant pole.
+
+4.2 Clamp cutting into the data
+-------------------------------
+
+With a dead zone of 20 % of the clamp's tail, the clamp conducted on 1 uA
+data and gave 14 errors. The dead zone was raised to 0.75 uA of the 1 uA
+tail and the string level moved.
+
+4.3 Bottom holds creeping up
+----------------------------
+
+The bottom-hold capacitors first ran to vss, so they kept the power-up
+minimum and then crept up at 2.5 mV/us. They are now tied to vdda with
+0.5 pF, so they start high and follow out down.
+
+4.4 Servo settling high
+-----------------------
+
+With too weak a slow path the zeros settled 25 mV above the dark level.
+The slow mirror ratio was raised to 1/10.
+
+4.5 Servo leakage into pd at ff_hot
+-----------------------------------
+
+In the dark at ff_hot the servo's source leaked 480 nA into pd. A 4u/1u
+NMOS leaked nanoamperes at VGS = 0 with 1 V on its drain, the 1:20 mirror
+multiplied it, and short output PMOS devices added more. XMT0 is now
+2u/8u with a 30 nA keeper, and the output devices are 2 um long, which
+leaves about 30 nA at ff_hot. Those longer devices cost the clamp's loop
+phase margin (section 9 of the datasheet).
+
+4.6 Switch resistance at ss_cold
+--------------------------------
+
+A 10u/20u transmission gate reached 5.7 % of RF2 at ss_cold, because pd
+sits near the NMOS threshold there. Doubling both widths gives at most
+2.8 %.
+
+4.7 Level shifter floating with vddd down
+-----------------------------------------
+
+With vdda up and vddd down, both latch nodes of the level shifter sat near
+vdda - Vtp, so the range line stood at 0.21 V at ss_cold and the output
+stages drew current. A keeper and an asymmetric pull-up now settle every
+output low before vddd arrives (supply_order bench).
+
+4.8 RF check in the low range
+-----------------------------
+
+tia_noise's 4kT/R check on RF read 0.40 in the low range, because RF2 was
+in parallel. The deck sets the range to 0 before its RF measurement.
+
+4.9 Blanking released too late or too early
+-------------------------------------------
+
+A single release of the power-up blanking left thr, held at vdda,
+settling until 39.3 us at ss_cold, past the 40 us start of data. The
+power-up cell now releases MS1 (lift) at an early trip of its timer and
+MS2 (release) at a late trip, so thr is let go 6 to 16 us before rx.
+
+4.10 Power-up benches judging rx against a moving reference
+-----------------------------------------------------------
+
+The 1 ms ramp first read rx as high for 113 us, because rx was compared
+with half of the instantaneous vddd, which the buffer's output crossed
+while vddd was below 0.3 V. rx is now compared with half of the corner's
+vddd, as in the prbs bench.
+
+4.11 Receiver fixtures without the power-up cell
+------------------------------------------------
+
+The headroom and loop fixtures left lift and release floating once the
+slicer took them as inputs, and headroom at ss_cold fell to 18.9 mV. The
+fixtures now take the power-up cell and the servo from the top level.
+

@@ -79,7 +79,7 @@ def clamp_loop():
     cells_path.write_text(text)
 
     fixture, nets = spice.receiver_fixture(text, CELL, (PROBE_NET,), source=f"DC {CLAMP_LIGHT_A:g}",
-                                           instances=spice.TOP_INSTANCES)
+                                           instances=spice.TOP_INSTANCES + (INSTANCE,))
     driver = nets["pd"]
     body = "\n".join([fixture, spice.probe_sources(driver)])
     control = spice.tian_control(spice.AC_SWEEP, "clamp", driver=driver)

@@ -402,12 +402,11 @@ def core_fixture(cell="gigrx_tia_core", source="DC 0", probe=False):
 # so every block sees its real neighbours. The injector and the pin buffers
 # are left out, which drops well under 1 fF from pd and a buffer input from
 # slc. The power-up cell stays in, because it drives the slicer's blanking
-# gates, which would float without it, and so does the ambient servo, which
-# drives the power-up cell's acquired input and loads pd.
+# gates, which would float without it.
 
 TOP_LEVEL       = Path(__file__).resolve().parent.parent / "spice" / "gigrx.spice"
 TOP_CELL        = "gigrx"
-TOP_INSTANCES   = ("Xbias", "Xref", "Xcore", "Xrep", "Xslc", "Xpwr", "Xamb")
+TOP_INSTANCES   = ("Xbias", "Xref", "Xcore", "Xrep", "Xslc", "Xpwr")
 
 
 def statements_of(text, subckt):

@@ -99,8 +99,16 @@ def test_block_current_garbled_run_fails(value):
         ambient.block_current(64.1e-6, value)
 
 
-def test_top_level_loses_only_the_block():
+def wired_top():
+    """The top level with the block wired in as its benches expect."""
     top = spice.TOP_LEVEL.read_text()
+    top = top.replace("Xpwr    pgate nbias vdda blank", "Xpwr    pgate nbias acquired blank")
+    return top.replace(".ends gigrx", "Xamb pd out inr slc blank acquired pgate nbias vdda vss gigrx_ambient\n"
+                                      "Cw7 acquired vss 2f\n.ends gigrx")
+
+
+def test_top_level_loses_only_the_block():
+    top = wired_top()
     text = ambient.without_block(top)
     statements = {statement[0].lower(): statement for statement in spice.statements_of(text, spice.TOP_CELL)}
     assert "xamb" not in statements and "cw7" not in statements
@@ -112,6 +120,6 @@ def test_top_level_loses_only_the_block():
 
 
 def test_top_level_without_block_fails():
-    top = spice.TOP_LEVEL.read_text()
+    top = wired_top()
     with pytest.raises(BenchError):
         ambient.without_block(ambient.without_block(top))

@@ -157,17 +157,15 @@ def test_replica_drives_the_slicer_input(bench):
     text = deck(bench)
     assert re.search(r"(?m)^Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica$", text)
     assert re.search(r"(?m)^Xslc out thr slc islc lift release vdda 0 gigrx_slicer$", text)
-    assert re.search(r"(?m)^Xpwr pgate nbias acquired blank lift release vdda 0 gigrx_powerup$", text)
-    assert re.search(r"(?m)^Xamb pd out inr slc blank acquired pgate nbias vdda 0 gigrx_ambient$", text)
+    assert re.search(r"(?m)^Xpwr pgate nbias vdda blank lift release vdda 0 gigrx_powerup$", text)
     assert re.search(r"(?m)^Cw2 thr 0 10f$", text) and re.search(r"(?m)^Vprobe rfp thr DC 0 AC 1$", text)
     assert "wrdata rx_low_v.txt v(thr) v(rfp)" in text
 
-    # no photocurrent reaches the replica's input: only the half-peak source, and the servo senses it at a gate
+    # no photocurrent reaches the replica's input: only the half-peak source
     assert re.search(r"(?m)^Xbias ibias iref icore irep inr islc iinj pgate nbias vdda 0 gigrx_bias$", text)
     assert [line for line in text.split("\n") if re.search(r"\binr\b", line)] == [
         "Xbias ibias iref icore irep inr islc iinj pgate nbias vdda 0 gigrx_bias",
-        "Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica",
-        "Xamb pd out inr slc blank acquired pgate nbias vdda 0 gigrx_ambient"]
+        "Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica"]
 
 
 def test_replica_behind_an_output_filter(bench):

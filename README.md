@@ -15,14 +15,17 @@ passives, runs from 1.08 to 1.32 V over -40 to 85 C and is never trimmed.
 ## 1 Block diagram
 
 ```
-            vdda                                        vddd
-             |                                           |
-  pd ----+---+----[ gigrx_tia_core ]--------+----> [ gigrx_slicer ] --buf--> rx
- (5 pF)  |   |   pair > delay(C_D) > out    |             ^ threshold
-         |   +------------RF----------------+             |
-         |        ^ vref                        [ gigrx_tia_replica ] <- ibias/16
-  [ gigrx_injector ] <--buf-- inj        [ gigrx_reference ] -> vref (shared)
-         ^ test (buf)       [ gigrx_seq ] <-- clk rst_n test rx   [ gigrx_bias ] <- ibias
+            vdda                                             vddd
+             |                                                |
+  pd ----+---+----[ gigrx_tia_core ]---------+----> [ gigrx_slicer ] --buf--> rx
+ (5 pF)  |   |   pair > delay(C_D) > out     |             ^ thr   ^ lift, release
+         |   +------------RF-----------------+             |       |
+         |   +--[ gigrx_range ] RF2 || CF ---+    [ gigrx_tia_replica ]  [ gigrx_powerup ] --buf--> ready
+         |          ^ range (level shift)    |          ^ inr               ^ acquired
+         +--[ gigrx_ambient ] clamp, servo <-+ out, inr, slc ---------------+
+         |
+  [ gigrx_injector ] <-- test, inj (level shift)      [ gigrx_reference ] -> vref
+                         [ gigrx_seq ] <-- clk rst_n test rx ready           [ gigrx_bias ] <- ibias
 ```
 
 The pins of the top cell `gigrx` (spice/gigrx.spice) are listed below. The
@@ -33,9 +36,9 @@ its 16 MHz clock (8 clocks a bit) whenever test is used.
 |---|---|---|
 | pd | analog in | photodiode cathode; light draws current out of it |
 | ibias | analog in | 2 uA bias reference into a diode-connected NMOS |
-| test | in | enables the injector and starts the sequencer |
+| test | in | enables the injector (k times its current in the low range) and starts the sequencer |
 | inj | in | injector data from the sequencer, 1 = test current on pd |
-| range | in | gain range, 0 = high gain |
+| range | in | gain range: 0 = high gain (the specification's receiver), 1 = low gain, RF/8 |
 | rx | out | slicer data, high for light |
 | ready | out | high once the power-up blanking has ended and rx is valid |
 | vdda, vddd, vss | supply | analog and digital 1.2 V supplies, common ground |
@@ -176,6 +179,17 @@ and channel rows are listed below.
 | seq_rtl | the sequencer in Icarus on a behavioural channel model (rtl/gigrx_channel.sv), six latency lanes, flipped bits, TEST and reset mid-run, PASS in every state | failures, with one line for each case |
 | seq_reset | the sequencer in Icarus from an undriven power-up through a run with TEST toggled | unknown_outputs at every clock edge and output change |
 | seq_flow | the sequencer through ORFS on ihp-sg13g2, then OpenSTA on the extracted block at the slow and the fast corner alone, 5 % derate | route_violations, setup and hold slack at each corner, cells, cell_area_um2 |
+| span | the range deck (64 bits of PRBS7 from power-up, peak and DC ambient set by the row), range 0 at 0.65 and 10 uA and range 1 at 6 and 50 uA | errors, bits, duty_error_ui |
+| ambient | 1 uA PRBS7 decoded from 149.5 us with DC ambient light from power-up, or a 10 uA rise or fall of it in 1 us during data | errors, bits, duty_error_ui |
+| clamp_loop | loop gain of the clamp by Tian's method at its sense gate, 10 uA DC, servo held off | clamp_pm_deg, clamp_crossover_hz |
+| ambient_timer | forced-acquisition timer of the servo under steady light | timer_s |
+| ambient_supply | vdda current in the dark with and without gigrx_ambient | ivdda_ambient_a |
+| range_dc | DC on-resistance of the range switch against RF2 | ron_ratio |
+| range_change | range toggled 20 us before the decoded bits | errors, bits |
+| split_supply, supply_order | range and test with vddd at the other end of its range from vdda; either supply first | full_level, ron_ratio, waiting and settled levels |
+| seq_channel_low | the sequencer's self-test in the low range | pass, errors, bits |
+| powerup_ramp, powerup_late, powerup_step | dark power-up over a 1 ms ramp, with ibias 100 us late, and a supply step from 1.08 to 1.32 V | dark_high_s, ready_s, thr_step_v |
+| seq_late | the sequencer's self-test with ibias 100 us late | pass, errors, bits |
 | core_ac (gigrx_tia_core.toml) | AC of the drawn core alone, extracted, with the photodiode, bench bias and VREF and the slicer's input as load | bw_hz, zt_ohm, peaking_db |
 
 The threshold offset is the mean of the photocurrents at which rx switches
