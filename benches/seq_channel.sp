@@ -5,6 +5,8 @@ gigrx sequencer through the receiver channel
 
 .include $ROOT/spice/gigrx.spice
 
+.param gain_range = 0
+
 * ----------------------------------------------------------------------------
 * Supplies, bias and photodiode
 * ----------------------------------------------------------------------------
@@ -60,7 +62,9 @@ Achk   [chk_d5 chk_d4 chk_d3 chk_d2 chk_d1 chk_d0]
 Rinj   inj_seq inj 1k
 Crx    rx     0    5f
 Cready ready  0    5f
-Vrange range_d 0   0
+* range is set from the row: 1 selects the low range from the start, so
+* that the injector sinks 8 uA
+Vrange range_d 0   PWL(0 0 5u {gain_range * vddd})
 Rrange range_d range 1k
 
 * ----------------------------------------------------------------------------

@@ -135,3 +135,27 @@ the replica's tail at ss_cold (54 mV). The first-stage gap stays within
 40 kohm R1. The replica takes the same gap at the same density, so its
 offset follows the core's, and the threshold sits at 0.49 to 0.50 of the
 1 uA swing at every corner.
+
+5 Levels of the modes
+=====================
+
+The range switch sits on the pd side of RF2, where pd stays within a few
+millivolts of its dark level (0.39 V at ff_hot to 0.48 V at ss_cold) in
+both ranges, because the loop holds the input. Its NMOS (20u/0.13u) has
+0.6 to 0.9 V of gate drive and carries most of the current, and the PMOS
+(40u/0.13u) helps at the fast corners. The range_dc bench gives an
+on-resistance of 0.24 % (ff_cold) to 2.75 % (ss_cold) of RF2 at 4 and
+8 uA DC, against the 5 % budget. The off switch's leakage and capacitance
+on pd leave the high range's rows within 0.22 dB of peaking and 1.6 deg of
+phase margin of their values without it (range block runs, ss_cold).
+
+The power-up cell's timer mirror runs from pgate at 25 nA, and its supply
+sense from nbias at 0.25 uA, so both follow ibias. The sense trips at
+0.80 V (ff_cold) to 1.00 V (ss_hot) of vdda, below the 1.08 V floor of the
+operating range and above the 0.66 to 0.90 V at which the receiver's
+blocks start to work. Its outputs lift and release come from inverters on
+vdda, so MS1 and MS2 see VSG = 0 in operation at every supply.
+
+The clamp and the servo of gigrx_ambient are not wired into the receiver,
+and their operating points at every corner, dark and at 1, 10 and 50 uA,
+are not tabulated here yet (signoff/pending).

@@ -173,31 +173,30 @@ def test_missing_runs_refused(tmp_path):
         longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
 
 
-def test_unfitted_corner_refused(tmp_path):
+def corner_runs(tmp_path, fitted, in_rms=True):
+    """Run folders of one corner as make long leaves them, with the fit's figures given."""
     fit = tmp_path / "fit" / "spec" / "model_fit" / "tt"
     noise = tmp_path / "noise" / "spec" / "tia_noise" / "tt"
     for folder in (fit, noise):
         folder.mkdir(parents=True)
-    (fit / "command.log").write_text("g_loop = 26.4\nstage_lag_s = -1e-08\n")
+    (fit / "command.log").write_text(fitted)
     (fit / "header.spice").write_text(".param vdd=1.2\n")
     (fit / "model_loop_dark.txt").write_text(RESPONSE)
-    (noise / "in_rms_a.txt").write_text("in_rms_a = 9.8E-10\n")
+    if in_rms:
+        (noise / "in_rms_a.txt").write_text("in_rms_a = 9.8E-10\n")
     (noise / "out_wide_rms_v.txt").write_text("out_wide_rms_v = 2.5E-04\n")
     (noise / "cells.spice").write_text("* cells\n")
+    return noise
+
+
+def test_unfitted_corner_refused(tmp_path):
+    corner_runs(tmp_path, "g_loop = 26.4\nstage_lag_s = -1e-08\n")
     with pytest.raises(BenchError, match="no model"):
         longrecord.corner_inputs(tmp_path / "fit", tmp_path / "noise", "tt")
 
 
 def test_noise_figure_read_from_its_own_file(tmp_path):
-    fit = tmp_path / "fit" / "spec" / "model_fit" / "tt"
-    noise = tmp_path / "noise" / "spec" / "tia_noise" / "tt"
-    for folder in (fit, noise):
-        folder.mkdir(parents=True)
-    (fit / "command.log").write_text("bw_error_pct = 4.5\n")
-    (fit / "header.spice").write_text(".param vdd=1.2\n")
-    (fit / "model_loop_dark.txt").write_text(RESPONSE)
-    (noise / "out_wide_rms_v.txt").write_text("out_wide_rms_v = 2.5E-04\n")
-    (noise / "cells.spice").write_text("* cells\n")
+    noise = corner_runs(tmp_path, "bw_error_pct = 4.5\n", in_rms=False)
 
     # a run.log whose figure line was broken by a note is not read at all
     (noise / "run.log").write_text("in_rms_a = Note: Starting dynamic gmin stepping\n9.8E-10\n")

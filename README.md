@@ -100,6 +100,34 @@ because the pair runs at 32 uA to hold the noise row. The receiver needs
 35 us of dark after the supply ramp before data (the threshold filter's
 settling at ss_cold), and rx stays low in the dark from power-up.
 
+### 2.1 Modes
+
+The modes of the receiver beyond the specification are judged by project
+rows of the same configuration. The figures below come from the runs of
+commit ce1f2f7 with `signoff sim` at the five corners, on the schematics
+of the new cells with the core extracted. They keep every row of the
+specification in the default state (range low, dark).
+
+| Row | Figure | Limit |
+|---|---|---|
+| low range transimpedance | 10.6 kohm (ff_hot) to 27.5 kohm (ss_cold) | at least 10 kohm (85 kohm over 8) |
+| low range bandwidth, peaking, phase margin | at least 11.1 MHz, at most 1.51 dB, at least 48.7 deg | 1.5 MHz, 2 dB, 45 deg |
+| low range noise | at most 6.24 nA (ff_hot) | 8 times 1.5 nA |
+| switch on-resistance | at most 2.75 % of RF2 (ss_cold) | 5 % |
+| low range span, 6 uA peaks | 0 errors, at most 0.061 UI | 0, 0.15 UI |
+| low range span, 50 uA peaks | 0 errors, up to 0.48 UI (ss_cold) | missed, listed in signoff/pending |
+| high range span, 0.65 uA peaks | 0 errors, at most 0.132 UI (ff_hot) | 0, 0.15 UI |
+| high range span, 10 uA peaks | 14 to 25 errors at four corners | missed, listed in signoff/pending |
+| range change, either way | 0 errors from 20 us after the step | 0 |
+| ready after a 5 us ramp | 16.4 to 22.7 us | 12 to 38 us |
+| rx in the dark over a 1 ms ramp, with ibias 100 us late, over a supply step | never high | never high |
+| sequencer with ibias 100 us late, and in the low range | pass, 0 errors, 32 bits | pass, 0, 32 |
+
+The clamp and the ambient-light servo (gigrx_ambient) are drawn as a
+schematic with benches of their own but are not wired into the receiver,
+because with them in place several rows of the specification failed. That
+block, its rows and its planted fault stand in signoff/pending.
+
 ## 3 Set-up
 
 On a machine with the tools below, two commands build and check the IP.
@@ -175,7 +203,7 @@ and channel rows are listed below.
 | idle | transient, supply currents after settling, test low | ivdda_a, power_w |
 | tia_noise | .noise from the photodiode source at v(out) - v(thr), the slicer's decision, and at out; the post script groups the budget by block | in_rms_a, in_out_rms_a, budget_GROUP_a, rf_noise_ratio |
 | bw_gain | closed-loop AC of the core with and without C_D | bw_hz, bw_nocd_hz, ratio |
-| seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp | pass, errors, bits (the sequencer's own compare count), channel latency |
+| seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp, in either range | pass, errors, bits (the sequencer's own compare count), channel latency |
 | seq_rtl | the sequencer in Icarus on a behavioural channel model (rtl/gigrx_channel.sv), six latency lanes, flipped bits, TEST and reset mid-run, PASS in every state | failures, with one line for each case |
 | seq_reset | the sequencer in Icarus from an undriven power-up through a run with TEST toggled | unknown_outputs at every clock edge and output change |
 | seq_flow | the sequencer through ORFS on ihp-sg13g2, then OpenSTA on the extracted block at the slow and the fast corner alone, 5 % derate | route_violations, setup and hold slack at each corner, cells, cell_area_um2 |
@@ -187,7 +215,6 @@ and channel rows are listed below.
 | range_dc | DC on-resistance of the range switch against RF2 | ron_ratio |
 | range_change | range toggled 20 us before the decoded bits | errors, bits |
 | split_supply, supply_order | range and test with vddd at the other end of its range from vdda; either supply first | full_level, ron_ratio, waiting and settled levels |
-| seq_channel_low | the sequencer's self-test in the low range | pass, errors, bits |
 | powerup_ramp, powerup_late, powerup_step | dark power-up over a 1 ms ramp, with ibias 100 us late, and a supply step from 1.08 to 1.32 V | dark_high_s, ready_s, thr_step_v |
 | seq_late | the sequencer's self-test with ibias 100 us late | pass, errors, bits |
 | core_ac (gigrx_tia_core.toml) | AC of the drawn core alone, extracted, with the photodiode, bench bias and VREF and the slicer's input as load | bw_hz, zt_ohm, peaking_db |
