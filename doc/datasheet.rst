@@ -87,31 +87,38 @@ dark time after the supply ramp       35 us before data or test
 ============================
 
 The figures below come from ``signoff run signoff/gigrx.toml`` at commit
-b5e5602, which ended SIGNOFF PASS. In that run the amplifier core
+65b0c30 on a clean clone, which ended SIGNOFF OPEN with only the rows of
+signoff/pending missed (section 13). In that run the amplifier core
 gigrx_tia_core was simulated from its extracted layout (capacitance only)
 and every other block from its schematic netlist
 (build/signoff/gigrx/netlists/ holds gigrx_tia_core.spice, the extraction,
-and the schematic netlists of the rest). The AC figures are the worse of
-the dark and a 1 uA DC photocurrent. The model row compares the
-Verilog-A model with the extracted core.
+and the schematic netlists of the rest). The range is low (high gain). The
+AC figures are the worse of the dark and a 1 uA DC photocurrent. The model
+row compares the Verilog-A model with the extracted core, dark and lit.
 
 ===================================  ========  ========  ========  ========  ========  ==============
 Figure                               tt        ss_cold   ss_hot    ff_cold   ff_hot    Limit
 ===================================  ========  ========  ========  ========  ========  ==============
 transimpedance (kohm)                155.0     228.9     167.6     136.7     99.4      at least 85
-bandwidth (MHz)                      5.65      5.53      4.34      8.07      5.83      at least 1.5
-peaking (dB)                         0.06      0.55      0.00      0.45      0.00      below 2
-loop phase margin (deg)              63.0      57.6      66.3      58.4      69.3      at least 45
+bandwidth (MHz)                      5.59      5.39      4.32      7.90      5.85      at least 1.5
+peaking (dB)                         0.18      0.77      0.00      0.65      0.00      below 2
+loop phase margin (deg)              61.6      56.0      65.0      56.9      68.1      at least 45
 replica phase margin (deg)           69.9      64.0      74.1      63.7      74.8      at least 45
-input noise, 1 kHz to 2 MHz (nA)     0.98      0.72      1.12      0.84      1.33      at most 1.5
+input noise, 1 kHz to 2 MHz (nA)     0.98      0.72      1.12      0.85      1.33      at most 1.5
 PRBS7 errors in 64 bits              0         0         0         0         0         0
-pulse-width error (UI)               0.001     0.006     0.003     0.003     0.005     at most 0.15
+pulse-width error (UI)               0.001     0.007     0.003     0.003     0.005     at most 0.15
 rx high in the dark after power-up   0         0         0         0         0         0
+ready after a 5 us ramp (us)         18.4      18.3      20.3      16.4      22.7      12 to 38
 sequencer PASS, errors, bits         1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32
 headroom (mV)                        67        53        73        58        75        at least 50
-delta / delta*                       0.91      1.19      0.82      1.07      0.72      0.6 to 1.3
-model bandwidth error (%)            4.5       3.5       4.3       4.3       5.1       at most 10
+delta / delta*, high range           0.98      1.29      0.88      1.15      0.77      0.6 to 1.3
+model bandwidth error (%)            4.4       3.5       4.1       4.3       4.9       at most 10
 ===================================  ========  ========  ========  ========  ========  ==============
+
+The off range switch adds its capacitance to pd and the loop, so delta /
+delta* of the high range rose from 1.19 to 1.29 at ss_cold, close to its
+bound of 1.3, and the peaking there from 0.55 to 0.77 dB. The model
+bandwidth error is the worse of the dark and 1 uA.
 
 The rows that the specification sets at typical alone are given below,
 from the same run.
@@ -120,8 +127,8 @@ from the same run.
 Figure                                     tt          Limit
 =========================================  ==========  ================================
 bandwidth gain over the loop without C_D   1.422       at least 1.4 (schematic row)
-analog supply current, injector off        62.6 uA     at most 100 uA
-idle power                                 75.2 uW     60 uW (stretch, missed)
+analog supply current, injector off        62.9 uA     at most 100 uA
+idle power                                 75.5 uW     60 uW (stretch, missed)
 =========================================  ==========  ================================
 
 Under mismatch (10 samples with fixed seeds at each corner named) the
@@ -136,9 +143,9 @@ routes it with no violation. With a 5 % derate the worst setup slack is
 48.69 ns at the slow corner and 49.45 ns at the fast corner, and the worst
 hold slack 0.29 ns and 0.12 ns (gigrx Sequencer Flow).
 
-The stretch figures are met for the bandwidth (5.65 MHz at tt against
+The stretch figures are met for the bandwidth (5.59 MHz at tt against
 2.5 MHz) and missed for the noise (1.33 nA at ff_hot against 1.0 nA, met
-at tt, ss_cold and ff_cold) and for the idle power (75.2 uW against
+at tt, ss_cold and ff_cold) and for the idle power (75.5 uW against
 60 uW). The input pair runs at 32 uA to hold the noise row, which sets the
 power.
 
@@ -369,7 +376,7 @@ devices through level shifters (gigrx_level), which hold their outputs low
 while vddd is absent. In the low range the injector sinks 8 uA.
 
 The table below gives the low range's figures at the five corners from the
-sign-off runs of the range block (new cells from their schematics, core
+sign-off run of section 4 (new cells from their schematics, core
 extracted, AC dark and at 8 uA DC).
 
 =============================  ========  ========  ========  ========  ========

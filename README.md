@@ -2,7 +2,7 @@
 
 gigrx is an optical-wireless receiver front end for IHP SG13G2, delivered as a
 hard IP block for a microcontroller. It takes infrared data at 2 Mb/s from an
-external 5 pF photodiode and turns it into CMOS data on 75 uW at typical. The
+external 5 pF photodiode and turns it into CMOS data on 75.5 uW at typical. The
 transimpedance amplifier uses delayed feedback: a first-order Pade delay,
 built as a degenerated common-source stage with a MIM capacitor C_D from gate
 to drain, sits inside the loop and is sized by the maximum-flatness
@@ -53,7 +53,9 @@ is not met.
 ## 2 Results
 
 The figures below come from `signoff run signoff/gigrx.toml` at commit
-b5e5602, which ends SIGNOFF PASS. build/signoff/gigrx/netlists/ of that
+65b0c30 on a clean clone, which ends SIGNOFF OPEN: every row below is
+met, and only the overload rows of the modes in signoff/pending are
+missed (section 2.1). build/signoff/gigrx/netlists/ of that
 run shows the views: the amplifier core gigrx_tia_core was simulated from
 its extracted layout (capacitance only, gigrx_tia_core.spice) and the other
 blocks from their schematic netlists. The table that `signoff` writes says
@@ -64,33 +66,37 @@ corners, or of the 10 mismatch samples for the mismatch rows.
 | Row | Bench | tt | Worst (where) | Limit |
 |---|---|---|---|---|
 | transimpedance | tia_ac | 155.0 kohm | 99.4 kohm (ff_hot) | at least 85 kohm |
-| bandwidth | tia_ac | 5.65 MHz | 4.34 MHz (ss_hot) | at least 1.5 MHz (stretch 2.5 MHz at tt) |
-| peaking | tia_ac | 0.06 dB | 0.55 dB (ss_cold) | below 2 dB |
+| bandwidth | tia_ac | 5.59 MHz | 4.32 MHz (ss_hot) | at least 1.5 MHz (stretch 2.5 MHz at tt) |
+| peaking | tia_ac | 0.18 dB | 0.77 dB (ss_cold) | below 2 dB |
 | bandwidth gain | bw_gain | 1.422 | tt only | at least 1.4 |
-| phase margin | tia_loop | 63.0 deg | 57.6 deg (ss_cold) | at least 45 deg |
+| phase margin | tia_loop | 61.6 deg | 56.0 deg (ss_cold) | at least 45 deg |
 | replica phase margin | replica_loop | 69.9 deg | 63.7 deg (ff_cold) | at least 45 deg |
 | input noise at the decision point, 1 kHz to 2 MHz | tia_noise | 0.98 nA | 1.33 nA (ff_hot) | at most 1.5 nA (stretch 1.0 nA) |
 | PRBS7 errors in 64 bits | prbs | 0 | 0 | 0 |
-| pulse-width error | prbs | 0.001 UI | 0.006 UI (ss_cold) | at most 0.15 UI |
+| pulse-width error | prbs | 0.001 UI | 0.007 UI (ss_cold) | at most 0.15 UI |
 | pulse-width error, 10 mismatch samples | prbs | 0.008 UI | 0.016 UI (ff_hot) | at most 0.15 UI |
-| analog supply current | idle | 62.6 uA | tt only | at most 100 uA |
-| idle power | idle | 75.2 uW | tt only | 60 uW (stretch, missed) |
+| analog supply current | idle | 62.9 uA | tt only | at most 100 uA |
+| idle power | idle | 75.5 uW | tt only | 60 uW (stretch, missed) |
 | sequencer PASS, errors, bits | seq_channel | 1, 0, 32 | 1, 0, 32 | 1, 0, at least 32 |
-| model bandwidth error | model_fit | 4.5 % | 5.1 % (ff_hot) | at most 10 % |
+| model bandwidth error, dark and at 1 uA | model_fit | 4.4 % | 4.9 % (ff_hot) | at most 10 % |
 | sequencer bench failures | seq_rtl | 0 | no corner | 0 |
 | unknown outputs after reset | seq_reset | 0 | no corner | 0 |
 | routing violations | seq_flow | 0 | no corner | 0 |
 | setup slack, 5 % derate | seq_flow | 48.69 ns (slow), 49.45 ns (fast) | | at least 0 |
 | hold slack, 5 % derate | seq_flow | 0.29 ns (slow), 0.12 ns (fast) | | at least 0 |
 | headroom (project row) | headroom | 67 mV | 53 mV (ss_cold) | at least 50 mV |
-| delta/delta* (project row) | design | 0.91 | 1.19 (ss_cold) | 0.6 to 1.3 |
+| delta/delta* (project row), high and low range | design | 0.98, 0.86 | 1.29 (ss_cold, high range) | 0.6 to 1.3 |
 | rx high in the dark after power-up (project rows) | prbs | 0 | 0, also in 30 mismatch samples | 0 |
 | fitted lag of the delay stage (project row) | model_fit | 15.6 ns | 10.4 ns (ff_hot) to 22.4 ns (ss_cold) | 7 to 34 ns |
 
-The four planted faults are caught: C_D on the mirror diode fails the
+The six planted faults are caught: C_D on the mirror diode fails the
 bandwidth gain and the fitted lag, a capacitor on the replica's output
-fails the noise row, and a sequencer that takes PASS from the count before
-the last comparison fails its bench. The drawn core passes its own
+fails the noise row, a sequencer that takes PASS from the count before
+the last comparison fails its bench, the range switch's NMOS gate driven
+from the inverted pin fails the switch resistance row, and the power-up
+timer mirrored from nbias instead of pgate lets rx rise in the dark with a
+late ibias. The planted servo fault waits for the servo to be wired in.
+The drawn core passes its own
 configuration, `signoff run signoff/gigrx_tia_core.toml`, with SIGNOFF
 PASS: DRC and LVS are clean, the core alone (core_ac) reaches 4.3 MHz at
 ss_hot on its extraction, and a pair drain drawn on the wrong net fails
@@ -103,9 +109,8 @@ settling at ss_cold), and rx stays low in the dark from power-up.
 ### 2.1 Modes
 
 The modes of the receiver beyond the specification are judged by project
-rows of the same configuration. The figures below come from the runs of
-commit ce1f2f7 with `signoff sim` at the five corners, on the schematics
-of the new cells with the core extracted. They keep every row of the
+rows of the same configuration. The figures below come from the same run, on
+the schematics of the new cells with the core extracted. They keep every row of the
 specification in the default state (range low, dark).
 
 | Row | Figure | Limit |
