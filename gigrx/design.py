@@ -327,9 +327,10 @@ def main():
     low = {}
     drawn = design.text
     without_lead = spice.remove_instance(drawn, RANGE_CELL, lead_capacitor_name(drawn))
-    frequency, loop_low = design.loop_gain("open_loop_low", spice.remove_instance(without_lead, CELL, delay_capacitor(drawn)))
+    bare = spice.remove_instance(without_lead, CELL, delay_capacitor(drawn))
+    frequency, loop_low = design.loop_gain("open_loop_low", bare)
     gain_low, pole_low = loop_parameters(frequency, loop_low)
-    intrinsic_low = design.tone_delay("tone_no_cd_low", spice.remove_instance(without_lead, CELL, delay_capacitor(drawn)))
+    intrinsic_low = design.tone_delay("tone_no_cd_low", bare)
     delay_low = design.tone_delay("tone_netlist_cd_low", without_lead)
     target = solve_delay(gain_low, pole_low, intrinsic_low)
     zt_low, _, _ = design.closed_loop("closed_loop_low_no_cf", without_lead)

@@ -466,7 +466,6 @@ def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=
 # source, as in receiver.inc. gain_range comes from the row's at = {...},
 # which signoff passes to a command bench as SIGNOFF_GAIN_RANGE.
 
-RANGE_CELLS     = ("gigrx_range", "gigrx_level")
 RANGE_INSTANCES = ("Xlrange", "Xrange")
 RANGE_RATIO     = 8
 

@@ -344,6 +344,15 @@ module gigrx_seq_tb;
         if (started) expect_result($countones(mask[PATTERN_BITS-1:0]));
     endtask
 
+    // The rest of a run that must end clean, then TEST falls.
+    task automatic clean_run_to_end();
+        bit started;
+        expect_clean = 1'b1;
+        pattern_slots('0, -1, started);
+        if (started) expect_result(0);
+        lower_test();
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
@@ -457,10 +466,7 @@ module gigrx_seq_tb;
         expect_cleared("with READY low");
         @(negedge clk);
         ready = 1'b1;
-        expect_clean = 1'b1;
-        pattern_slots('0, -1, started);
-        if (started) expect_result(0);
-        lower_test();
+        clean_run_to_end();
         end_case("ready_rises_late");
 
         // READY falls with two errors counted, which clears the run, then a
@@ -481,10 +487,7 @@ module gigrx_seq_tb;
         expect_cleared("with READY low");
         @(negedge clk);
         ready = 1'b1;
-        expect_clean = 1'b1;
-        pattern_slots('0, -1, started);
-        if (started) expect_result(0);
-        lower_test();
+        clean_run_to_end();
         end_case("ready_falls_mid_run");
 
         // reset with two errors counted and TEST high, then the run restarts
@@ -500,10 +503,7 @@ module gigrx_seq_tb;
         clocks(5);
         expect_cleared("in reset");
         rst_n = 1'b1;
-        expect_clean = 1'b1;
-        pattern_slots('0, -1, started);
-        if (started) expect_result(0);
-        lower_test();
+        clean_run_to_end();
         end_case("reset_mid_run");
 
         // reset after a clean run
