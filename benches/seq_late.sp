@@ -5,6 +5,8 @@ gigrx sequencer through the receiver channel with ibias 100 us late
 
 .include $ROOT/spice/gigrx.spice
 
+.param amb_on = 0
+
 * ----------------------------------------------------------------------------
 * Supplies, bias and photodiode
 * ----------------------------------------------------------------------------
@@ -23,7 +25,7 @@ Rpd    pdi    pd   100
 * Receiver
 * ----------------------------------------------------------------------------
 
-Xrx pd ibias test inj range rx ready vdda vddd vss gigrx
+Xrx pd ibias test inj range amb rx ready vdda vddd vss gigrx
 
 * ----------------------------------------------------------------------------
 * Clock, reset and test
@@ -36,6 +38,8 @@ Vclk   clk    0    PULSE(0 {vddd} 0 2n 2n 29.25n 62.5n)
 Vrst   rst_n  0    PWL(0 0 5u 0 5.002u {vddd})
 Vtest  test_src 0  PWL(0 0 5u {vddd})
 Rtest  test_src test 1k
+Vamb   amb_src  0  PWL(0 0 5u {amb_on * vddd})
+Ramb   amb_src  amb  1k
 
 * ----------------------------------------------------------------------------
 * Sequencer

@@ -2,7 +2,7 @@
 * gigrx.spice    receiver top level above the leaf cells
 * ============================================================================
 
-.subckt gigrx pd ibias test inj range rx ready vdda vddd vss
+.subckt gigrx pd ibias test inj range amb rx ready vdda vddd vss
 
 * bias and reference
 Xbias   ibias iref icore irep inr islc iinj pgate nbias vdda vss gigrx_bias
@@ -26,6 +26,7 @@ Xbrdy   ready release vddd vss                       sg13g2_buf_1
 Xlrange range rng rng_b vddd vdda vss                gigrx_level
 Xltest  test en test_b vddd vdda vss                 gigrx_level
 Xlinj   inj data inj_b vddd vdda vss                 gigrx_level
+Xlamb   amb amb_en amb_en_b vddd vdda vss           gigrx_level
 
 * low gain range and test current injector
 Xrange  pd out rng rng_b vdda vss                    gigrx_range

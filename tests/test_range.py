@@ -12,7 +12,7 @@ from gigrx.spice import BenchError
 RESISTANCE = 18e3
 POLE       = 2 * math.pi * 320e3
 
-TOP = """.subckt gigrx pd ibias test inj range rx ready vdda vddd vss
+TOP = """.subckt gigrx pd ibias test inj range amb rx ready vdda vddd vss
 Xcore   pd vref out icore vdda vss                   gigrx_tia_core
 Xlrange range rng rng_b vddd vdda vss                gigrx_level
 Xrange  pd out rng rng_b vdda vss                    gigrx_range
