@@ -152,7 +152,8 @@ clean:
 # ----------------------------------------------------------------------------
 
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-RANGE_PEAKS := 0.5u,0.55u,0.6u,0.65u,0.7u,0.8u,1u,1.5u,2u,2.5u,3u,3.5u,4u
+HIGH_PEAKS  := 0.45u,0.5u,0.55u,0.6u,0.65u,1u,2u,4u,6u,10u,15u,20u,30u
+LOW_PEAKS   := 3u,4u,5u,6u,8u,15u,30u,50u,70u,100u
 AMBIENTS    := 0,0.1u,0.2u,0.3u,0.4u,0.5u,0.6u
 JOBS        ?= 4
 
@@ -165,10 +166,13 @@ plots: build
 
 characterise: build
 	signoff sim benches/datasheet.toml range -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
-	    --at peak=$(RANGE_PEAKS) --out build/characterise/range
+	    --at peak=$(HIGH_PEAKS) --out build/characterise/range
+	signoff sim benches/datasheet.toml range -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
+	    --at gain_range=1 --at peak=$(LOW_PEAKS) --out build/characterise/low_range
 	signoff sim benches/datasheet.toml range -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
 	    --at ambient=$(AMBIENTS) --out build/characterise/ambient
 	signoff sim benches/datasheet.toml supply_ac -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
 	    --out build/characterise/supply
 	$(PYTHON) -m gigrx.characterise build/characterise/range/spec/range
+	$(PYTHON) -m gigrx.characterise build/characterise/low_range/spec/range --reference 8u
 	$(PYTHON) -m gigrx.characterise build/characterise/ambient/spec/range --parameter ambient

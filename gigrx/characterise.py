@@ -52,12 +52,20 @@ def decoded(result, limit=DUTY_LIMIT_UI):
 
 
 def sweep(folder, corner, parameter):
-    """Every run of one corner in a sweep folder, by the swept value."""
+    """Every run of one corner in a sweep folder, by the swept value.
+
+    A run folder is named CORNER_PARAMETER_VALUE, or CORNER_SETTINGS_PARAMETER_VALUE
+    where the sweep held other parameters fixed (gain_range_1.0, amb_on_1.0).
+    """
     runs = {}
-    prefix = f"{corner}_{parameter}_"
+    name = re.compile(rf"^{re.escape(corner)}_(?:.+_)?{re.escape(parameter)}_([^_]+)$")
     for run in Path(folder).iterdir():
-        if run.is_dir() and run.name.startswith(prefix):
-            runs[spice_number(run.name[len(prefix):])] = read_run(run)
+        match = name.match(run.name)
+        if run.is_dir() and match:
+            value = spice_number(match[1])
+            if value in runs:
+                raise BenchError(f"{folder} holds two runs of {parameter} = {match[1]} at {corner}")
+            runs[value] = read_run(run)
     if not runs:
         raise BenchError(f"{folder} holds no run of {parameter} at {corner}")
     return runs
@@ -118,12 +126,14 @@ def main():
     parser.add_argument("folder", type=Path, help="the spec/range folder of a signoff sim sweep")
     parser.add_argument("--parameter", choices=("peak", "ambient"), default="peak")
     parser.add_argument("--corners", default="tt,ss_cold,ss_hot,ff_cold,ff_hot")
+    parser.add_argument("--reference", type=spice_number, default=REFERENCE_A,
+                        help="a peak inside the span, from which it is searched both ways")
     options = parser.parse_args()
 
     for corner in options.corners.split(","):
         runs = sweep(options.folder, corner, options.parameter)
         if options.parameter == "peak":
-            found = decoded_range(runs)
+            found = decoded_range(runs, options.reference)
             print(f"{corner}: least {bound(found['least_a'], found['failed_below_a'], 'low')}, "
                   f"greatest {bound(found['greatest_a'], found['failed_above_a'], 'high')}")
         else:

@@ -14,9 +14,9 @@ def figures(errors=0, duty=0.02):
     return {"errors": errors, "bits": 64, "duty_error_ui": duty}
 
 
-def write_sweep(folder, corner, parameter, logs):
+def write_sweep(folder, corner, parameter, logs, settings=""):
     for name, text in logs.items():
-        run = folder / f"{corner}_{parameter}_{name}"
+        run = folder / f"{corner}_{settings}{parameter}_{name}"
         run.mkdir()
         if text is not None:
             (run / "post.log").write_text(text)
@@ -94,3 +94,21 @@ def test_sweep_needs_the_corner(tmp_path):
     write_sweep(tmp_path, "tt", "peak", {"1u": GOOD})
     with pytest.raises(BenchError):
         characterise.sweep(tmp_path, "ff_hot", "peak")
+
+
+def test_sweep_reads_runs_with_fixed_settings(tmp_path):
+    write_sweep(tmp_path, "ss_cold", "peak", {"6e-06": GOOD, "5e-05": GOOD.replace("0.02", "0.3")},
+                settings="gain_range_1.0_")
+    write_sweep(tmp_path, "ss_hot", "peak", {"6e-06": "error: rx never rises after the pattern starts\n"},
+                settings="gain_range_1.0_")
+    runs = characterise.sweep(tmp_path, "ss_cold", "peak")
+    assert set(runs) == {6e-6, 50e-6}
+    assert runs[50e-6]["duty_error_ui"] == pytest.approx(0.3)
+    assert characterise.decoded_range(runs, 6e-6)["failed_above_a"] == 50e-6
+
+
+def test_sweep_refuses_two_runs_of_one_value(tmp_path):
+    write_sweep(tmp_path, "tt", "peak", {"1u": GOOD})
+    write_sweep(tmp_path, "tt", "peak", {"1e-06": GOOD}, settings="amb_on_1.0_")
+    with pytest.raises(BenchError):
+        characterise.sweep(tmp_path, "tt", "peak")
