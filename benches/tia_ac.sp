@@ -10,9 +10,10 @@ Vdda    vdda  0  {vdd}
 Vddd    vddd  0  {vddd}
 Ibias   0 ibias  2u
 
-* photodiode
+* photodiode, 5 pF unless the characterisation sweeps it
+.param cpd = 5p
 Iph     pdi 0    dc 0 ac 1
-Cpd     pdi 0    5p
+Cpd     pdi 0    {cpd}
 Rpd     pdi pd   100
 
 * receiver, test inputs low
