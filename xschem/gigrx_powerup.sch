@@ -11,15 +11,11 @@ E {}
 N 120 -280 120 -400 {}
 N 120 -220 120 -100 {}
 N 120 -100 120 20 {}
-N 120 80 120 150 {}
-N 120 210 120 400 {}
+N 120 80 120 400 {}
 N 80 50 60 50 {}
 N 60 50 60 115 {}
-N 60 115 60 180 {}
-N 60 180 80 180 {}
 N 20 115 60 115 {}
 N 320 -280 320 -400 {}
-N 320 80 320 400 {}
 N 280 -250 260 -250 {}
 N 260 -250 260 -100 {}
 N 260 -100 260 50 {}
@@ -44,15 +40,8 @@ N 320 -100 360 -100 {}
 N 360 -100 360 150 {}
 N 360 150 380 150 {}
 N 420 180 420 400 {}
-N 780 -280 780 -400 {}
-N 780 80 780 400 {}
-N 740 -250 720 -250 {}
-N 720 -250 720 -100 {}
-N 720 -100 720 50 {}
-N 720 50 740 50 {}
-N 780 -220 780 -100 {}
-N 780 -100 780 20 {}
-N 520 -100 720 -100 {}
+N 320 80 320 120 {}
+N 320 180 320 400 {}
 N 980 -280 980 -400 {}
 N 980 80 980 400 {}
 N 940 -250 920 -250 {}
@@ -61,13 +50,11 @@ N 920 -100 920 50 {}
 N 920 50 940 50 {}
 N 980 -220 980 -100 {}
 N 980 -100 980 20 {}
-N 780 -100 920 -100 {}
 N 980 -100 1080 -100 {}
+N 880 -100 920 -100 {}
 N 1200 -100 1220 -100 {}
 N 1280 -280 1280 -400 {}
 N 1280 80 1280 400 {}
-N 1240 -250 1220 -250 {}
-N 1220 -250 1220 -100 {}
 N 1220 -100 1220 50 {}
 N 1220 50 1240 50 {}
 N 1280 -220 1280 -100 {}
@@ -111,8 +98,7 @@ N 2000 -100 2100 -100 {}
 N -100 -400 120 -400 {}
 N 120 -400 320 -400 {}
 N 320 -400 520 -400 {}
-N 520 -400 780 -400 {}
-N 780 -400 980 -400 {}
+N 520 -400 980 -400 {}
 N 980 -400 1280 -400 {}
 N 1280 -400 1480 -400 {}
 N 1480 -400 1680 -400 {}
@@ -122,41 +108,32 @@ N -100 400 120 400 {}
 N 120 400 320 400 {}
 N 320 400 420 400 {}
 N 420 400 520 400 {}
-N 520 400 780 400 {}
-N 780 400 980 400 {}
+N 520 400 980 400 {}
 N 980 400 1280 400 {}
 N 1280 400 1480 400 {}
 N 1480 400 1680 400 {}
 N 1680 400 2000 400 {}
 T {gate at vss, so its current grows with vdda.
 sense rises above the sink once vdda passes
-0.80 V (ff cold) to 1.00 V (ss hot)} 140 -330 0 0 0.2 0.2 {layer=4}
-T {two in series: 0.25 uA, 1/8 of ibias.
-Without ibias the sink is off and
-sense reads high, but the timer stays put} 140 110 0 0 0.2 0.2 {layer=4}
-T {long, to limit the
-crossover current} 340 90 0 0 0.2 0.2 {layer=4}
+0.83 V (ff cold) to 1.00 V (ss hot). W = 1.2u
+avoids the narrow-width spread of W = 0.3u} 140 -330 0 0 0.2 0.2 {layer=4}
+T {1 uA sink from nbias, 1/2 of ibias. The
+sense node slews fast enough to reset before
+out crosses thr on a dip to 0.8 V in 200 ns} 140 110 0 0 0.2 0.2 {layer=4}
 T {1u/16u against 20u/4u:
 25 nA at 2 uA of ibias} 560 -330 0 0 0.2 0.2 {layer=4}
-T {0.6 pF: releases 16 to 23 us
-after a 5 us ramp} 560 230 0 0 0.2 0.2 {layer=4}
 T {clears CT while vdda is low;
 L = 1u keeps its leakage far
 below 25 nA at ff hot} 300 250 0 0 0.2 0.2 {layer=4}
-T {weak PMOS: trips near VTn,
-at 0.2 to 0.3 V on CT} 800 -330 0 0 0.2 0.2 {layer=4}
-T {weak NMOS: trips at 0.53 to 0.75 V
-on CT, so release follows lift
-by 6 to 16 us} 1300 -330 0 0 0.2 0.2 {layer=4}
 T {acquired comes from the ambient servo} 1700 230 0 0 0.2 0.2 {layer=4}
 T {drives MS2 in the slicer and the
 ready buffer, and follows vdda
 on a supply step} 2020 -330 0 0 0.2 0.2 {layer=4}
-T {CW1 and CW2 are estimated wire loads until layout.} -100 750 0 0 0.25 0.25 {}
-T {Supply sense} 40 -560 0 0 0.4 0.4 {}
+T {CW1 to CW4 are estimated wire loads until layout.} -100 750 0 0 0.25 0.25 {}
+T {Supply sense and reset} 40 -560 0 0 0.4 0.4 {}
 T {Timer} 440 -560 0 0 0.4 0.4 {}
-T {Early trip to lift} 720 -560 0 0 0.4 0.4 {}
-T {Late trip to release} 1220 -560 0 0 0.4 0.4 {}
+T {Lift while not good} 860 -560 0 0 0.4 0.4 {}
+T {Trip to release} 1220 -560 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 420 -250 0 0 {name=p1 lab=pgate}
 C {devices/ipin.sym} 20 115 0 0 {name=p2 lab=nbias}
 C {devices/ipin.sym} 1600 180 0 0 {name=p3 lab=acquired}
@@ -166,8 +143,8 @@ C {devices/opin.sym} 2100 -100 0 0 {name=p6 lab=release}
 C {devices/iopin.sym} -100 -400 2 0 {name=p7 lab=vdda}
 C {devices/iopin.sym} -100 400 2 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MP1
-l=20u
-w=0.3u
+l=15u
+w=1.2u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -175,23 +152,15 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 120 -250 2 0 {name=l1 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=MN1
 l=8u
-w=2u
+w=4u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 120 50 2 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 180 0 0 {name=MN2
-l=8u
-w=2u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 120 180 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -250 0 0 {name=MP2
-l=2u
+l=0.5u
 w=0.5u
 ng=1
 model=sg13_lv_pmos
@@ -199,8 +168,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 320 -250 2 0 {name=l5 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MN3
-l=2u
-w=0.5u
+l=0.5u
+w=1u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -223,8 +192,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 520 -200 2 0 {name=l8 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CT
-w=20e-6
-l=20e-6
+w=34e-6
+l=34e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
@@ -236,22 +205,6 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 420 150 2 0 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -250 0 0 {name=MP5
-l=16u
-w=0.3u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 780 -250 2 0 {name=l10 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 50 0 0 {name=MN5
-l=1u
-w=1u
-ng=1
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 780 50 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -250 0 0 {name=MP6
 l=0.5u
 w=2u
@@ -270,7 +223,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 980 50 2 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=l14 sig_type=std_logic lab=timer}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -250 0 0 {name=MP7
-l=2u
+l=4u
 w=1u
 ng=1
 model=sg13_lv_pmos
@@ -278,7 +231,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 1280 -250 2 0 {name=l15 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 50 0 0 {name=MN7
-l=8u
+l=20u
 w=0.3u
 ng=1
 model=sg13_lv_nmos
@@ -361,11 +314,127 @@ format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 600 620 2 0 {name=l28 sig_type=std_logic lab=blank}
 C {devices/lab_pin.sym} 600 680 2 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -160 0 0 {name=l30 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 120 115 0 0 {name=l31 sig_type=std_logic lab=sink}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l32 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 520 -250 0 0 {name=l33 sig_type=std_logic lab=charge}
 C {devices/lab_pin.sym} 520 -20 0 0 {name=l34 sig_type=std_logic lab=timer}
-C {devices/lab_pin.sym} 780 -160 0 0 {name=l35 sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 1280 -160 0 0 {name=l36 sig_type=std_logic lab=running}
 C {devices/lab_pin.sym} 1480 -160 0 0 {name=l37 sig_type=std_logic lab=expired}
 C {devices/lab_pin.sym} 1680 115 0 0 {name=l38 sig_type=std_logic lab=stack}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MN3b
+l=0.5u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l101 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 320 150 2 0 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -330 0 0 {name=MP2b
+l=0.5u
+w=0.5u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 400 -330 0 0 {name=l103 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} 440 -330 2 0 {name=l104 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 440 -360 2 0 {name=l105 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 440 -300 2 0 {name=l106 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l107 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1240 -250 0 0 {name=l108 sig_type=std_logic lab=pgate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -330 0 0 {name=MP14
+l=0.5u
+w=0.5u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 1340 -330 0 0 {name=l109 sig_type=std_logic lab=lift}
+C {devices/lab_pin.sym} 1380 -330 2 0 {name=l110 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1380 -360 2 0 {name=l111 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1380 -300 2 0 {name=l112 sig_type=std_logic lab=running}
+N -380 -280 -380 -400 {}
+N -380 -220 -380 -100 {}
+N -380 -100 -380 20 {}
+N -380 80 -380 400 {}
+N -380 -100 -240 -100 {}
+N -240 -250 -240 -100 {}
+N -240 -100 -240 50 {}
+N -240 -250 -220 -250 {}
+N -240 50 -220 50 {}
+N -180 -280 -180 -400 {}
+N -180 80 -180 400 {}
+N -180 -220 -180 -100 {}
+N -180 -100 -180 20 {}
+N -180 -100 -100 -100 {}
+N -380 -400 -100 -400 {}
+N -380 400 -100 400 {}
+N -480 50 -420 50 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -250 0 0 {name=MP12
+l=16u
+w=0.3u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} -420 -250 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -380 -250 2 0 {name=l114 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 50 0 0 {name=MN12
+l=8u
+w=4u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} -380 50 2 0 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 50 0 0 {name=l116 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -250 0 0 {name=MP13
+l=0.5u
+w=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} -180 -250 2 0 {name=l117 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 50 0 0 {name=MN13
+l=0.5u
+w=2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} -180 50 2 0 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -100 -100 2 0 {name=l119 sig_type=std_logic lab=held}
+C {devices/lab_pin.sym} -380 -160 0 0 {name=l120 sig_type=std_logic lab=lost}
+C {devices/capa.sym} 900 650 0 0 {name=CW3
+value=3f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 900 620 2 0 {name=l121 sig_type=std_logic lab=lost}
+C {devices/lab_pin.sym} 900 680 2 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1200 650 0 0 {name=CW4
+value=2f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1200 620 2 0 {name=l123 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1200 680 2 0 {name=l124 sig_type=std_logic lab=vss}
+T {Bias sense} -480 -560 0 0 0.4 0.4 {}
+T {1 uA sink from nbias against a weak pull-up
+with its gate at vss. nbias collapses within
+about 100 ns of a loss of ibias, faster than
+pgate, so lost rises within 250 ns at every
+corner; the pull-up is 0.1 to 0.4 of the sink} -700 110 0 0 0.2 0.2 {layer=4}
+T {low trip, so held falls early} -160 110 0 0 0.2 0.2 {layer=4}
+T {reset = not (sense and held): the timer
+clears and thr is lifted on a low supply
+or a lost bias} 140 210 0 0 0.2 0.2 {layer=4}
+T {1.7 pF: 17 to 31 us from good
+to release, past thr settling
+at every corner} 560 230 0 0 0.2 0.2 {layer=4}
+T {lift follows good, so thr starts
+to settle as soon as the bias and
+supply are up} 1000 110 0 0 0.2 0.2 {layer=4}
+T {100 nA from pgate against a long NMOS:
+trips where MN7 carries 100 nA (0.31 V at
+ff hot to 0.44 V at ss cold), so the delay
+follows the slow corners of thr} 1300 110 0 0 0.2 0.2 {layer=4}
+T {holds running high while reset,
+when the mirror load is off} 1400 -420 0 0 0.2 0.2 {layer=4}
