@@ -57,6 +57,16 @@ N 1150 -200 1180 -200 {lab=hb}
 N 1220 -170 1220 -50 {lab=out}
 N 1220 -50 1220 70 {lab=out}
 N 1220 -50 1300 -50 {lab=out}
+N 320 130 320 300 {lab=foot}
+N -400 -170 -400 -100 {lab=absent}
+N -400 -100 -400 -30 {lab=absent}
+N -440 -200 -480 -200 {lab=vddd}
+N -480 -200 -480 0 {lab=vddd}
+N -480 0 -440 0 {lab=vddd}
+N -400 -100 -300 -100 {lab=absent}
+N -300 -100 -300 400 {lab=absent}
+N -300 400 740 400 {lab=absent}
+N 780 370 780 330 {lab=hi}
 C {devices/ipin.sym} -900 -380 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -900 -340 0 0 {name=p2 lab=out}
 C {devices/opin.sym} -900 -300 0 0 {name=p3 lab=out_b}
@@ -147,7 +157,6 @@ C {devices/lab_pin.sym} 920 -230 2 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 920 -200 2 0 {name=l11 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1220 -230 2 0 {name=l12 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1220 -200 2 0 {name=l13 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 320 130 2 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 2 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 130 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 100 2 0 {name=l17 sig_type=std_logic lab=vss}
@@ -186,3 +195,53 @@ T {keeper 0.3u/1u, off whenever hb is low} 740 260 0 0 0.2 0.2 {layer=4}
 T {output stages drive the range switch
 gates (about 30 fF); both outputs load
 the latch alike} 940 130 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 330 0 0 {name=MN6
+l=0.13u
+w=2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 280 330 0 0 {name=l29 sig_type=std_logic lab=vddd}
+C {devices/lab_pin.sym} 320 330 2 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 360 2 0 {name=l31 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -200 0 0 {name=MPA
+l=1u
+w=0.3u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} -400 -230 2 0 {name=l32 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -400 -200 2 0 {name=l33 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 0 {name=MNA
+l=0.13u
+w=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} -400 0 2 0 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -400 30 2 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 -100 0 0 {name=l36 sig_type=std_logic lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 400 0 0 {name=MN7
+l=0.13u
+w=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 780 400 2 0 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 430 2 0 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 330 0 0 {name=l39 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} -300 200 2 0 {name=l40 sig_type=std_logic lab=absent}
+T {vddd sense at vdda} -520 -420 0 0 0.4 0.4 {}
+T {weak pull-up 0.3u/1u: absent rises to vdda
+only when vddd is gone. With vddd at 1.08 V
+under vdda at 1.32 V, MPA sees 0.24 V and MNA
+holds absent low} -700 -330 0 0 0.2 0.2 {layer=4}
+T {in series with MN1, gate at vddd: a pin left
+high with vddd gone cannot set the latch.
+2u/0.13u keeps the stack stronger than MP1} 340 380 0 0 0.2 0.2 {layer=4}
+T {clears hi whenever vddd is absent, so hb
+rises, out falls and out_b rises} 800 440 0 0 0.2 0.2 {layer=4}
