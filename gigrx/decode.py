@@ -160,6 +160,36 @@ def first_rise(time, voltage, threshold):
     return rising[0]
 
 
+def first_fall(time, voltage, threshold, after):
+    """Time of the first falling crossing of threshold after a given moment.
+
+    The record must be high at that moment, because a fall is looked for
+    only from a high state, and it must fall before the record ends.
+    """
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if not (math.isfinite(threshold) and math.isfinite(after)):
+        raise BenchError("threshold and the moment to look from must be finite")
+    if not time[0] <= after <= time[-1]:
+        raise BenchError(f"{after:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+    if np.interp(after, time, voltage) <= threshold:
+        raise BenchError(f"the record is already low at {after:.4g} s, so it has no fall to report")
+    falling = [moment for moment, up in crossings(time, voltage, threshold) if not up and moment >= after]
+    if not falling:
+        raise BenchError(f"the record never falls below {threshold:.4g} V after {after:.4g} s")
+    return falling[0]
+
+
+def next_rise(time, voltage, threshold, after):
+    """Time of the first rising crossing of threshold after a given moment, for ready coming back."""
+    time, voltage = np.asarray(time, dtype=float), np.asarray(voltage, dtype=float)
+    if not (math.isfinite(threshold) and math.isfinite(after)):
+        raise BenchError("threshold and the moment to look from must be finite")
+    rising = [moment for moment, up in crossings(time, voltage, threshold) if up and moment > after]
+    if not rising:
+        raise BenchError(f"the record does not rise again above {threshold:.4g} V after {after:.4g} s")
+    return rising[0]
+
+
 # ----------------------------------------------------------------------------
 # Threshold on the slow ramp
 # ----------------------------------------------------------------------------
@@ -230,10 +260,25 @@ def main():
     parser.add_argument("--level", type=Path, help="wrdata file of v(out) over the slow ramp, for the threshold figures")
     parser.add_argument("--dark", action="store_true", help="no pattern: print only the time rx is high over the whole record")
     parser.add_argument("--ready", type=Path, help="wrdata file of v(ready), for the time it first rises")
+    parser.add_argument("--after-ready", type=float,
+                        help="seconds; the pattern starts this long after ready first rises, instead of at --start")
+    parser.add_argument("--loss", type=float,
+                        help="seconds; moment of a bias loss or supply dip, for the time ready takes to fall after it")
     options = parser.parse_args()
+    if (options.after_ready is not None or options.loss is not None) and options.ready is None:
+        raise BenchError("--after-ready and --loss need the ready record (--ready)")
 
     time, voltage = read_rx(spice.in_run_folder(options.file))
     threshold = spice.logic_threshold(options.threshold)
+
+    ready_time = ready = None
+    if options.ready is not None:
+        ready_time, ready = read_rx(spice.in_run_folder(options.ready))
+    start = options.start
+    if options.after_ready is not None:
+        if not (math.isfinite(options.after_ready) and options.after_ready >= 0):
+            raise BenchError("--after-ready must be finite and not negative")
+        start = first_rise(ready_time, ready, threshold) + options.after_ready
 
     # dark power-up record or pattern
     if options.dark:
@@ -241,11 +286,14 @@ def main():
             raise BenchError("a dark record has no threshold ramp, so --level does not apply")
         result = {"dark_high_s": time_high(time, voltage, threshold, time[-1])}
     else:
-        result = decode(time, voltage, threshold, options.start, options.ui, prbs.prbs7(options.bits))
-        result["dark_high_s"] = time_high(time, voltage, threshold, options.start)
-    if options.ready is not None:
-        ready_time, ready = read_rx(spice.in_run_folder(options.ready))
+        result = decode(time, voltage, threshold, start, options.ui, prbs.prbs7(options.bits))
+        result["dark_high_s"] = time_high(time, voltage, threshold, start)
+    if ready is not None:
         result["ready_s"] = first_rise(ready_time, ready, threshold)
+    if options.loss is not None:
+        fall = first_fall(ready_time, ready, threshold, options.loss)
+        result["ready_fall_s"] = fall - options.loss
+        result["ready_return_s"] = next_rise(ready_time, ready, threshold, fall) - options.loss
     if options.level is not None:
         out_time, out = read_rx(spice.in_run_folder(options.level))
         result.update(ramp_threshold(time, voltage, out_time, out, threshold, prbs.RAMP_START_S,

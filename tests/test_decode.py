@@ -355,3 +355,105 @@ def test_command_dark_record_refuses_a_level_ramp(tmp_path):
     write_rx(tmp_path / "rx.txt", *burst_wave([], stop=100e-6))
     done = command("rx.txt", tmp_path, "--dark", "--level", "rx.txt")
     assert done.returncode != 0 and done.stdout == ""
+
+
+# ----------------------------------------------------------------------------
+# Fall of ready after a loss, and data from ready
+# ----------------------------------------------------------------------------
+
+def fall_wave(rise, fall, stop=100e-6, step=10e-9):
+    time = np.arange(0, stop, step)
+    return time, np.interp(time, [rise - 10e-9, rise + 10e-9, fall - 10e-9, fall + 10e-9], [0, VDDD, VDDD, 0])
+
+
+@pytest.mark.parametrize("fall", [50.15e-6, 50.4e-6])
+def test_first_fall_finds_the_edge(fall):
+    assert decode.first_fall(*fall_wave(30e-6, fall), VDDD / 2, 50e-6) == pytest.approx(fall, abs=1e-9)
+
+
+def test_first_fall_ignores_a_rise_after_the_loss():
+    time, voltage = fall_wave(30e-6, 50.3e-6)
+    again = np.interp(time, [89.99e-6, 90.01e-6], [0, VDDD])
+    assert decode.first_fall(time, np.maximum(voltage, again), VDDD / 2, 50e-6) == pytest.approx(50.3e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("after", [20e-6, 60e-6, 200e-6, float("nan")])
+def test_first_fall_needs_a_high_record_at_the_loss(after):
+    with pytest.raises(BenchError):
+        decode.first_fall(*fall_wave(30e-6, 50.3e-6), VDDD / 2, after)
+
+
+def test_first_fall_needs_a_fall():
+    time = np.arange(0, 100e-6, 10e-9)
+    voltage = np.interp(time, [29.99e-6, 30.01e-6], [0, VDDD])
+    with pytest.raises(BenchError):
+        decode.first_fall(time, voltage, VDDD / 2, 50e-6)
+
+
+def test_next_rise_finds_the_return():
+    time, voltage = fall_wave(30e-6, 50.3e-6)
+    again = np.interp(time, [89.99e-6, 90.01e-6], [0, VDDD])
+    assert decode.next_rise(time, np.maximum(voltage, again), VDDD / 2, 50.3e-6) == pytest.approx(90e-6, abs=1e-9)
+
+
+def test_next_rise_needs_a_return():
+    with pytest.raises(BenchError):
+        decode.next_rise(*fall_wave(30e-6, 50.3e-6), VDDD / 2, 50.3e-6)
+
+
+def test_command_reports_the_fall_of_ready(tmp_path):
+    write_rx(tmp_path / "rx.txt", *burst_wave([], stop=100e-6))
+    time, voltage = fall_wave(30e-6, 50.25e-6)
+    write_rx(tmp_path / "ready.txt", time, np.maximum(voltage, np.interp(time, [87.99e-6, 88.01e-6], [0, VDDD])))
+    done = command("rx.txt", tmp_path, "--dark", "--ready", "ready.txt", "--loss", "50.02e-6")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["ready_fall_s"]) == pytest.approx(230e-9, abs=5e-9)
+    assert float(figures["ready_return_s"]) == pytest.approx(37.98e-6, abs=5e-9)
+    assert float(figures["ready_s"]) == pytest.approx(30e-6, abs=5e-9)
+
+
+@pytest.mark.parametrize("ready", ["never_falls", "never_returns", "missing"])
+def test_command_fails_without_a_fall_of_ready(tmp_path, ready):
+    write_rx(tmp_path / "rx.txt", *burst_wave([], stop=100e-6))
+    if ready == "never_falls":
+        write_rx(tmp_path / "ready.txt", *step_wave(30e-6, stop=100e-6))
+    elif ready == "never_returns":
+        write_rx(tmp_path / "ready.txt", *fall_wave(30e-6, 50.25e-6))
+    done = command("rx.txt", tmp_path, "--dark", "--ready", "ready.txt", "--loss", "50e-6")
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_command_needs_ready_for_a_loss(tmp_path):
+    write_rx(tmp_path / "rx.txt", *burst_wave([], stop=100e-6))
+    done = command("rx.txt", tmp_path, "--dark", "--loss", "50e-6")
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_command_starts_the_pattern_after_ready(tmp_path):
+    time, voltage = rx_wave(SENT)
+    write_rx(tmp_path / "rx.txt", time, voltage)
+    write_rx(tmp_path / "ready.txt", *step_wave(START - 500e-9, stop=time[-1] + 1e-9))
+    done = command("rx.txt", tmp_path, "--after-ready", "500e-9", "--ready", "ready.txt", "--start", "0")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["errors"]) == 0
+    assert float(figures["latency_s"]) == pytest.approx(180e-9, abs=5e-9)
+
+
+def test_command_after_ready_sees_a_misplaced_ready(tmp_path):
+    time, voltage = rx_wave(SENT)
+    write_rx(tmp_path / "rx.txt", time, voltage)
+    write_rx(tmp_path / "ready.txt", *step_wave(START - 500e-9 - 2 * UI, stop=time[-1] + 1e-9))
+    done = command("rx.txt", tmp_path, "--after-ready", "500e-9", "--ready", "ready.txt")
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n")) if done.returncode == 0 else {}
+    assert done.returncode != 0 or float(figures["errors"]) > 0
+
+
+@pytest.mark.parametrize("value", ["-1e-6", "nan"])
+def test_command_refuses_a_bad_delay_after_ready(tmp_path, value):
+    time, voltage = rx_wave(SENT)
+    write_rx(tmp_path / "rx.txt", time, voltage)
+    write_rx(tmp_path / "ready.txt", *step_wave(START - 500e-9, stop=time[-1] + 1e-9))
+    done = command("rx.txt", tmp_path, "--after-ready", value, "--ready", "ready.txt")
+    assert done.returncode != 0 and done.stdout == ""
