@@ -78,28 +78,28 @@ Rrange range_d range 1k
 set num_threads=1
 save v(vddd) v(inj) v(rx) v(ready) v(pass) v(done) v(err5) v(err4) v(err3) v(err2) v(err1) v(err0)
 save v(chk5) v(chk4) v(chk3) v(chk2) v(chk1) v(chk0)
-tran 10n 80u
+tran 10n 92u
 
 * edges of the pattern for the latency
 set wr_singlescale
 set wr_vecnames
 wrdata seq_edges.txt v(inj) v(rx)
 
-meas tran level_vddd find v(vddd)  at=79.9u
-meas tran level_pass find v(pass)  at=79.9u
-meas tran level_done find v(done)  at=79.9u
-meas tran level_err5 find v(err5)  at=79.9u
-meas tran level_err4 find v(err4)  at=79.9u
-meas tran level_err3 find v(err3)  at=79.9u
-meas tran level_err2 find v(err2)  at=79.9u
-meas tran level_err1 find v(err1)  at=79.9u
-meas tran level_err0 find v(err0)  at=79.9u
-meas tran level_chk5 find v(chk5)  at=79.9u
-meas tran level_chk4 find v(chk4)  at=79.9u
-meas tran level_chk3 find v(chk3)  at=79.9u
-meas tran level_chk2 find v(chk2)  at=79.9u
-meas tran level_chk1 find v(chk1)  at=79.9u
-meas tran level_chk0 find v(chk0)  at=79.9u
+meas tran level_vddd find v(vddd)  at=91.9u
+meas tran level_pass find v(pass)  at=91.9u
+meas tran level_done find v(done)  at=91.9u
+meas tran level_err5 find v(err5)  at=91.9u
+meas tran level_err4 find v(err4)  at=91.9u
+meas tran level_err3 find v(err3)  at=91.9u
+meas tran level_err2 find v(err2)  at=91.9u
+meas tran level_err1 find v(err1)  at=91.9u
+meas tran level_err0 find v(err0)  at=91.9u
+meas tran level_chk5 find v(chk5)  at=91.9u
+meas tran level_chk4 find v(chk4)  at=91.9u
+meas tran level_chk3 find v(chk3)  at=91.9u
+meas tran level_chk2 find v(chk2)  at=91.9u
+meas tran level_chk1 find v(chk1)  at=91.9u
+meas tran level_chk0 find v(chk0)  at=91.9u
 
 let half     = level_vddd / 2
 let pass_bit = level_pass gt half
