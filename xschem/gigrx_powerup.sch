@@ -122,7 +122,7 @@ sense node slews fast enough to reset before
 out crosses thr on a dip to 0.8 V in 200 ns} 140 110 0 0 0.2 0.2 {layer=4}
 T {1u/16u against 20u/4u:
 25 nA at 2 uA of ibias} 560 -330 0 0 0.2 0.2 {layer=4}
-T {clears CT while vdda is low;
+T {clears CT while vdda is low or the bias is lost;
 L = 1u keeps its leakage far
 below 25 nA at ff hot} 300 250 0 0 0.2 0.2 {layer=4}
 T {acquired comes from the ambient servo} 1700 230 0 0 0.2 0.2 {layer=4}
@@ -426,7 +426,7 @@ T {low trip, so held falls early} -160 110 0 0 0.2 0.2 {layer=4}
 T {reset = not (sense and held): the timer
 clears and thr is lifted on a low supply
 or a lost bias} 140 210 0 0 0.2 0.2 {layer=4}
-T {1.7 pF: 17 to 31 us from good
+T {1.7 pF: 19 to 31 us from good
 to release, past thr settling
 at every corner} 560 230 0 0 0.2 0.2 {layer=4}
 T {lift follows good, so thr starts
