@@ -22,7 +22,7 @@ Rpd     pdi pd   100
 set num_threads=1
 save rx ready
 
-* ready rises 0.50 to 0.92 ms into the ramp (vdda 0.66 to 0.99 V), and the
+* ready rises 0.55 to 0.93 ms into the ramp (vdda 0.73 to 1.01 V), and the
 * run goes on for 80 us past the ramp so that thr is seen to settle
 tran 20n 1.08m 0 20n
 
