@@ -123,18 +123,23 @@ supply_order_waiting           < 1e-5    < 1e-5    < 1e-5    < 1e-5    < 1e-5
 supply_order_settled           < 1e-5    < 1e-5    < 1e-5    < 1e-5    < 1e-5
 =============================  ========  ========  ========  ========  ========
 
-At the same commit, tia_ac, tia_loop and headroom were run at tt and
-ss_cold, tia_noise at tt and ff_hot, seq_channel at tt and ss_cold,
-seq_late at ss_cold and ff_hot, idle at tt, span at ss_cold and
-range_change at ss_cold, and every row under them held except the rows
-that were already missed or pending (noise_stretch at ff_hot,
-power_stretch at tt, span_errors, span_duty and low_range_overload_duty at
-10 uA and 50 uA). The supply current at tt is 65.5 uA against 62.9 uA
-before this change, because the supply and bias senses draw about 2.6 uA.
-headroom is 66.6 mV at tt and 52.8 mV at ss_cold.
+At the same commit, tia_ac, tia_loop and headroom were run at tt, ss_cold
+and ss_hot, tia_noise at tt, ss_cold, ss_hot and ff_hot, seq_channel at tt,
+ss_cold, ss_hot and ff_hot, seq_late at tt, ss_cold, ss_hot and ff_hot,
+idle at tt, span at ss_cold and range_change at ss_cold. Every row under
+them held except the rows that were already missed or pending
+(noise_stretch at ss_hot and ff_hot, power_stretch at tt, and span_errors,
+span_duty and low_range_overload_duty at 10 uA and 50 uA). The supply
+current at tt is 65.5 uA against 62.9 uA before this change, because the
+supply and bias senses draw about 2.6 uA. headroom is 66.6 mV at tt,
+52.8 mV at ss_cold and 72.8 mV at ss_hot.
 
-Not run: the remaining corners of those benches, the mismatch samples of
-the prbs bench except ss_hot (section 4), and the ambient benches.
+The prbs bench with 10 mismatch samples at ss_hot gave no error, a worst
+pulse-width error of 0.0101 UI, no time high in the dark, and ready at
+34.9 to 35.5 us.
+
+Not run: the remaining corners of those benches, the mismatch samples at
+tt and ff_hot, and the ambient benches.
 
 4 Open points
 =============
