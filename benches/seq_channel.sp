@@ -14,8 +14,8 @@ gigrx sequencer through the receiver channel, modes and a late bias from the row
 * this deck sets its own vddd from the corner's vdd.
 .param vddd_run   = {vddd_split > 0.5 ? (vdd < 1.15 ? 1.32 : 1.08) : vddd}
 * a late ibias ramps up over 5 us from bias_start
-.csparam stop_s   = {bias_start > 0 ? 85u + bias_start : 80u}
-.csparam end_s    = {bias_start > 0 ? 84.9u + bias_start : 79.9u}
+.csparam stop_s   = {bias_start > 0 ? 97u + bias_start : 92u}
+.csparam end_s    = {bias_start > 0 ? 96.9u + bias_start : 91.9u}
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and photodiode
