@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/gigrx.toml
 CELLS    := gigrx_bias gigrx_reference gigrx_tia_core gigrx_tia_replica \
             gigrx_slicer gigrx_injector gigrx_range gigrx_level \
-            gigrx_powerup gigrx_ambient
+            gigrx_powerup gigrx_ambient gigrx_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/gigrx_seq.vvp
 SEQ_PROBE := build/rtl/gigrx_seq_probe.vvp

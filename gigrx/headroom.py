@@ -72,6 +72,9 @@ def main():
     text = setup.netlist.read_text(errors="replace")
     found = devices(text)
     fixture, _ = spice.receiver_fixture(text)
+
+    # the range switch and its shifter, held in the high range, drive the clamp's range input
+    fixture = "\n".join([fixture, spice.range_fixture(0)])
     deck = spice.deck_text("gigrx headroom of the saturated devices", setup.header, setup.netlist, fixture,
                            control(found))
     log = spice.run_ngspice(setup.folder, "headroom", deck)

@@ -402,11 +402,12 @@ def core_fixture(cell="gigrx_tia_core", source="DC 0", probe=False):
 # so every block sees its real neighbours. The injector and the pin buffers
 # are left out, which drops well under 1 fF from pd and a buffer input from
 # slc. The power-up cell stays in, because it drives the slicer's blanking
-# gates, which would float without it.
+# gates, which would float without it. The clamp stays in, because it is in
+# the receiver in every state.
 
 TOP_LEVEL       = Path(__file__).resolve().parent.parent / "spice" / "gigrx.spice"
 TOP_CELL        = "gigrx"
-TOP_INSTANCES   = ("Xbias", "Xref", "Xcore", "Xrep", "Xslc", "Xpwr")
+TOP_INSTANCES   = ("Xbias", "Xref", "Xcore", "Xrep", "Xslc", "Xpwr", "Xclamp")
 
 
 def statements_of(text, subckt):

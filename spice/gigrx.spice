@@ -32,6 +32,9 @@ Xlamb   amb amb_en amb_en_b vddd vdda vss           gigrx_level
 Xrange  pd out rng rng_b vdda vss                    gigrx_range
 Xinj    pd vdda en data rng rng_b iinj vdda vss      gigrx_injector
 
+* overload clamp into pd
+Xclamp  pd inr rng_b nbias vdda vss                  gigrx_clamp
+
 * estimated wire loads between the blocks
 Cw1     out  vss 10f
 Cw2     thr  vss 10f
