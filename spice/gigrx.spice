@@ -33,7 +33,7 @@ Xrange  pd out rng rng_b vdda vss                    gigrx_range
 Xinj    pd vdda en data rng rng_b iinj vdda vss      gigrx_injector
 
 * overload clamp into pd
-Xclamp  pd inr slc blank rng_b nbias vdda vss        gigrx_clamp
+Xclamp  pd inr rng_b nbias vdda vss                  gigrx_clamp
 
 * estimated wire loads between the blocks
 Cw1     out  vss 10f

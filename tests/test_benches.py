@@ -167,7 +167,7 @@ def test_replica_drives_the_slicer_input(bench):
     assert [line for line in text.split("\n") if re.search(r"\binr\b", line)] == [
         "Xbias ibias iref icore irep inr islc iinj pgate nbias vdda 0 gigrx_bias",
         "Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica",
-        "Xclamp pd inr slc blank rng_b nbias vdda 0 gigrx_clamp"]
+        "Xclamp pd inr rng_b nbias vdda 0 gigrx_clamp"]
 
 
 def test_replica_behind_an_output_filter(bench):
@@ -235,7 +235,7 @@ def test_receiver_fixture_follows_the_top_level():
     assert re.search(r"(?m)^Xcore pd vref out icore vdda 0 rfp gigrx_tia_core$", body)
     assert re.search(r"(?m)^Xrep inr vref thr irep vdda 0 gigrx_tia_replica$", body)
     assert re.search(r"(?m)^Cw1 out 0 10f$", body) and re.search(r"(?m)^Cw5 pd 0 20f$", body)
-    assert re.search(r"(?m)^Xclamp pd inr slc blank rng_b nbias vdda 0 gigrx_clamp$", body)
+    assert re.search(r"(?m)^Xclamp pd inr rng_b nbias vdda 0 gigrx_clamp$", body)
     assert nets["out"] == "out" and nets["in"] == "pd" and nets["rfp"] == "rfp"
 
 

@@ -24,7 +24,7 @@ def test_loop_opened_at_the_sense_gate_only():
     assert spice.instance_nodes(text, clamp.CELL, "XMA") == ["da", "rfp", "sa", "vss"]
     assert spice.instance_nodes(text, clamp.CELL, "XMC")[0] == "pd"
     assert spice.instance_nodes(text, clamp.CELL, "XMB")[1] == "inr"
-    assert spice.subckt_ports(text, clamp.CELL) == ["pd", "inr", "slc", "blank", "range_b", "nbias", "vdda", "vss", "rfp"]
+    assert spice.subckt_ports(text, clamp.CELL) == ["pd", "inr", "range_b", "nbias", "vdda", "vss", "rfp"]
 
 
 def test_sense_device_missing_fails():

@@ -12,8 +12,7 @@ N -240 -300 20 -300 {lab=vdda}
 N 20 -300 420 -300 {lab=vdda}
 N 420 -300 520 -300 {lab=vdda}
 N 520 -300 620 -300 {lab=vdda}
-N 620 -300 720 -300 {lab=vdda}
-N 720 -300 820 -300 {lab=vdda}
+N 620 -300 820 -300 {lab=vdda}
 N -240 320 20 320 {lab=vss}
 N 20 320 420 320 {lab=vss}
 N 20 70 20 90 {lab=sa}
@@ -61,18 +60,12 @@ N 420 -40 520 -40 {lab=gate}
 N 520 -40 560 -40 {lab=gate}
 N 560 -40 620 -40 {lab=gate}
 N 620 -40 700 -40 {lab=gate}
-N 700 -40 720 -40 {lab=gate}
-N 720 -40 760 -40 {lab=gate}
+N 700 -40 760 -40 {lab=gate}
 N 620 -120 620 -40 {lab=gate}
 N 580 -150 560 -150 {lab=gate}
 N 560 -150 560 -40 {lab=gate}
 N 780 -150 760 -150 {lab=gate}
 N 760 -150 760 -40 {lab=gate}
-N 720 -270 720 -300 {lab=vdda}
-N 720 -210 720 -180 {lab=keep}
-N 720 -120 720 -40 {lab=gate}
-N 660 -240 680 -240 {lab=slc}
-N 660 -150 680 -150 {lab=blank}
 N 820 -120 820 290 {lab=pd}
 N 820 290 -120 290 {lab=pd}
 N -120 290 -120 40 {lab=pd}
@@ -80,12 +73,10 @@ N 700 -40 700 -30 {lab=gate}
 N 200 -100 200 -90 {lab=da}
 C {devices/iopin.sym} -900 -380 0 0 {name=p1 lab=pd}
 C {devices/ipin.sym} -900 -340 0 0 {name=p2 lab=inr}
-C {devices/ipin.sym} -900 -300 0 0 {name=p3 lab=slc}
-C {devices/ipin.sym} -900 -260 0 0 {name=p4 lab=blank}
-C {devices/ipin.sym} -900 -220 0 0 {name=p5 lab=range_b}
-C {devices/ipin.sym} -900 -180 0 0 {name=p6 lab=nbias}
-C {devices/iopin.sym} -900 -140 0 0 {name=p7 lab=vdda}
-C {devices/iopin.sym} -900 -100 0 0 {name=p8 lab=vss}
+C {devices/ipin.sym} -900 -300 0 0 {name=p3 lab=range_b}
+C {devices/ipin.sym} -900 -260 0 0 {name=p4 lab=nbias}
+C {devices/iopin.sym} -900 -220 0 0 {name=p5 lab=vdda}
+C {devices/iopin.sym} -900 -180 0 0 {name=p6 lab=vss}
 C {devices/lab_pin.sym} -240 -300 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -240 320 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MA
@@ -181,25 +172,6 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 820 -150 2 0 {name=lbMC sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -240 0 0 {name=MK1
-l=0.13u
-w=1u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 720 -240 2 0 {name=lbMK1 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -150 0 0 {name=MK2
-l=0.13u
-w=1u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {devices/lab_pin.sym} 720 -150 2 0 {name=lbMK2 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 660 -240 0 0 {name=l14 sig_type=std_logic lab=slc}
-C {devices/lab_pin.sym} 660 -150 0 0 {name=l15 sig_type=std_logic lab=blank}
-C {devices/lab_pin.sym} 720 -210 2 0 {name=l16 sig_type=std_logic lab=keep}
 C {devices/capa.sym} 700 0 0 0 {name=CW1
 value=3f
 format="@name @pinlist @value"}
@@ -213,7 +185,6 @@ C {devices/lab_pin.sym} 420 150 2 0 {name=l9 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} -60 -100 0 0 {name=l10 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 760 -40 2 0 {name=l11 sig_type=std_logic lab=gate}
 T {Ports} -900 -460 0 0 0.4 0.4 {}
-T {keeper, on while slc is low after the blanking: the gate\nsits exactly at vdda in the dark and between ones, so MC\nleaks only its off current and lets go at every falling\nedge; free during the blanking, which holds slc low} 740 -260 0 0 0.18 0.18 {layer=4}
 T {Overload clamp} -240 -440 0 0 0.5 0.5 {}
 T {Junction areas are left at zero, so the PDK MOS subcircuit computes them from w and ng.} -240 -400 0 0 0.2 0.2 {layer=4}
 T {pd side; 20u/1u keeps the pair in weak\ninversion so the tails keep their\nheadroom at ss_cold (sources near 0.2 V)} 40 40 0 0 0.18 0.18 {layer=4}

@@ -1,8 +1,6 @@
-.subckt gigrx_clamp pd inr slc blank range_b nbias vdda vss
+.subckt gigrx_clamp pd inr range_b nbias vdda vss
 *.iopin pd
 *.ipin inr
-*.ipin slc
-*.ipin blank
 *.ipin range_b
 *.ipin nbias
 *.iopin vdda
@@ -18,8 +16,6 @@ XMD3 sw da vdda vdda sg13_lv_pmos w=6u l=4u ng=1
 XMS gate range_b sw vdda sg13_lv_pmos w=2u l=0.5u ng=1
 XMG gate gate vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
 XMC pd gate vdda vdda sg13_lv_pmos w=18u l=0.5u ng=9
-XMK1 keep slc vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-XMK2 gate blank keep vdda sg13_lv_pmos w=1u l=0.13u ng=1
 CW1 gate vss 3f
 CW2 da vss 3f
 .ends

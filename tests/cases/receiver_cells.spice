@@ -39,7 +39,7 @@ XMT1 pd hold vdda vdda sg13_lv_pmos w=1u l=2u ng=1
 XMA1 acquired hold vss vss sg13_lv_nmos w=1u l=1u ng=1
 .ends
 
-.subckt gigrx_clamp pd inr slc blank range_b nbias vdda vss
+.subckt gigrx_clamp pd inr range_b nbias vdda vss
 XMA da pd sa vss sg13_lv_nmos w=20u l=1u ng=4
 XMC pd gate vdda vdda sg13_lv_pmos w=18u l=0.5u ng=9
 .ends
