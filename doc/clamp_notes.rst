@@ -113,7 +113,9 @@ margin modulo a turn.
 ==============================
 
 The clamp draws 2.22 to 2.31 uA from vdda in the dark (the two tails), from
-the DC sweep of section 3. With the clamp in place the input noise at ff_hot
+the DC sweep of section 3. The idle bench reads 65.2 uA of analog supply at
+tt with the clamp (commit cd0fcde, the same clamp as 84d188f), against
+62.9 uA in the datasheet's table. With the clamp in place the input noise at ff_hot
 is 1.37 nA (tia_noise, commit 84d188f), against 1.33 nA without it in
 the datasheet's five-corner table (commit 65b0c30), and 0.99 nA at tt
 against 0.98 nA.
