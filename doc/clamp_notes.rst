@@ -1,6 +1,6 @@
-===================
+====================
 gigrx Overload Clamp
-===================
+====================
 
 1 Design
 ========
