@@ -32,10 +32,11 @@ Rpd     pdi pd   100
 
 .control
 set num_threads=1
-save rx
+save rx ready
 
 tran 5n 183u 0 5n
 wrdata ambient_rx.txt v(rx)
+wrdata ambient_ready.txt v(ready)
 .endc
 
 .end

@@ -1,19 +1,14 @@
 # ============================================================================
-# ambient.py    clamp loop, dark supply and light of the ambient benches
+# ambient.py    test light of the ambient benches
 # ============================================================================
 
 import argparse
-import math
 from pathlib import Path
 
-from . import measure, prbs, spice
-from .spice import BenchError
+from . import prbs, spice
 
-CELL      = "gigrx_ambient"
-INSTANCE  = "Xamb"
 ROOT      = Path(__file__).resolve().parent.parent
 SOURCE    = ROOT / "benches" / "ambient_source.inc"
-RECEIVER  = ROOT / "benches" / "receiver.inc"
 
 # ----------------------------------------------------------------------------
 # Test light
@@ -47,124 +42,15 @@ def source_text(bits=SOURCE_BITS, start=DATA_START_S):
 
 
 # ----------------------------------------------------------------------------
-# Clamp loop
-# ----------------------------------------------------------------------------
-# The loop is opened at the gate of the clamp's sense device (XMC1), which
-# draws no current, so the probe sees the real load on both sides. The
-# servo's source is tied off, as it is during a peak far shorter than the
-# servo, because otherwise the operating point hands the DC light to the
-# servo and leaves the clamp idle.
-
-SENSE_DEVICE  = "XMC1"
-SOURCE_DEVICE = "XMT0"
-PROBE_NET     = "rfp"
-CLAMP_LIGHT_A = 10e-6
-
-
-def open_clamp(text):
-    ports = [port.lower() for port in spice.subckt_ports(text, CELL)]
-    if "pd" not in ports:
-        raise BenchError(f"{CELL} has no port pd")
-    if "pd" not in [node.lower() for node in spice.instance_nodes(text, CELL, SENSE_DEVICE)]:
-        raise BenchError(f"{SENSE_DEVICE} in {CELL} does not sense pd")
-    text = spice.rename_node(text, CELL, SENSE_DEVICE, "pd", PROBE_NET)
-    text = spice.add_port(text, CELL, PROBE_NET)
-    return spice.rename_node(text, CELL, SOURCE_DEVICE, "hold", "vss")
-
-
-def clamp_loop():
-    setup = spice.setup()
-    text = open_clamp(setup.netlist.read_text(errors="replace"))
-    cells_path = setup.folder / "clamp.cells.spice"
-    cells_path.write_text(text)
-
-    fixture, nets = spice.receiver_fixture(text, CELL, (PROBE_NET,), source=f"DC {CLAMP_LIGHT_A:g}",
-                                           instances=spice.TOP_INSTANCES + (INSTANCE,))
-    driver = nets["pd"]
-    body = "\n".join([fixture, spice.probe_sources(driver)])
-    control = spice.tian_control(spice.AC_SWEEP, "clamp", driver=driver)
-    deck = spice.deck_text("gigrx clamp loop gain", setup.header, cells_path, body, control)
-    spice.run_ngspice(setup.folder, "clamp", deck, ["clamp_v.txt", "clamp_i.txt"])
-
-    frequency, loop_gain = spice.tian_from_files(setup.folder, "clamp", driver)
-    figures = {"clamp_g": measure.low_frequency_value(frequency, loop_gain)}
-    figures["clamp_crossover_hz"] = measure.unity_gain_frequency(frequency, loop_gain)
-    figures["clamp_pm_deg"] = measure.phase_margin_deg(frequency, loop_gain)
-    spice.print_figures(figures)
-
-
-# ----------------------------------------------------------------------------
-# Dark supply current
-# ----------------------------------------------------------------------------
-# The block shares vdda with the receiver, so its current is the difference
-# between two dark transients, one with the block and one without it.
-
-SETTLE_S = 25e-6
-STOP_S   = 30e-6
-
-
-def without_block(top_text):
-    """The top level without the block, with the power-up cell's acquired input tied high as if it had acquired."""
-    text = spice.remove_instance(top_text, spice.TOP_CELL, INSTANCE)
-    text = spice.remove_instance(text, spice.TOP_CELL, "Cw7")
-    return spice.rename_node(text, spice.TOP_CELL, "Xpwr", "acquired", "vdda")
-
-
-def block_current(with_block_a, without_block_a):
-    """Supply current of the block from the two runs, refusing a figure that is not physical."""
-    for name, value in (("with the block", with_block_a), ("without the block", without_block_a)):
-        if value is None or not math.isfinite(value) or value <= 0:
-            raise BenchError(f"the vdda current {name} is {value}")
-    difference = with_block_a - without_block_a
-    if difference < 0:
-        raise BenchError(f"the receiver draws {-difference:.3g} A less with the block than without it")
-    return difference
-
-
-def dark_current(setup, name, top_text):
-    top_path = setup.folder / f"{name}.top.spice"
-    top_path.write_text(top_text)
-    body = "\n".join([f'.include "{top_path}"',
-                      "Vdda vdda 0 pwl(0 0 5u {vdd})", "Vddd vddd 0 pwl(0 0 5u {vddd})",
-                      "Ibias 0 ibias pwl(0 0 5u 2u)",
-                      "Iph pdi 0 dc 0", "Cpd pdi 0 5p", "Rpd pdi pd 100",
-                      f'.include "{RECEIVER}"'])
-    control = "\n".join(["set num_threads=1", "save vdda#branch", f"tran 20n {STOP_S:g} 0 20n",
-                         f"meas tran ivdda avg vdda#branch from={SETTLE_S:g} to={STOP_S:g}",
-                         "let supply_a = -ivdda", 'echo "supply_a = $&supply_a"'])
-    deck = spice.deck_text(f"gigrx dark supply, {name}", setup.header, setup.netlist, body, control)
-    figures = spice.read_figures(spice.run_ngspice(setup.folder, name, deck))
-    if "supply_a" not in figures:
-        raise BenchError(f"the {name} run printed no supply current")
-    return figures["supply_a"]
-
-
-def supply():
-    setup = spice.setup()
-    if not spice.TOP_LEVEL.is_file():
-        raise BenchError(f"the top level {spice.TOP_LEVEL} does not exist")
-    top_text = spice.TOP_LEVEL.read_text(errors="replace")
-    with_block = dark_current(setup, "with_block", top_text)
-    without = dark_current(setup, "without_block", without_block(top_text))
-    spice.print_figures({"ivdda_with_a": with_block, "ivdda_without_a": without,
-                         "ivdda_ambient_a": block_current(with_block, without)})
-
-
-# ----------------------------------------------------------------------------
 # Entry point
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(prog="python3 -m gigrx.ambient", description="benches of gigrx_ambient")
-    parser.add_argument("bench", choices=["loop", "supply", "source"])
+    parser = argparse.ArgumentParser(prog="python3 -m gigrx.ambient", description="test light of the ambient benches")
+    parser.add_argument("bench", choices=["source"])
     parser.add_argument("--output", type=Path, default=SOURCE)
     options = parser.parse_args()
-    if options.bench == "loop":
-        clamp_loop()
-    elif options.bench == "supply":
-        supply()
-    else:
-        options.output.write_text(source_text())
+    options.output.write_text(source_text())
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ NOISE_STEP_S = 50e-9
 EYE_PHASES   = 100
 DARK_S       = 10e-6
 HISTOGRAM_UI = 0.005
-THRESHOLD_INSTANCES = ("Xbias", "Xref", "Xrep", "Xslc", "Xpwr")
+THRESHOLD_INSTANCES = ("Xbias", "Xref", "Xrep", "Xslc", "Xpwr", "Xlamb", "Xamb")
 
 
 # ----------------------------------------------------------------------------

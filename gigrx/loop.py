@@ -69,7 +69,7 @@ def main():
     # RF2 lands on the probe's RF side with RF, or the low range's loop stays closed
     selected = spice.gain_range()
     scale = spice.RANGE_RATIO if selected and cell == "gigrx_tia_core" else 1
-    switch = spice.range_fixture(selected, {driver: PROBE_NETS[0]} if cell == "gigrx_tia_core" else {})
+    switch = spice.range_fixture(selected, {driver: PROBE_NETS[0]} if cell == "gigrx_tia_core" else {}, supply=False)
     deck = spice.deck_text(f"gigrx loop gain of {cell}", setup.header, cells_path,
                            "\n".join([fixture, switch, spice.probe_sources(driver)]), control(states, driver, scale))
     spice.run_ngspice(setup.folder, "loop", deck, [f"{name}_{part}.txt" for name, _, _ in states for part in "vi"])

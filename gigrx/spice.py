@@ -402,11 +402,14 @@ def core_fixture(cell="gigrx_tia_core", source="DC 0", probe=False):
 # so every block sees its real neighbours. The injector and the pin buffers
 # are left out, which drops well under 1 fF from pd and a buffer input from
 # slc. The power-up cell stays in, because it drives the slicer's blanking
-# gates, which would float without it.
+# gates, which would float without it, and so does the ambient servo with
+# its enable shifter, because it drives the power-up cell's acquired input
+# and loads pd. The amb pin follows amb_on (SIGNOFF_AMB_ON), 0 by default.
 
 TOP_LEVEL       = Path(__file__).resolve().parent.parent / "spice" / "gigrx.spice"
 TOP_CELL        = "gigrx"
-TOP_INSTANCES   = ("Xbias", "Xref", "Xcore", "Xrep", "Xslc", "Xpwr")
+TOP_INSTANCES   = ("Xbias", "Xref", "Xcore", "Xrep", "Xslc", "Xpwr", "Xlamb", "Xamb")
+ENABLE_INSTANCE = "Xlamb"
 
 
 def statements_of(text, subckt):
@@ -438,6 +441,8 @@ def receiver_fixture(cells_text, probed=None, added=(), source="DC 0", top_text=
         lines = ["Vdda vdda 0 {vdd}", "Ibias vdda ibias DC 2u"]
     else:
         lines = [f"Vdda vdda 0 PWL(0 0 {ramp_s:g} {{vdd}})", f"Ibias vdda ibias PWL(0 0 {ramp_s:g} 2u)"]
+    if any(name.lower() == ENABLE_INSTANCE.lower() for name in instances):
+        lines += ["Vddd vddd 0 {vddd}", f"Vamb amb_d 0 {{{ambient_enable()} * vddd}}", "Ramb amb_d amb 1k"]
     lines, probed_nets = lines + [photodiode(source, "pd")], {}
     for name in instances:
         words = elements.get(name.lower())
@@ -470,28 +475,39 @@ RANGE_INSTANCES = ("Xlrange", "Xrange")
 RANGE_RATIO     = 8
 
 
-def gain_range():
-    value = os.environ.get("SIGNOFF_GAIN_RANGE", "0").strip() or "0"
+def mode_pin(parameter):
+    """The level, 0 or 1, of a mode pin that a row sets through its deck parameter."""
+    variable = f"SIGNOFF_{parameter.upper()}"
+    value = os.environ.get(variable, "0").strip() or "0"
     try:
         selected = float(value)
     except ValueError:
-        raise BenchError(f"SIGNOFF_GAIN_RANGE is {value!r}, not 0 or 1") from None
+        raise BenchError(f"{variable} is {value!r}, not 0 or 1") from None
     if selected not in (0, 1):
-        raise BenchError(f"SIGNOFF_GAIN_RANGE is {value}, not 0 or 1")
+        raise BenchError(f"{variable} is {value}, not 0 or 1")
     return int(selected)
 
 
-def range_fixture(selected, nets=None, top_text=None):
+def gain_range():
+    return mode_pin("gain_range")
+
+
+def ambient_enable():
+    return mode_pin("amb_on")
+
+
+def range_fixture(selected, nets=None, top_text=None, supply=True):
     """The range switch and its level shifter as wired in the top level, with the range pin at selected.
 
     nets renames top-level nets for this fixture, for example out to the
     loop probe's RF side, so that the probe opens RF2 as well as RF.
+    supply leaves out the vddd source where the receiver fixture has one.
     """
     if top_text is None:
         top_text = TOP_LEVEL.read_text(errors="replace")
     renamed = {"vss": "0", "gnd": "0", **{key.lower(): value for key, value in (nets or {}).items()}}
     elements = {words[0].lower(): words for words in statements_of(top_text, TOP_CELL)}
-    lines = ["Vddd vddd 0 {vddd}", f"Vrange range_d 0 {{{selected} * vddd}}", "Rrange range_d range 1k"]
+    lines = ["Vddd vddd 0 {vddd}"] * supply + [f"Vrange range_d 0 {{{selected} * vddd}}", "Rrange range_d range 1k"]
     for name in RANGE_INSTANCES:
         words = elements.get(name.lower())
         if words is None:

@@ -17,9 +17,7 @@ Xslc    out thr slc islc lift release vdda vss       gigrx_slicer
 Xbrx    rx slc vddd vss                              sg13g2_buf_1
 
 * power-up blanking and ready
-* acquired is tied high: the ambient servo gigrx_ambient is not wired in,
-* because with it the receiver's AC, loop and threshold rows fail
-Xpwr    pgate nbias vdda blank lift release vdda vss gigrx_powerup
+Xpwr    pgate nbias acquired blank lift release vdda vss gigrx_powerup
 Xbrdy   ready release vddd vss                       sg13g2_buf_1
 
 * level shifters from the vddd pins
@@ -32,6 +30,9 @@ Xlamb   amb amb_en amb_en_b vddd vdda vss           gigrx_level
 Xrange  pd out rng rng_b vdda vss                    gigrx_range
 Xinj    pd vdda en data rng rng_b iinj vdda vss      gigrx_injector
 
+* ambient-light servo, enabled by amb
+Xamb    pd out inr slc blank lift acquired pgate nbias amb_en amb_en_b vdda vss gigrx_ambient
+
 * estimated wire loads between the blocks
 Cw1     out  vss 10f
 Cw2     thr  vss 10f
@@ -39,5 +40,8 @@ Cw3     vref vss 20f
 Cw4     slc  vss 5f
 Cw5     pd   vss 20f
 Cw6     release vss 10f
+Cw7     acquired vss 2f
+Cw8     amb_en vss 5f
+Cw9     amb_en_b vss 5f
 
 .ends gigrx

@@ -1,17 +1,10 @@
 # ============================================================================
-# test_ambient.py    clamp loop edits, dark supply and test light
+# test_ambient.py    test light of the ambient benches
 # ============================================================================
-
-import math
-from pathlib import Path
 
 import pytest
 
-from gigrx import ambient, prbs, spice
-from gigrx.spice import BenchError
-
-CASES = Path(__file__).parent / "cases"
-CELL_TEXT = (CASES / "ambient_cell.spice").read_text()
+from gigrx import ambient, prbs
 
 
 # ----------------------------------------------------------------------------
@@ -49,77 +42,3 @@ def test_decoded_period_starts_at_the_seed():
 
 def test_decoded_period_ends_within_the_light():
     assert ambient.decode_start() + 64 * prbs.UI_S < ambient.DATA_START_S + ambient.SOURCE_BITS * prbs.UI_S
-
-
-# ----------------------------------------------------------------------------
-# Clamp loop edits
-# ----------------------------------------------------------------------------
-
-def test_clamp_opened_at_its_sense_gate_only():
-    text = ambient.open_clamp(CELL_TEXT)
-    assert spice.instance_nodes(text, ambient.CELL, "XMC1")[:4] == ["clamp_sense", "rfp", "clamp_tail", "vdda"]
-    assert spice.instance_nodes(text, ambient.CELL, "XMC7")[0] == "pd"
-    assert spice.instance_nodes(text, ambient.CELL, "XMT2")[0] == "pd"
-    assert spice.subckt_ports(text, ambient.CELL)[-1] == "rfp"
-
-
-def test_servo_source_held_off():
-    text = ambient.open_clamp(CELL_TEXT)
-    assert spice.instance_nodes(text, ambient.CELL, "XMT0")[1] == "vss"
-
-
-def test_sense_device_missing_fails():
-    with pytest.raises(BenchError):
-        ambient.open_clamp(CELL_TEXT.replace("XMC1 ", "XMC9 "))
-
-
-def test_sense_device_off_pd_fails():
-    with pytest.raises(BenchError):
-        ambient.open_clamp(CELL_TEXT.replace("XMC1 clamp_sense pd", "XMC1 clamp_sense out"))
-
-
-# ----------------------------------------------------------------------------
-# Dark supply current
-# ----------------------------------------------------------------------------
-
-def test_block_current_known_answer():
-    assert ambient.block_current(64.1e-6, 62.6e-6) == pytest.approx(1.5e-6, rel=1e-9)
-
-
-def test_block_current_swapped_runs_fail():
-    with pytest.raises(BenchError):
-        ambient.block_current(62.6e-6, 64.1e-6)
-
-
-@pytest.mark.parametrize("value", [None, math.nan, 0.0, -1e-6, math.inf])
-def test_block_current_garbled_run_fails(value):
-    with pytest.raises(BenchError):
-        ambient.block_current(value, 62.6e-6)
-    with pytest.raises(BenchError):
-        ambient.block_current(64.1e-6, value)
-
-
-def wired_top():
-    """The top level with the block wired in as its benches expect."""
-    top = spice.TOP_LEVEL.read_text()
-    top = top.replace("Xpwr    pgate nbias vdda blank", "Xpwr    pgate nbias acquired blank")
-    return top.replace(".ends gigrx", "Xamb pd out inr slc blank acquired pgate nbias vdda vss gigrx_ambient\n"
-                                      "Cw7 acquired vss 2f\n.ends gigrx")
-
-
-def test_top_level_loses_only_the_block():
-    top = wired_top()
-    text = ambient.without_block(top)
-    statements = {statement[0].lower(): statement for statement in spice.statements_of(text, spice.TOP_CELL)}
-    assert "xamb" not in statements and "cw7" not in statements
-    assert len(statements) == len(spice.statements_of(top, spice.TOP_CELL)) - 2
-
-    # the power-up cell sees acquired high, and nothing else is left on that net
-    assert statements["xpwr"][3].lower() == "vdda"
-    assert not any("acquired" in [word.lower() for word in words] for words in statements.values())
-
-
-def test_top_level_without_block_fails():
-    top = wired_top()
-    with pytest.raises(BenchError):
-        ambient.without_block(ambient.without_block(top))

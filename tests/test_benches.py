@@ -157,15 +157,21 @@ def test_replica_drives_the_slicer_input(bench):
     text = deck(bench)
     assert re.search(r"(?m)^Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica$", text)
     assert re.search(r"(?m)^Xslc out thr slc islc lift release vdda 0 gigrx_slicer$", text)
-    assert re.search(r"(?m)^Xpwr pgate nbias vdda blank lift release vdda 0 gigrx_powerup$", text)
+    assert re.search(r"(?m)^Xpwr pgate nbias acquired blank lift release vdda 0 gigrx_powerup$", text)
     assert re.search(r"(?m)^Cw2 thr 0 10f$", text) and re.search(r"(?m)^Vprobe rfp thr DC 0 AC 1$", text)
     assert "wrdata rx_low_v.txt v(thr) v(rfp)" in text
 
-    # no photocurrent reaches the replica's input: only the half-peak source
+    # the servo is in place and disabled, its enable shifted from a vddd pin at 0
+    assert re.search(r"(?m)^Xamb pd out inr slc blank lift acquired pgate nbias amb_en amb_en_b vdda 0 gigrx_ambient$", text)
+    assert re.search(r"(?m)^Xlamb amb amb_en amb_en_b vddd vdda 0 gigrx_level$", text)
+    assert re.search(r"(?m)^Vamb amb_d 0 \{0 \* vddd\}$", text) and len(re.findall(r"(?m)^Vddd ", text)) == 1
+
+    # no photocurrent reaches the replica's input: only the half-peak source, and the servo senses it at a gate
     assert re.search(r"(?m)^Xbias ibias iref icore irep inr islc iinj pgate nbias vdda 0 gigrx_bias$", text)
     assert [line for line in text.split("\n") if re.search(r"\binr\b", line)] == [
         "Xbias ibias iref icore irep inr islc iinj pgate nbias vdda 0 gigrx_bias",
-        "Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica"]
+        "Xrep inr vref thr irep vdda 0 rfp gigrx_tia_replica",
+        "Xamb pd out inr slc blank lift acquired pgate nbias amb_en amb_en_b vdda 0 gigrx_ambient"]
 
 
 def test_replica_behind_an_output_filter(bench):

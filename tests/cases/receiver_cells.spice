@@ -34,7 +34,14 @@ XMP3 charge pgate vdda vdda sg13_lv_pmos w=1u l=8u ng=1
 XMP6 lift early vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 .ends
 
-.subckt gigrx_ambient pd out inr slc blank acquired pgate nbias vdda vss
-XMT1 pd hold vdda vdda sg13_lv_pmos w=1u l=2u ng=1
-XMA1 acquired hold vss vss sg13_lv_nmos w=1u l=1u ng=1
+.subckt gigrx_ambient pd out inr slc blank lift acquired pgate nbias amb_en amb_en_b vdda vss
+XMT2 pd source_drain vdda vdda sg13_lv_pmos w=40u l=2u ng=20
+XME7 source_drain amb_en vdda vdda sg13_lv_pmos w=0.5u l=2u ng=1
+XML5 lock lock_stage vdda vdda sg13_lv_pmos w=1u l=1u ng=1
+Xlockbuf acquired lock vdda vss sg13g2_buf_1
+.ends
+
+.subckt gigrx_level in out out_b vddd vdda vss
+XMN1 out_b in vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMP1 out out_b vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
