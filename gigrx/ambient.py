@@ -1,14 +1,19 @@
 # ============================================================================
-# ambient.py    test light of the ambient benches
+# ambient.py    dark supply and test light of the ambient benches
 # ============================================================================
 
 import argparse
+import math
+import re
 from pathlib import Path
 
 from . import prbs, spice
+from .spice import BenchError
 
+INSTANCE  = "Xamb"
 ROOT      = Path(__file__).resolve().parent.parent
 SOURCE    = ROOT / "benches" / "ambient_source.inc"
+RECEIVER  = ROOT / "benches" / "receiver.inc"
 
 # ----------------------------------------------------------------------------
 # Test light
@@ -42,15 +47,75 @@ def source_text(bits=SOURCE_BITS, start=DATA_START_S):
 
 
 # ----------------------------------------------------------------------------
+# Dark supply current
+# ----------------------------------------------------------------------------
+# The servo's vdda pin is moved onto a net of its own behind a 0 V sense
+# source inside a copy of the top level, so the figure is the cell's own
+# current and not a small difference of two receiver currents.
+
+SUPPLY_NET = "vdda_servo"
+SENSE      = "Vservo"
+SETTLE_S   = 25e-6
+STOP_S     = 30e-6
+
+
+def sensed_top(top_text):
+    """The top level with the servo fed from vdda through a sense source."""
+    text = spice.rename_node(top_text, spice.TOP_CELL, INSTANCE, "vdda", SUPPLY_NET)
+    ends = [match.start() for match in re.finditer(rf"(?im)^\.ends\s+{spice.TOP_CELL}\s*$", text)]
+    if len(ends) != 1:
+        raise BenchError(f"the top level has {len(ends)} ends of {spice.TOP_CELL}, not one")
+    return text[:ends[0]] + f"{SENSE} vdda {SUPPLY_NET} 0\n" + text[ends[0]:]
+
+
+def cell_current(value, state):
+    """The servo's vdda current, which flows into the cell through the sense source and must be finite and not negative."""
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"the servo current with amb {state} is {value}")
+    if value < 0:
+        raise BenchError(f"the servo returns {-value:.3g} A to vdda with amb {state}, so the sense is reversed")
+    return value
+
+
+def dark_current(setup, top_path, enabled):
+    body = "\n".join([f'.include "{top_path}"',
+                      "Vdda vdda 0 pwl(0 0 5u {vdd})", "Vddd vddd 0 pwl(0 0 5u {vddd})",
+                      "Ibias 0 ibias pwl(0 0 5u 2u)",
+                      "Iph pdi 0 dc 0", "Cpd pdi 0 5p", "Rpd pdi pd 100",
+                      f'.include "{RECEIVER}"', f".param amb_on = {enabled}"])
+    branch = f"v.xrx.{SENSE.lower()}#branch"
+    control = "\n".join(["set num_threads=1", f"save {branch}", f"tran 20n {STOP_S:g} 0 20n",
+                         f"meas tran iservo avg {branch} from={SETTLE_S:g} to={STOP_S:g}",
+                         'echo "servo_a = $&iservo"'])
+    name = f"amb_{enabled}"
+    deck = spice.deck_text(f"gigrx servo supply, amb {enabled}", setup.header, setup.netlist, body, control)
+    figures = spice.read_figures(spice.run_ngspice(setup.folder, name, deck))
+    return cell_current(figures.get("servo_a"), enabled)
+
+
+def supply():
+    setup = spice.setup()
+    if not spice.TOP_LEVEL.is_file():
+        raise BenchError(f"the top level {spice.TOP_LEVEL} does not exist")
+    top_path = setup.folder / "sensed.top.spice"
+    top_path.write_text(sensed_top(spice.TOP_LEVEL.read_text(errors="replace")))
+    spice.print_figures({"servo_off_a": dark_current(setup, top_path, 0),
+                         "servo_supply_a": dark_current(setup, top_path, 1)})
+
+
+# ----------------------------------------------------------------------------
 # Entry point
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(prog="python3 -m gigrx.ambient", description="test light of the ambient benches")
-    parser.add_argument("bench", choices=["source"])
+    parser = argparse.ArgumentParser(prog="python3 -m gigrx.ambient", description="benches of gigrx_ambient")
+    parser.add_argument("bench", choices=["supply", "source"])
     parser.add_argument("--output", type=Path, default=SOURCE)
     options = parser.parse_args()
-    options.output.write_text(source_text())
+    if options.bench == "supply":
+        supply()
+    else:
+        options.output.write_text(source_text())
 
 
 if __name__ == "__main__":

@@ -1,10 +1,13 @@
 # ============================================================================
-# test_ambient.py    test light of the ambient benches
+# test_ambient.py    dark supply and test light of the ambient benches
 # ============================================================================
+
+import math
 
 import pytest
 
-from gigrx import ambient, prbs
+from gigrx import ambient, prbs, spice
+from gigrx.spice import BenchError
 
 
 # ----------------------------------------------------------------------------
@@ -42,3 +45,37 @@ def test_decoded_period_starts_at_the_seed():
 
 def test_decoded_period_ends_within_the_light():
     assert ambient.decode_start() + 64 * prbs.UI_S < ambient.DATA_START_S + ambient.SOURCE_BITS * prbs.UI_S
+
+
+# ----------------------------------------------------------------------------
+# Dark supply current
+# ----------------------------------------------------------------------------
+
+def test_sensed_top_feeds_the_servo_alone():
+    top = spice.TOP_LEVEL.read_text()
+    text = ambient.sensed_top(top)
+    statements = {words[0].lower(): words for words in spice.statements_of(text, spice.TOP_CELL)}
+    assert statements["xamb"][-3:-1] == [ambient.SUPPLY_NET, "vss"]
+    assert statements["vservo"][1:4] == ["vdda", ambient.SUPPLY_NET, "0"]
+    assert [name for name, words in statements.items() if ambient.SUPPLY_NET in words] == ["xamb", "vservo"]
+    assert len(statements) == len(spice.statements_of(top, spice.TOP_CELL)) + 1
+    assert statements["xcore"] == {words[0].lower(): words for words in spice.statements_of(top, spice.TOP_CELL)}["xcore"]
+
+
+def test_sensed_top_without_the_servo_fails():
+    top = spice.TOP_LEVEL.read_text()
+    with pytest.raises(BenchError):
+        ambient.sensed_top(spice.remove_instance(top, spice.TOP_CELL, "Xamb"))
+    with pytest.raises(BenchError):
+        ambient.sensed_top(ambient.sensed_top(top))
+
+
+def test_cell_current_known_answer():
+    assert ambient.cell_current(1.9e-6, 1) == 1.9e-6
+    assert ambient.cell_current(0.0, 0) == 0.0
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, -1.9e-6])
+def test_cell_current_garbled_or_reversed_fails(value):
+    with pytest.raises(BenchError):
+        ambient.cell_current(value, 1)

@@ -47,6 +47,7 @@ N 1980 0 1980 348 {lab=amb_en}
 N 2580 0 2580 348 {lab=amb_en}
 N 2880 0 2880 348 {lab=amb_en}
 N 3780 0 3780 348 {lab=amb_en}
+N 4080 0 4080 348 {lab=amb_en}
 N 14180 0 14180 348 {lab=amb_en}
 N -200 348 14180 348 {lab=amb_en}
 N 1380 0 1380 372 {lab=amb_en_b}
@@ -54,8 +55,7 @@ N 1680 0 1680 372 {lab=amb_en_b}
 N 2280 0 2280 372 {lab=amb_en_b}
 N 3180 0 3180 372 {lab=amb_en_b}
 N 3480 0 3480 372 {lab=amb_en_b}
-N 4080 0 4080 372 {lab=amb_en_b}
-N -200 372 4080 372 {lab=amb_en_b}
+N -200 372 3480 372 {lab=amb_en_b}
 N 3520 -30 3520 -396 {lab=below}
 N 17420 -30 17420 -396 {lab=below}
 N 20900 -20 20900 -396 {lab=below}
@@ -165,10 +165,11 @@ N 20860 20 20860 852 {lab=lift_b}
 N 20740 852 20860 852 {lab=lift_b}
 N 19720 -30 19720 -876 {lab=lock}
 N 20220 -20 20220 -876 {lab=lock}
+N 4120 30 4120 876 {lab=lock}
 N 19420 30 19420 876 {lab=lock}
 N 19720 -876 25980 -876 {lab=lock}
 N 25980 -876 25980 876 {lab=lock}
-N 19420 876 25980 876 {lab=lock}
+N 4120 876 25980 876 {lab=lock}
 N 18220 -30 18220 -900 {lab=lock_mirror}
 N 18820 30 18820 900 {lab=lock_mirror}
 N 18780 0 18780 900 {lab=lock_mirror}
@@ -176,11 +177,10 @@ N 19080 0 19080 900 {lab=lock_mirror}
 N 18220 -900 26000 -900 {lab=lock_mirror}
 N 26000 -900 26000 900 {lab=lock_mirror}
 N 18780 900 26000 900 {lab=lock_mirror}
-N 4120 -30 4120 -924 {lab=lock_stage}
 N 18520 -30 18520 -924 {lab=lock_stage}
 N 19120 30 19120 924 {lab=lock_stage}
 N 19380 0 19380 924 {lab=lock_stage}
-N 4120 -924 26020 -924 {lab=lock_stage}
+N 18520 -924 26020 -924 {lab=lock_stage}
 N 26020 -924 26020 924 {lab=lock_stage}
 N 19120 924 26020 924 {lab=lock_stage}
 N 17920 -30 17920 -948 {lab=lock_tail}
@@ -356,8 +356,10 @@ T {timer cleared while disabled} 3240 -25 0 0 0.15 0.15 {layer=4}
 T {below held low while disabled,
 so no gate input floats} 3540 -25 0 0 0.15 0.15 {layer=4}
 T {below stage off while disabled} 3840 -25 0 0 0.15 0.15 {layer=4}
-T {lock held high while disabled:
-the power-up cell sees acquired} 4140 -25 0 0 0.15 0.15 {layer=4}
+T {lock held high while disabled, so the
+power-up cell sees acquired; on lock and
+not on its stage, whose pull-down drew
+0.9 uA through the lock pair} 4140 -25 0 0 0.15 0.15 {layer=4}
 T {5 nA hold current, long L} 4640 -25 0 0 0.15 0.15 {layer=4}
 T {bottom hold of the servo tap;
 follows out down fast, up at 10 mV/us} 4940 -25 0 0 0.15 0.15 {layer=4}
@@ -545,11 +547,11 @@ ng=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=ME10
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 0 0 0 {name=ME10
 l=2u
 w=0.5u
 ng=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=MF0
@@ -942,8 +944,8 @@ C {devices/lab_pin.sym} 3520 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3520 0 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3820 -30 2 0 {name=l17 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3820 0 2 0 {name=l18 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 4120 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 4120 0 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4120 -30 2 0 {name=l19 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4120 0 2 0 {name=l20 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4620 -30 2 0 {name=l21 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4620 0 2 0 {name=l22 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4920 30 0 0 {name=l23 sig_type=std_logic lab=vss}
@@ -1048,7 +1050,7 @@ C {devices/lab_pin.sym} 6420 732 0 0 {name=l121 sig_type=std_logic lab=hold_lock
 C {devices/lab_pin.sym} 5820 756 0 0 {name=l122 sig_type=std_logic lab=hold_ref}
 C {devices/lab_pin.sym} 4620 780 0 0 {name=l123 sig_type=std_logic lab=hold_servo}
 C {devices/lab_pin.sym} 20740 852 0 0 {name=l124 sig_type=std_logic lab=lift_b}
-C {devices/lab_pin.sym} 19420 876 0 0 {name=l125 sig_type=std_logic lab=lock}
+C {devices/lab_pin.sym} 4120 876 0 0 {name=l125 sig_type=std_logic lab=lock}
 C {devices/lab_pin.sym} 18780 900 0 0 {name=l126 sig_type=std_logic lab=lock_mirror}
 C {devices/lab_pin.sym} 19120 924 0 0 {name=l127 sig_type=std_logic lab=lock_stage}
 C {devices/lab_pin.sym} 18220 948 0 0 {name=l128 sig_type=std_logic lab=lock_tail}
