@@ -8,15 +8,18 @@ gigrx ambient: 1 uA PRBS7 under DC ambient light that may step during data
 .param peak   = 1u
 .param before = 20u
 .param after  = 20u
+.param stop   = 183u
+.csparam stop = {stop}
 
 * supplies ramp up with the bias
 Vdda    vdda  0  pwl(0 0 5u {vdd})
 Vddd    vddd  0  pwl(0 0 5u {vddd})
 Ibias   0 ibias  pwl(0 0 5u 2u)
 
-* Repeating PRBS7 from 22.5 us, scaled to peak. The ambient light is present
-* from power-up and moves from before to after over 1 us at 49.5 us, exactly
-* 100 us ahead of the decoded period at 149.5 us.
+* Repeating PRBS7 from 22.5 us, scaled to peak, whose seed returns at 86 us
+* and 149.5 us. The ambient light is present from power-up and moves from
+* before to after over 1 us at 49.5 us, exactly 100 us ahead of the second
+* return. A run that decodes from 86 us can stop at 120 us.
 .subckt unit_light pdi
 .include $ROOT/benches/ambient_source.inc
 .ends unit_light
@@ -34,7 +37,7 @@ Rpd     pdi pd   100
 set num_threads=1
 save rx ready
 
-tran 5n 183u 0 5n
+tran 5n $&stop 0 5n
 wrdata ambient_rx.txt v(rx)
 wrdata ambient_ready.txt v(ready)
 .endc
