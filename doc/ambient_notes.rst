@@ -11,9 +11,9 @@ dark level and not the mean of the data. A string of rhigh resistors with a
 0.25 uA sink gives two taps below out: the servo tap (Delta, 16 mV at tt and
 10 mV at ff_hot) and the lock tap (about 45 mV at tt). PMOS followers with
 5 nA pull-ups and capacitors to vdda hold the bottom of each tap, and a
-matching follower on inr gives the reference. A comparator with a 0.1 uA
-tail compares the held servo tap with the reference, and its two sides are
-mirrored into a 10 pF hold capacitor. The hold drives an NMOS degenerated
+matching follower on inr gives the reference. A comparator compares the
+held servo tap with the reference, and its two sides are mirrored into a
+10 pF hold capacitor. The hold drives an NMOS degenerated
 by 250 kohm of rhigh, whose current a 1:20 PMOS mirror sources into pd.
 
 The hold moves in two modes.
@@ -62,16 +62,17 @@ vdda, vss   supply
 =========
 
 Every figure below is from signoff sim on the schematic of gigrx_ambient
-with the extracted TIA core, one corner at a time, at the commits named.
+with the extracted TIA core, one corner at a time, with the circuit of
+commit c8f56cc (the later commits change only benches, rows and documents).
 The rows are project rows of the receiver's configuration.
 
 2.1 Acquisition under 20 uA of ambient light
 --------------------------------------------
 
-The light is present from power-up, and 64 bits of 1 uA PRBS7 are decoded
-from 86 us in the high range (ambient_start bench, commit 5093b90). The low
-range with 8 uA peaks is given from the same bench, and its rows decode
-from 149.5 us, because the lock came at 92 us at ff_hot.
+The light is present from power-up. In the high range 64 bits of 1 uA
+PRBS7 are decoded from 86 us (ambient_start bench). In the low range 64
+bits of 8 uA PRBS7 are decoded from 149.5 us (ambient bench), because the
+lock came only at 92 us at ff_hot.
 
 ===========================  =======  =======  =======  =======  =======
 Figure                       tt       ss_cold  ss_hot   ff_cold  ff_hot
@@ -80,8 +81,8 @@ high range: ready (us)       32.4     59.0     41.5     23.0     22.7
 high range: errors           0        0        0        0        0
 high range: duty (UI)        0.056    0.058    0.078    0.051    0.102
 low range: ready (us)        36.3     58.5     55.4     26.6     92.3
-low range: errors from 86 us 0        0        0        0        fails
-low range: duty (UI)         0.009    0.022    0.011    0.003    --
+low range: errors            0        0        0        0        0
+low range: duty (UI)         0.008    0.025    0.018    0.003    0.007
 ===========================  =======  =======  =======  =======  =======
 
 2.2 Steps of the ambient light
@@ -89,23 +90,53 @@ low range: duty (UI)         0.009    0.022    0.011    0.003    --
 
 The ambient light rises from 0 to 10 uA, or falls from 10 uA to 0, in 1 us
 at 49.5 us during 1 uA data, and the 64 bits from 149.5 us are decoded
-(ambient bench).
+(ambient bench). After the fall at ff_hot the servo still
+sources a few hundred nanoamperes at 149.5 us, so the ones are short and rx
+rises 2 us late on the pattern's first run. below releases 60 to 90 mV
+under the target, and from there the slow mode lowers the source only
+slowly. The other corners were not run.
 
-==========================  ============  ============
+==========================  ============  ==================
 Figure                      tt            ff_hot
-==========================  ============  ============
+==========================  ============  ==================
 rise: errors                0             0
 rise: duty (UI)             0.042         0.156
-fall: errors                see 3         see 3
-==========================  ============  ============
+ready after the rise (us)   18.4          22.7
+fall: errors                0             fails (not decoded)
+fall: duty (UI)             0.085         --
+==========================  ============  ==================
 
-2.3 Timer, supply and noise
+2.3 Data with the servo enabled in the dark
+-------------------------------------------
+
+The prbs bench (1 uA PRBS7, the threshold ramp) and the span bench at
+0.65 uA peaks were run with amb high. At ff_hot the slow
+mode raises the source during zeros that still carry the tail of a run of
+ones, because the target lies only 10 mV above the dark level there. The
+zeros then settle under the dark level, the threshold ramp reads 0.17 uA
+high and the pulse-width error of 0.65 uA peaks reaches 0.439 UI.
+
+===============================  ========  ========
+Figure                           tt        ff_hot
+===============================  ========  ========
+1 uA PRBS7: errors               0         0
+1 uA PRBS7: duty (UI)            0.001     0.031
+1 uA PRBS7: ready (us)           18.4      22.7
+threshold offset (uA)            0.001     0.169
+0.65 uA PRBS7: errors            0         0
+0.65 uA PRBS7: duty (UI)         0.097     0.439
+===============================  ========  ========
+
+With amb low the same prbs bench gives 0 errors, 0.001 UI (tt) and
+0.005 UI (ff_hot), and a threshold offset of -0.003 and 0.007 uA.
+
+2.4 Timer, supply and noise
 ---------------------------
 
 The timer is measured from the rise of slc under a 2 uA light step to the
-rise of forced (ambient_timer bench, commit 5093b90). The supply is the
-cell's own vdda current in the dark after 25 us, through a sense source on
-its supply pin (servo_supply bench, commit c8f56cc).
+rise of forced (ambient_timer bench). The supply is the cell's own vdda
+current in the dark from 25 to 30 us, through a sense source on its supply
+pin (servo_supply bench).
 
 =============================  =======  =======  =======  =======  =======
 Figure                         tt       ss_cold  ss_hot   ff_cold  ff_hot
@@ -122,18 +153,18 @@ headroom 66.6 mV (tt) and 75.1 mV (ff_hot).
 
 The noise with amb high is not judged. The .noise operating point of the
 receiver with the servo enabled has the source on and below asserted (out
-at 0.30 V against a dark level of 0.45 V at tt, hold at 0.32 V), a state
-that the dark transient does not reach (the same cell draws 0.32 uA there
-and its source is off), and .noise reads 24.6 nA at tt from the servo's
-own devices. The row servo_noise stays open until the noise bench starts
-from the transient's state.
+at 0.30 V against a dark level of 0.45 V at tt, hold at 0.32 V), and .noise
+reads 24.3 nA at tt and 61.8 nA at ff_hot from the servo's own devices. The
+dark transient does not reach that state: after 400 us at tt the servo
+draws 0.31 uA, its hold sits at 31 mV and out at 0.450 V. The row
+servo_noise stays open until the noise bench starts from the transient's
+state.
 
 3 Not run
 =========
 
-The following were not run at the time of writing: the fall step at every
-corner, the rise step at ss_cold, ss_hot and ff_cold, the low range from
-149.5 us at every corner, the 0.65 uA and 1 uA PRBS rows with amb high, the
+The following were not run at the time of writing: the steps at ss_cold,
+ss_hot and ff_cold, the PRBS rows with amb high at the same corners, the
 ambient tolerance from 0.1 to 20 uA, mismatch samples and the corner
 crossings. The clamp (gigrx_clamp) was not in the receiver for any of
 these runs.
