@@ -110,22 +110,22 @@ fall: duty (UI)             0.085         --
 -------------------------------------------
 
 The prbs bench (1 uA PRBS7, the threshold ramp) and the span bench at
-0.65 uA peaks were run with amb high. At ff_hot the slow
-mode raises the source during zeros that still carry the tail of a run of
-ones, because the target lies only 10 mV above the dark level there. The
-zeros then settle under the dark level, the threshold ramp reads 0.17 uA
-high and the pulse-width error of 0.65 uA peaks reaches 0.439 UI.
+0.65 uA peaks were run with amb high. At ff_hot the slow mode raises the
+source during zeros that still carry the tail of a run of ones, because the
+target lies only 10 mV above the dark level there. The zeros then settle
+under the dark level, the threshold ramp reads 0.17 uA high and the
+pulse-width error of 0.65 uA peaks reaches 0.439 UI.
 
-===============================  ========  ========
-Figure                           tt        ff_hot
-===============================  ========  ========
-1 uA PRBS7: errors               0         0
-1 uA PRBS7: duty (UI)            0.001     0.031
-1 uA PRBS7: ready (us)           18.4      22.7
-threshold offset (uA)            0.001     0.169
-0.65 uA PRBS7: errors            0         0
-0.65 uA PRBS7: duty (UI)         0.097     0.439
-===============================  ========  ========
+===============================  =======  =======  =======  =======  =======
+Figure                           tt       ss_cold  ss_hot   ff_cold  ff_hot
+===============================  =======  =======  =======  =======  =======
+1 uA PRBS7: errors               0        0        0        0        0
+1 uA PRBS7: duty (UI)            0.001    0.006    0.005    0.003    0.031
+1 uA PRBS7: ready (us)           18.4     18.3     20.3     16.4     22.7
+threshold offset (uA)            0.001    -0.013   0.010    -0.010   0.169
+0.65 uA PRBS7: errors            0        0        0        0        0
+0.65 uA PRBS7: duty (UI)         0.097    0.084    0.131    0.066    0.439
+===============================  =======  =======  =======  =======  =======
 
 With amb low the same prbs bench gives 0 errors, 0.001 UI (tt) and
 0.005 UI (ff_hot), and a threshold offset of -0.003 and 0.007 uA.
@@ -163,8 +163,6 @@ state.
 3 Not run
 =========
 
-The following were not run at the time of writing: the steps at ss_cold,
-ss_hot and ff_cold, the PRBS rows with amb high at the same corners, the
-ambient tolerance from 0.1 to 20 uA, mismatch samples and the corner
+The following were not run at the time of writing: the ambient tolerance from 0.1 to 20 uA, mismatch samples and the corner
 crossings. The clamp (gigrx_clamp) was not in the receiver for any of
 these runs.
