@@ -90,21 +90,23 @@ low range: duty (UI)         0.008    0.025    0.018    0.003    0.007
 
 The ambient light rises from 0 to 10 uA, or falls from 10 uA to 0, in 1 us
 at 49.5 us during 1 uA data, and the 64 bits from 149.5 us are decoded
-(ambient bench). After the fall at ff_hot the servo still
+(ambient bench). Two cases fail. After the fall at ff_hot the servo still
 sources a few hundred nanoamperes at 149.5 us, so the ones are short and rx
-rises 2 us late on the pattern's first run. below releases 60 to 90 mV
-under the target, and from there the slow mode lowers the source only
-slowly. The other corners were not run.
+rises 2 us late on the pattern's first run, because below releases 60 to
+90 mV under the target and from there only the slow mode lowers the source.
+After the rise at ff_cold the zeros hover at the threshold. Each burst of
+forced acquisition ends as soon as one zero dips under it and clears the
+timer, and the slow mode acts only on the few zeros that reach slc, so the
+source stalls short of the rise and rx is high when the pattern starts.
 
-==========================  ============  ==================
-Figure                      tt            ff_hot
-==========================  ============  ==================
-rise: errors                0             0
-rise: duty (UI)             0.042         0.156
-ready after the rise (us)   18.4          22.7
-fall: errors                0             fails (not decoded)
-fall: duty (UI)             0.085         --
-==========================  ============  ==================
+==========================  =======  =======  =======  =======  =======
+Figure                      tt       ss_cold  ss_hot   ff_cold  ff_hot
+==========================  =======  =======  =======  =======  =======
+rise: errors                0        0        0        fails    0
+rise: duty (UI)             0.042    0.053    0.047    --       0.156
+fall: errors                0        0        0        0        fails
+fall: duty (UI)             0.085    0.006    0.083    0.068    --
+==========================  =======  =======  =======  =======  =======
 
 2.3 Data with the servo enabled in the dark
 -------------------------------------------
