@@ -73,7 +73,7 @@ def state_figures(name, frequency, loop_gain):
 def run_state(setup, cells_path, text, name, selected, light):
     fixture, nets = spice.receiver_fixture(text, CELL, (PROBE_NET,), source=f"DC {light:g}")
     driver = nets[SENSED]
-    body = "\n".join([fixture, spice.range_fixture(selected), spice.probe_sources(driver)])
+    body = "\n".join([fixture, spice.range_fixture(selected, supply=False), spice.probe_sources(driver)])
     control = spice.tian_control(spice.AC_SWEEP, name, driver=driver)
     deck = spice.deck_text(f"gigrx clamp loop gain, {name} range", setup.header, cells_path, body, control)
     spice.run_ngspice(setup.folder, name, deck, [f"{name}_v.txt", f"{name}_i.txt"])

@@ -74,7 +74,7 @@ def main():
     fixture, _ = spice.receiver_fixture(text)
 
     # the range switch and its shifter, held in the high range, drive the clamp's range input
-    fixture = "\n".join([fixture, spice.range_fixture(0)])
+    fixture = "\n".join([fixture, spice.range_fixture(0, supply=False)])
     deck = spice.deck_text("gigrx headroom of the saturated devices", setup.header, setup.netlist, fixture,
                            control(found))
     log = spice.run_ngspice(setup.folder, "headroom", deck)

@@ -1,17 +1,13 @@
 # ============================================================================
-# test_ambient.py    clamp loop edits, dark supply and test light
+# test_ambient.py    dark supply and test light of the ambient benches
 # ============================================================================
 
 import math
-from pathlib import Path
 
 import pytest
 
 from gigrx import ambient, prbs, spice
 from gigrx.spice import BenchError
-
-CASES = Path(__file__).parent / "cases"
-CELL_TEXT = (CASES / "ambient_cell.spice").read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -52,74 +48,34 @@ def test_decoded_period_ends_within_the_light():
 
 
 # ----------------------------------------------------------------------------
-# Clamp loop edits
-# ----------------------------------------------------------------------------
-
-def test_clamp_opened_at_its_sense_gate_only():
-    text = ambient.open_clamp(CELL_TEXT)
-    assert spice.instance_nodes(text, ambient.CELL, "XMC1")[:4] == ["clamp_sense", "rfp", "clamp_tail", "vdda"]
-    assert spice.instance_nodes(text, ambient.CELL, "XMC7")[0] == "pd"
-    assert spice.instance_nodes(text, ambient.CELL, "XMT2")[0] == "pd"
-    assert spice.subckt_ports(text, ambient.CELL)[-1] == "rfp"
-
-
-def test_servo_source_held_off():
-    text = ambient.open_clamp(CELL_TEXT)
-    assert spice.instance_nodes(text, ambient.CELL, "XMT0")[1] == "vss"
-
-
-def test_sense_device_missing_fails():
-    with pytest.raises(BenchError):
-        ambient.open_clamp(CELL_TEXT.replace("XMC1 ", "XMC9 "))
-
-
-def test_sense_device_off_pd_fails():
-    with pytest.raises(BenchError):
-        ambient.open_clamp(CELL_TEXT.replace("XMC1 clamp_sense pd", "XMC1 clamp_sense out"))
-
-
-# ----------------------------------------------------------------------------
 # Dark supply current
 # ----------------------------------------------------------------------------
 
-def test_block_current_known_answer():
-    assert ambient.block_current(64.1e-6, 62.6e-6) == pytest.approx(1.5e-6, rel=1e-9)
-
-
-def test_block_current_swapped_runs_fail():
-    with pytest.raises(BenchError):
-        ambient.block_current(62.6e-6, 64.1e-6)
-
-
-@pytest.mark.parametrize("value", [None, math.nan, 0.0, -1e-6, math.inf])
-def test_block_current_garbled_run_fails(value):
-    with pytest.raises(BenchError):
-        ambient.block_current(value, 62.6e-6)
-    with pytest.raises(BenchError):
-        ambient.block_current(64.1e-6, value)
-
-
-def wired_top():
-    """The top level with the block wired in as its benches expect."""
+def test_sensed_top_feeds_the_servo_alone():
     top = spice.TOP_LEVEL.read_text()
-    top = top.replace("Xpwr    pgate nbias vdda blank", "Xpwr    pgate nbias acquired blank")
-    return top.replace(".ends gigrx", "Xamb pd out inr slc blank acquired pgate nbias vdda vss gigrx_ambient\n"
-                                      "Cw7 acquired vss 2f\n.ends gigrx")
+    text = ambient.sensed_top(top)
+    statements = {words[0].lower(): words for words in spice.statements_of(text, spice.TOP_CELL)}
+    assert statements["xamb"][-3:-1] == [ambient.SUPPLY_NET, "vss"]
+    assert statements["vservo"][1:4] == ["vdda", ambient.SUPPLY_NET, "0"]
+    assert [name for name, words in statements.items() if ambient.SUPPLY_NET in words] == ["xamb", "vservo"]
+    assert len(statements) == len(spice.statements_of(top, spice.TOP_CELL)) + 1
+    assert statements["xcore"] == {words[0].lower(): words for words in spice.statements_of(top, spice.TOP_CELL)}["xcore"]
 
 
-def test_top_level_loses_only_the_block():
-    top = wired_top()
-    text = ambient.without_block(top)
-    statements = {statement[0].lower(): statement for statement in spice.statements_of(text, spice.TOP_CELL)}
-    assert "xamb" not in statements and "cw7" not in statements
-    assert len(statements) == len(spice.statements_of(top, spice.TOP_CELL)) - 2
-
-    # the power-up cell sees acquired high, and nothing else is left on that net
-    assert statements["xpwr"][3].lower() == "vdda"
-    assert not any("acquired" in [word.lower() for word in words] for words in statements.values())
-
-
-def test_top_level_without_block_fails():
-    top = wired_top()
+def test_sensed_top_without_the_servo_fails():
+    top = spice.TOP_LEVEL.read_text()
     with pytest.raises(BenchError):
-        ambient.without_block(ambient.without_block(top))
+        ambient.sensed_top(spice.remove_instance(top, spice.TOP_CELL, "Xamb"))
+    with pytest.raises(BenchError):
+        ambient.sensed_top(ambient.sensed_top(top))
+
+
+def test_cell_current_known_answer():
+    assert ambient.cell_current(1.9e-6, 1) == 1.9e-6
+    assert ambient.cell_current(0.0, 0) == 0.0
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, -1.9e-6])
+def test_cell_current_garbled_or_reversed_fails(value):
+    with pytest.raises(BenchError):
+        ambient.cell_current(value, 1)
