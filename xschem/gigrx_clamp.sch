@@ -81,23 +81,23 @@ C {devices/lab_pin.sym} -240 -300 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -240 320 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MA
 l=1u
-w=20u
-ng=4
+w=10u
+ng=2
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 40 2 0 {name=lbMA sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MB
 l=1u
-w=20u
-ng=4
+w=10u
+ng=2
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 420 40 2 0 {name=lbMB sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MT1
 l=8u
-w=4u
+w=2u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -105,7 +105,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 200 2 0 {name=lbMT1 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MT2
 l=8u
-w=4u
+w=2u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -113,7 +113,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 420 200 2 0 {name=lbMT2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 220 120 0 0 {name=RD
 w=0.5e-6
-l=125e-6
+l=250e-6
 m=1
 model=rppd
 spiceprefix=X
@@ -124,23 +124,23 @@ C {devices/lab_pin.sym} -240 40 0 0 {name=l4 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} -240 -20 0 0 {name=l5 sig_type=std_logic lab=inr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MD1
 l=4u
-w=10u
-ng=2
+w=5u
+ng=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=lbMD1 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MD2
 l=4u
-w=14u
-ng=2
+w=7u
+ng=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 420 -150 2 0 {name=lbMD2 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -240 0 0 {name=MD3
 l=4u
-w=6u
+w=3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -157,8 +157,8 @@ C {devices/lab_pin.sym} 520 -150 2 0 {name=lbMS sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 440 -150 0 0 {name=l12 sig_type=std_logic lab=range_b}
 C {devices/lab_pin.sym} 520 -210 2 0 {name=l13 sig_type=std_logic lab=sw}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MG
-l=0.5u
-w=1u
+l=0.6u
+w=0.15u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -166,8 +166,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {devices/lab_pin.sym} 620 -150 2 0 {name=lbMG sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MC
 l=0.5u
-w=18u
-ng=9
+w=4.5u
+ng=3
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -187,15 +187,15 @@ C {devices/lab_pin.sym} 760 -40 2 0 {name=l11 sig_type=std_logic lab=gate}
 T {Ports} -900 -460 0 0 0.4 0.4 {}
 T {Overload clamp} -240 -440 0 0 0.5 0.5 {}
 T {Junction areas are left at zero, so the PDK MOS subcircuit computes them from w and ng.} -240 -400 0 0 0.2 0.2 {layer=4}
-T {pd side; 20u/1u keeps the pair in weak\ninversion so the tails keep their\nheadroom at ss_cold (sources near 0.2 V)} 40 40 0 0 0.18 0.18 {layer=4}
+T {pd side; 10u/1u keeps the pair in weak\ninversion so the tails keep their\nheadroom at ss_cold (sources near 0.2 V)} 40 40 0 0 0.18 0.18 {layer=4}
 T {inr side: inr carries the core's offset} 440 40 0 0 0.18 0.18 {layer=4}
-T {tail 1 uA from nbias, one per side,\nso RD carries no DC current} 40 200 0 0 0.18 0.18 {layer=4}
-T {tail 1 uA} 440 200 0 0 0.18 0.18 {layer=4}
-T {RD 65 kohm rppd: widens the pair's linear range to\nabout 0.15 V, so 36 uA of clamp current comes with\nabout 300 uS; rppd keeps the onset flat over temperature} 240 110 0 0 0.18 0.18 {layer=4}
+T {tail 0.5 uA from nbias, one per side,\nso RD carries no DC current} 40 200 0 0 0.18 0.18 {layer=4}
+T {tail 0.5 uA} 440 200 0 0 0.18 0.18 {layer=4}
+T {RD 130 kohm rppd: widens the pair's linear range to\nabout 0.13 V, which holds the clamp loop's crossover\nnear 4 MHz; rppd keeps the onset flat over temperature} 240 110 0 0 0.18 0.18 {layer=4}
 T {diode of the pd side} 40 -160 0 0 0.18 0.18 {layer=4}
 T {MD2 is 1.4 x MD1: the clamp starts when the inr side carries 1.4 times the pd side,\npd about 20 mV below inr, past the 1 uA point (4 to 7 mV) and near where the TIA\nleaves its linear range. In the low range MD3 adds 0.6 x MD1, because pd moves\nfurther there for the same out, and the clamp must stay off at 8 uA} -240 -260 0 0 0.18 0.18 {layer=4}
-T {gate diode, same L as MC} 640 -160 0 0 0.18 0.18 {layer=4}
+T {gate diode at 1/36 of MC's W/L; the longer\nL keeps it above the minimum width} 640 -160 0 0 0.18 0.18 {layer=4}
 T {on in the low range} 540 -160 0 0 0.18 0.18 {layer=4}
-T {18 x MG, up to 36 uA into pd; l = 0.5u keeps\nthe gate pole far above the loop's crossover.\nIn the dark MD2 holds the gate at vdda} 840 -160 0 0 0.18 0.18 {layer=4}
+T {36 x MG, up to 30 uA into pd at ss_cold. W/L = 9 is the\nleast that carries it within the gate's headroom, because\nits off current at the gate's rest 70 mV below vdda\n(7 nA at ff_hot) lowers out against thr} 840 -160 0 0 0.18 0.18 {layer=4}
 T {wire load} 720 0 0 0 0.18 0.18 {layer=4}
 T {wire load} 220 -60 0 0 0.18 0.18 {layer=4}
