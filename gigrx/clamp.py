@@ -51,7 +51,10 @@ def folded_margin_deg(margin):
 
 
 def state_figures(name, frequency, loop_gain):
-    """Low-frequency gain, crossover and phase margin of one state, with pm_deg for the row.
+    """Low-frequency gain, highest gain, crossover and phase margin of one state, with pm_deg for the row.
+
+    A loop whose |T| stays below 1 at every frequency of the sweep cannot
+    ring, so its margin is given as 180 degrees, with no crossover.
 
     At the slow corners the saturated core gives the open loop a resonance
     near 50 kHz, across which the phase climbs by half a turn, so the
@@ -59,15 +62,20 @@ def state_figures(name, frequency, loop_gain):
     therefore read modulo a turn.
     """
     frequency, loop_gain = measure.sweep(frequency, loop_gain)
+    figures = {f"g_{name}": measure.low_frequency_value(frequency, loop_gain),
+               f"gain_max_{name}": float(abs(loop_gain).max())}
+
+    if figures[f"gain_max_{name}"] < 1:
+        figures.update({f"pm_{name}_deg": 180.0, "pm_deg": 180.0})
+        return figures
+
     try:
         margin = folded_margin_deg(measure.phase_margin_deg(frequency, loop_gain))
         crossover = measure.unity_gain_frequency(frequency, loop_gain)
     except ValueError as error:
         raise BenchError(f"{name}: {error} (low-frequency |T| = {abs(loop_gain[0]):.3g})") from None
-    return {f"g_{name}": measure.low_frequency_value(frequency, loop_gain),
-            f"crossover_{name}_hz": crossover,
-            f"pm_{name}_deg": margin,
-            "pm_deg": margin}
+    figures.update({f"crossover_{name}_hz": crossover, f"pm_{name}_deg": margin, "pm_deg": margin})
+    return figures
 
 
 def run_state(setup, cells_path, text, name, selected, light):

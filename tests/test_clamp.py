@@ -72,6 +72,7 @@ def test_two_pole_loop_gives_its_margin_and_crossover():
     assert figures["pm_high_deg"] == pytest.approx(margin, abs=0.3)
     assert figures["pm_deg"] == figures["pm_high_deg"]
     assert figures["g_high"] == pytest.approx(gain, rel=1e-3)
+    assert figures["gain_max_high"] == pytest.approx(gain, rel=1e-3)
 
 
 def test_margin_falls_when_the_second_pole_moves_down():
@@ -94,9 +95,41 @@ def test_margin_of_a_garbled_value_fails():
         clamp.folded_margin_deg("forty")
 
 
-def test_loop_below_unity_fails():
+def resonant_loop(gain, natural_hz, quality):
+    frequency = np.logspace(3, 9, 601)
+    x = frequency / natural_hz
+    return frequency, gain / (1 - x ** 2 + 1j * x / quality)
+
+
+def test_loop_below_unity_gives_180_and_its_peak():
+    frequency, loop_gain = resonant_loop(0.4, 2e6, 2.0)
+    figures = clamp.state_figures("low", frequency, loop_gain)
+
+    # peak of a second-order section, gain Q / sqrt(1 - 1/(4 Q^2))
+    peak = 0.4 * 2.0 / math.sqrt(1 - 1 / 16)
+    assert figures["gain_max_low"] == pytest.approx(peak, rel=0.01)
+    assert figures["g_low"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["pm_deg"] == 180.0
+    assert figures["pm_low_deg"] == 180.0
+    assert "crossover_low_hz" not in figures
+
+
+def test_peak_above_unity_gives_its_true_margin():
+    frequency, loop_gain = resonant_loop(0.6, 2e6, 2.0)
+    figures = clamp.state_figures("low", frequency, loop_gain)
+
+    # |T| = 1 where x^4 - 1.75 x^2 + 0.64 = 0, and the upper crossing sets the margin
+    x = math.sqrt((1.75 + math.sqrt(1.75 ** 2 - 4 * 0.64)) / 2)
+    margin = 180 - math.degrees(math.atan2(x / 2.0, 1 - x ** 2))
+    assert figures["gain_max_low"] > 1
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["crossover_low_hz"] == pytest.approx(x * 2e6, rel=0.01)
+
+
+def test_loop_above_unity_everywhere_fails():
+    frequency = np.logspace(3, 9, 601)
     with pytest.raises(BenchError):
-        clamp.state_figures("low", *two_pole_loop(0.5, 100e3, 6e6))
+        clamp.state_figures("high", frequency, np.full(frequency.size, 3.0 + 0j))
 
 
 def test_loop_with_nan_fails():
@@ -109,3 +142,14 @@ def test_loop_with_nan_fails():
 def test_empty_sweep_fails():
     with pytest.raises((BenchError, ValueError)):
         clamp.state_figures("high", [], [])
+
+
+def test_missing_sweep_fails():
+    with pytest.raises((BenchError, ValueError, TypeError)):
+        clamp.state_figures("low", None, None)
+
+
+def test_garbled_gain_fails():
+    frequency, _ = resonant_loop(0.4, 2e6, 2.0)
+    with pytest.raises((BenchError, ValueError)):
+        clamp.state_figures("low", frequency, ["x"] * frequency.size)
