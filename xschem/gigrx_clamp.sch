@@ -193,9 +193,9 @@ T {tail 0.5 uA from nbias, one per side,\nso RD carries no DC current} 40 200 0 
 T {tail 0.5 uA} 440 200 0 0 0.18 0.18 {layer=4}
 T {RD 130 kohm rppd: widens the pair's linear range to\nabout 0.13 V, which holds the clamp loop's crossover\nnear 4 MHz; rppd keeps the onset flat over temperature} 240 110 0 0 0.18 0.18 {layer=4}
 T {diode of the pd side} 40 -160 0 0 0.18 0.18 {layer=4}
-T {MD2 is 1.4 x MD1: the clamp starts when the inr side carries 1.4 times the pd side,\npd about 20 mV below inr, past the 1 uA point (4 to 7 mV) and near where the TIA\nleaves its linear range. In the low range MD3 adds 0.6 x MD1, because pd moves\nfurther there for the same out, and the clamp must stay off at 8 uA} -240 -260 0 0 0.18 0.18 {layer=4}
+T {MD2 is 1.4 x MD1: the clamp starts when the inr side carries 1.4 times the pd side,\npd about 20 mV below inr, past the 1 uA point (4 to 6 mV) and near where the TIA\nleaves its linear range. In the low range MD3 adds 0.6 x MD1, because pd moves\nfurther there for the same out, and the clamp must stay off at 8 uA} -240 -260 0 0 0.18 0.18 {layer=4}
 T {gate diode at 1/36 of MC's W/L; the longer\nL keeps it above the minimum width} 640 -160 0 0 0.18 0.18 {layer=4}
 T {on in the low range} 540 -160 0 0 0.18 0.18 {layer=4}
-T {36 x MG, up to 30 uA into pd at ss_cold. W/L = 9 is the\nleast that carries it within the gate's headroom, because\nits off current at the gate's rest 70 mV below vdda\n(7 nA at ff_hot) lowers out against thr} 840 -160 0 0 0.18 0.18 {layer=4}
+T {36 x MG, up to 30 uA into pd at ss_cold. Kept small,\nbecause its off current at the gate's rest 67 mV below\nvdda (7 nA at ff_hot) lowers out against thr} 840 -160 0 0 0.18 0.18 {layer=4}
 T {wire load} 720 0 0 0 0.18 0.18 {layer=4}
 T {wire load} 220 -60 0 0 0.18 0.18 {layer=4}
