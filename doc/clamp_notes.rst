@@ -175,8 +175,10 @@ At ss_cold no bit is in error from 20 us after the range steps up during
 8 Not covered
 =============
 
-The clamp was run at the five sign-off corners only, with no mismatch
-samples and not at the crossings. Its operating points are not in the level
+The clamp was run at the five sign-off corners only and not at the
+crossings. Mismatch was run once, on the prbs bench at ff_hot with 10
+samples at commit 8996b1b: no error, and at most 0.020 UI of pulse-width
+error. The span and clamp_loop benches were not run under mismatch. Its operating points are not in the level
 plan. With amb at 1 the clamp was not run beside the ambient servo, which
 is not wired into the receiver.
 
