@@ -24,6 +24,13 @@ Rpd     pdi   pd   100
 
 .include $ROOT/benches/receiver.inc
 
+* With amb high the operating point has a second solution with the servo's
+* source on and below asserted, which a dark power-up never reaches (the
+* source stays off and out at its dark level), so the hold is steered low.
+.if (amb_on == 1)
+.nodeset v(xrx.xamb.hold)=0
+.endif
+
 * ----------------------------------------------------------------------------
 * Noise and feedback resistance
 * ----------------------------------------------------------------------------
@@ -57,9 +64,11 @@ setplot noise6
 echo "out_wide_rms_v = $&onoise_total"
 echo "out_wide_rms_v = $&onoise_total" > out_wide_rms_v.txt
 
-* RF from a 100 nA step, the reference for its 4kT/R check. The range is
-* set to 0 first, because the check is on the core's own RF.
+* RF from a 100 nA step, the reference for its 4kT/R check. The range and
+* amb are set to 0 first, because the check is on the core's own RF and the
+* servo would take the step.
 alter vrange dc=0
+alter vamb dc=0
 op
 let drop = v(xrx.out) - v(pd)
 set dark_drop = "$&drop"
