@@ -152,8 +152,8 @@ clean:
 # ----------------------------------------------------------------------------
 
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-HIGH_PEAKS  := 0.45u,0.5u,0.55u,0.6u,0.65u,1u,2u,4u,6u,10u,15u,20u,30u
-LOW_PEAKS   := 3u,4u,5u,6u,8u,15u,30u,50u,70u,100u
+HIGH_PEAKS  := 0.5u,0.55u,0.6u,0.65u,1u,4u,10u,20u,30u
+LOW_PEAKS   := 3u,4u,5u,6u,8u,30u,50u,100u
 AMBIENTS    := 0,0.1u,0.2u,0.3u,0.4u,0.5u,0.6u
 PD_CAPS     := 2.5p,3p,4p,5p,6p,8p,10p
 JOBS        ?= 4
@@ -176,6 +176,8 @@ characterise: build
 	    --out build/characterise/supply
 	signoff sim benches/datasheet.toml tia_ac -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
 	    --at cpd=$(PD_CAPS) --out build/characterise/photodiode | tee build/characterise/photodiode.log
+	signoff sim benches/datasheet.toml op_modes -j $(JOBS) --samples 0 --corner $(ALL_CORNERS) \
+	    --at state=0,1,2,3,4 --out build/characterise/op_modes | tee build/characterise/op_modes.log
 	$(PYTHON) -m gigrx.characterise build/characterise/range/spec/range
 	$(PYTHON) -m gigrx.characterise build/characterise/low_range/spec/range --reference 8u
 	$(PYTHON) -m gigrx.characterise build/characterise/ambient/spec/range --parameter ambient

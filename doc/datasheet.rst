@@ -52,6 +52,7 @@ ibias         analog in  2 uA bias reference into a diode-connected NMOS
 test          in         test mode: enables the injector and starts the sequencer
 inj           in         injector data from the sequencer, 1 = test current on pd
 range         in         gain range: 0 = high gain, 1 = low gain (RF/7.9)
+amb           in         ambient-light servo: 0 = off, 1 = on (section 13.3)
 rx            out        slicer data, high for light
 ready         out        high once the power-up blanking has ended and rx is valid
 vdda          supply     analog supply

@@ -19,23 +19,23 @@ that test exists in the project yet.
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by (exists)
+     - Covered by
    * - R1
      - The flatness condition read with (1/delta) multiplying the bracket
        allows delta = 0.29 at G = 8, where the first-order loop oscillates.
      - high
      - Read as G <= 1/(delta [2 + delta (1 + phi (1 - phi))]), stated in the
        solver.
-     - pytest solver case, delta = 0.0607 at G = 8 with no peaking (yes);
-       tia_ac peaking row (yes)
+     - pytest solver case, delta = 0.0607 at G = 8 with no peaking; row
+       peaking {peaking}
    * - R2
      - R1 across the mirror gives A1 = gm1 R1/2. With 40 kohm the
        transimpedance falls to 79 kohm at ff_hot and the bandwidth to
        1.41 MHz at ss_hot.
      - high
      - R1 = 79 kohm rppd; the first-stage node resistance is R1/2.
-     - design script prints G and p1 (yes); tia_ac at ff_hot and ss_hot
-       (yes, met)
+     - rows transimpedance {transimpedance} and bandwidth {bandwidth};
+       the design script prints G and p1
    * - R3
      - The delay stage starved at ss_cold with a 1 uA peak when its current
        came only through RC.
@@ -45,8 +45,8 @@ that test exists in the project yet.
        first-stage level across RE and grows with light, so it needs no
        separate source, and none is in the netlist. It carries at least
        5.2 uA in the dark at every corner.
-     - tia_loop worst of dark and 1 uA (yes, met); prbs duty at ss_cold
-       (yes, met); operating-point table (yes)
+     - rows phase_margin {phase_margin} and duty {duty}; operating-point
+       table of the level plan
    * - R4
      - The delay device left saturation at ff_hot in the dark because RE's
        drop approached VREF.
@@ -54,16 +54,15 @@ that test exists in the project yet.
      - RE is 3 squares of rhigh (about 4 kohm), and the PMOS device keeps
        its margin from vdda. Headroom is a project row at every corner,
        dark and at 1 and 1.5 uA.
-     - headroom bench, headroom_v project row (yes, met; 53 mV at ss_cold
-       on the extracted core)
+     - row headroom {headroom}
    * - R5
      - Driven from R1/2, the delay stage is a lag-lead, so a C_D sized from
        the all-pass formula leaves the delay short.
      - high
      - The design script measures the delay per unit C_D and confirms with a
        closed-loop AC run.
-     - bw_gain row (yes); design script pytest (yes); model_bandwidth row
-       (yes, met, 3.5 to 5.1 % at the five corners)
+     - rows bandwidth_gain {bandwidth_gain} and model_bandwidth
+       {model_bandwidth}; design script pytest cases
    * - R6
      - The first-stage level gap moves over corners and becomes pair
        imbalance through R1.
@@ -72,23 +71,25 @@ that test exists in the project yet.
        not to match: x - d is 88 mV at tt and stays within -13 to +105 mV
        from dark to 1.5 uA at every corner, with a systematic offset of at
        most 21 mV (operating-point table).
-     - operating-point table (yes); tia_ac at ss_cold and ff_hot (yes)
+     - rows transimpedance {transimpedance} and bandwidth {bandwidth};
+       operating-point table of the level plan
    * - R7
      - A delay read one zero crossing early gives a negative delay and a
        negative phi that the old guard accepted.
      - medium
      - Only finite p1 > 0, G > 0, 0 < phi < 1 and a delay under a quarter of
        the tone's period are accepted.
-     - pytest cases for NaN, negative delay, phi >= 1, garbled and missing
-       input (yes)
+     - pytest cases for NaN, negative delay, phi >= 1, garbled and
+       missing input
    * - R8
      - DONE rose before the last bit was compared because LATENCY exceeds one
        bit.
      - medium
      - The sequencer compares against a delayed copy of the sent bits and
        raises DONE after the last comparison.
-     - seq_channel bits row (yes); seq_rtl bench, with lanes at LATENCY 9
-       (yes)
+     - row channel_bits {channel_bits}; rows sequencer_bits
+       {sequencer_bits}; the seq_rtl bench runs its latency lanes (row
+       logic_bench {logic_bench})
    * - R9
      - A 4 us VREF filter left the first bits of a pattern wrong after the
        supply ramp.
@@ -96,27 +97,29 @@ that test exists in the project yet.
      - Filter time constant below 2 us at ss_cold; benches leave 20 us of
        dark after the ramp. The level plan's slower filters later needed
        35 us (item L1).
-     - prbs and seq_channel from a supply ramp at every corner (yes)
+     - rows channel_corners {channel_corners} and sequencer_pass
+       {sequencer_pass}, both from a supply ramp
    * - R10
      - The replica's delta was 1.3 times the core's with the slicer load and
        the bcs MIM corner.
      - medium
      - C_IN,REP is a 1.55 pF MIM.
-     - replica_loop phase margin at every corner (yes, met)
+     - row replica_phase_margin {replica_phase_margin}
    * - R11
      - The noise budget left out the delay stage and the mirror's flicker
        noise, and named the wrong worst corner.
      - medium
      - Mirror long and in moderate inversion; the delay-stage source has low
        gm and the core's bias lines are filtered; ff_hot is the worst corner.
-     - tia_noise at every corner on the extracted core (yes, met)
+     - row noise {noise}, core extracted
    * - R12
      - The drawn core cannot be judged for DRC, LVS and extraction by the
        models configuration alone.
      - medium
      - The core gets its layout key and a configuration of kind analog once
        drawn.
-     - signoff/gigrx_tia_core.toml, drc, lvs and pex (yes)
+     - signoff/gigrx_tia_core.toml: drc, lvs and pex, with the planted
+       fault core_pair_drain (SIGNOFF PASS)
 
 2 Second reading of the sequencer and start-up
 ==============================================
@@ -131,15 +134,15 @@ Two more cases came from a second reading of the plan.
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by (exists)
+     - Covered by
    * - S1
      - PASS defined as a zero error count is high after reset before any bit
        is compared, and rises again when TEST falls after a failed run.
      - high
      - PASS is DONE and a zero count, so it is low in reset, during a run,
        after a failed run and after TEST falls.
-     - seq_channel pass row (yes); seq_rtl state checks at every clock
-       (yes)
+     - row sequencer_pass {sequencer_pass}; seq_rtl state checks at every
+       clock (row logic_bench {logic_bench})
    * - S2
      - A run started 4 us after power-up meets VREF far from its final
        value at ss_cold, so a good part reports errors.
@@ -147,8 +150,8 @@ Two more cases came from a second reading of the plan.
      - The sequencer holds INJ low for 40 bit times (20 us) before the
        pattern, and TEST high at reset release starts a run. The hold is
        now 70 bit times (35 us, item L1).
-     - seq_channel starts from the supply ramp with TEST high at reset
-       release (yes, at every corner)
+     - row sequencer_pass {sequencer_pass}, from the supply ramp with
+       TEST high at reset release
 
 3 Review of the level plan
 ==========================
@@ -185,7 +188,7 @@ The findings are listed below.
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by (exists)
+     - Covered by
    * - L1
      - The threshold has not settled when the pattern starts 20 us after
        the supply ramp at ss_cold. At 25 us, thr - out is 20.3 mV short of
@@ -201,8 +204,8 @@ The findings are listed below.
        85 C and 1.08 V. The receiver is ready 35 us after the ramp (thr
        within 1.3 mV at ss_cold), and the prbs and seq_channel benches and
        the sequencer's INJ hold (70 bits) leave that much dark.
-     - prbs duty row at ss_cold (yes, 0.007 UI with the 35 us lead-in); a
-       row on the threshold's settling (no)
+     - rows duty {duty}, ready_after_ramp {ready_after_ramp} and
+       data_from_ready_duty {data_from_ready_duty}
    * - L2
      - The 32 uA tail raises the idle supply to 62.6 uA and 75.2 uW at tt,
        against the specification's 60 uW. The stretch row misses at tt, and
@@ -212,7 +215,7 @@ The findings are listed below.
      - None. The noise row binds, since the pair's noise follows its tail
        current and the noise reaches 1.46 nA at ss devices with best-case
        passives at 85 C. The stretch stays listed as missed.
-     - idle power_w stretch row (yes, missed)
+     - row power_stretch {power_stretch} (stretch, missed)
    * - L3
      - tia_ac takes its AC figures in the dark only and its headroom at 0
        and 1 uA, while the plan's range reaches 1.5 uA, where the figures
@@ -225,7 +228,7 @@ The findings are listed below.
      - tia_ac takes its rows as the worst of dark and 1 uA and prints the
        1.5 uA figures. The headroom bench judges the core, the replica and
        the slicer's input stage at 0, 1 and 1.5 uA.
-     - tia_ac rows (yes); headroom row from the headroom bench (yes)
+     - rows transimpedance {transimpedance} and headroom {headroom}
 
 The cases below hold at the five corners, dark and at 1.5 uA.
 
@@ -267,7 +270,7 @@ corner. The fixes came with the level plan.
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by (exists)
+     - Covered by
    * - R13
      - Noise was judged at out, while the slicer decides on out minus thr
        and thr carried the replica's noise: 3.58 nA at tt and 4.94 nA at
@@ -277,7 +280,7 @@ corner. The fixes came with the level plan.
        rhigh and MIM low-pass (RT, CT) inside its cell, so thr carries only
        DC. The decision point now reads 0.98 nA at tt and 1.33 nA at ff_hot
        on the extracted core.
-     - tia_noise in_rms_a at the decision point, every corner (yes)
+     - row noise {noise}, at the decision point
    * - R14
      - The AC rows were judged only in the dark. With a 1 uA DC photocurrent
        the bandwidth was 0.70 MHz at ss_hot and the transimpedance
@@ -286,7 +289,8 @@ corner. The fixes came with the level plan.
      - tia_ac runs dark, at 1 uA and at 1.5 uA and takes the worst of dark
        and 1 uA for its rows; the level plan keeps the delay stage alive to
        1.5 uA.
-     - tia_ac rows at every corner, dark and lit (yes)
+     - rows transimpedance {transimpedance}, bandwidth {bandwidth} and
+       peaking {peaking}, dark and lit
    * - R15
      - replica_loop added a light current that never reaches the replica,
        and loaded it with 20 fF instead of the slicer's input and wire.
@@ -294,7 +298,7 @@ corner. The fixes came with the level plan.
      - The replica is judged at its half-peak point inside the receiver as
        wired at the top level, so the real slicer and the wire load it, and
        the loop is opened at RF's own end ahead of the output low-pass.
-     - replica_loop at every corner (yes)
+     - row replica_phase_margin {replica_phase_margin}
    * - R16
      - Mismatch was run at tt only, where the duty error spanned 0.004 to
        0.043 UI, while at ff_hot it reached 0.104 UI with threshold offsets
@@ -306,7 +310,8 @@ corner. The fixes came with the level plan.
        to +4.4 mV over the 30 samples at tt, ff_hot and ss_hot, and the duty
        error at most 0.016 UI (ff_hot), so the replica pair, slicer loads
        and output mirror keep their sizes.
-     - duty_mismatch_ff_hot and duty_mismatch_ss_hot rows (yes)
+     - rows duty_mismatch_ff_hot {duty_mismatch_ff_hot} and
+       duty_mismatch_ss_hot {duty_mismatch_ss_hot}
 
 5 Review of the drawn and extracted receiver
 ============================================
@@ -322,7 +327,7 @@ had no part in it, and each case below was shown by a short run.
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by (exists)
+     - Covered by
    * - R17
      - With the supplies and IBIAS ramped over 5 us and no light, rx was
        high from 4.0 to 11.7 us at tt and from 6.8 to 15.3 us at ss_cold,
@@ -336,8 +341,8 @@ had no part in it, and each case below was shown by a short run.
        (VSG = 0), so noise, offset and the 35 us lead-in are unchanged.
        They were first driven by an RC on vdda and are now driven by the
        power-up cell (R20).
-     - dark_after_power_up and dark_after_power_up_mismatch project rows
-       from the prbs bench (yes)
+     - rows dark_after_power_up {dark_after_power_up} and
+       dark_after_power_up_mismatch {dark_after_power_up_mismatch}
    * - R18
      - The delay stage acts as a lag, not as a first-order all-pass. Its
        pole at x (C_D times the stage's gain, driven from R1/2) lies far
@@ -352,9 +357,9 @@ had no part in it, and each case below was shown by a short run.
        -0.74 dB at crossover. The design script prints the same figures,
        and the datasheet says what the stage is. Bringing the stage toward
        the all-pass condition is left until the specification stands.
-     - model_bandwidth row at every corner (yes, met); stage_lag project
-       row with its planted fault (yes); stage_change_db printed by
-       model_fit and design (yes); bw_gain (yes)
+     - rows model_bandwidth {model_bandwidth}, stage_lag {stage_lag}
+       (planted fault cd_on_mirror_diode_model) and bandwidth_gain
+       {bandwidth_gain}
    * - R19
      - Overload: at ss_cold a 2.5 uA peak gave 0.48 UI and 3 uA gave bit
        errors, because out clips, the loop opens and pd discharges over a
@@ -364,8 +369,8 @@ had no part in it, and each case below was shown by a short run.
        corner and stated in the datasheet: 0.60 to 3.5 uA at tt and 0.55
        to 2.0 uA at ss_cold, and 0.65 to 2.0 uA at every corner. A clamp and
        a second gain range are later work.
-     - range sweep of ``make characterise``, recorded in the datasheet
-       (yes, outside CI)
+     - range sweep of ``make characterise`` in the datasheet, section 8
+       (outside CI)
 
 Lesser findings of the same reading and what was done with each:
 
@@ -399,7 +404,7 @@ runs at one corner at a time.
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by (exists)
+     - Covered by
    * - R20
      - The blanking followed vdda alone. With the supplies ramped in 5 us
        and ibias 30 us later, rx was high in the dark for 7.6 us at tt,
@@ -415,9 +420,10 @@ runs at one corner at a time.
        acquired, releases MS2 (release) and raises ready. Both gate
        voltages come from inverter outputs on vdda, so a supply step
        moves them with the supply.
-     - dark_slow_ramp (1 ms ramp), dark_late_bias (ibias 100 us late),
-       dark_supply_step and threshold_supply_step, ready_after_ramp, with
-       the planted fault timer_on_nbias (yes)
+     - rows dark_slow_ramp {dark_slow_ramp}, dark_late_bias
+       {dark_late_bias}, dark_supply_step {dark_supply_step},
+       threshold_supply_step {threshold_supply_step} and ready_after_ramp
+       {ready_after_ramp}
    * - R21
      - The model was fitted and compared in the dark only. At 1 uA DC the
        transistors' bandwidth was 13 to 16 % above the model's, because the
@@ -428,7 +434,7 @@ runs at one corner at a time.
        points (gigrx Long Records, section 1). model_fit prints
        bw_error_pct for both states, 2.98 to 4.88 % on the extracted core
        in the run of that document.
-     - model_bandwidth row on both printed errors at every corner (yes)
+     - row model_bandwidth {model_bandwidth}, dark and lit
 
 7 Review of the modes
 =====================
@@ -447,7 +453,7 @@ datasheet gives the figures of the modes and what is not met.
      - Failing case
      - Severity
      - Fix or reason for none
-     - Covered by (exists)
+     - Covered by
    * - M1
      - With 20 uA of ambient at power-up, a servo slow enough for the data
        needs about 0.4 ms to acquire, while the bias is up in microseconds,
@@ -455,15 +461,19 @@ datasheet gives the figures of the modes and what is not met.
      - high
      - The blanking ends only when the servo's acquired is high, and the
        servo acquires fast (about 20 mV/us) while blank is high.
-     - ambient_errors and ambient_duty (20 uA from power-up, data decoded
-       from 149.5 us) (yes)
+     - rows ambient_high_range_errors {ambient_high_range_errors},
+       ambient_high_range_ready {ambient_high_range_ready},
+       ambient_low_range_errors {ambient_low_range_errors} and
+       ambient_low_range_ready {ambient_low_range_ready}
    * - M2
      - A servo that integrates out toward the dark level settles on the
        mean of PRBS7, which leaves the ones within 2 mV of the threshold.
      - high
      - The servo raises its source only while slc is low (about 1 mV/us)
        and holds while it is high, so it follows the zeros.
-     - ambient_errors, ambient_duty, ambient_step_rise (yes)
+     - rows ambient_high_range_duty {ambient_high_range_duty},
+       servo_prbs_duty {servo_prbs_duty} and servo_weak_data_duty
+       {servo_weak_data_duty}
    * - M3
      - With the drawn C_D alone the low range's phase margin falls to
        about 42 to 44 deg and delta/delta* rises to about 1.8.
@@ -471,62 +481,75 @@ datasheet gives the figures of the modes and what is not met.
      - The design script solves the flat point at the low range's own G
        and p1 and sizes CF (0.31 pF MIM) across RF2, so CF is switched
        with the range. delta_ratio is printed for both ranges.
-     - delta_ratio row on both ranges; low_range_phase_margin,
-       low_range_peaking and low_range_bandwidth (yes)
+     - rows delta_ratio {delta_ratio}, low_range_phase_margin
+       {low_range_phase_margin}, low_range_peaking {low_range_peaking}
+       and low_range_bandwidth {low_range_bandwidth}
    * - M4
      - A servo target at VREF moves the threshold to 0.71 of the swing at
        ff_hot, because the core's input sits 20 mV above VREF.
      - medium
      - The target is a tap 10 to 23 mV below out compared with inr, the
        replica's input, which carries the same systematic offset.
-     - ambient rows at ff_hot; span_duty at 0.65 uA (yes)
+     - rows ambient_high_range_duty {ambient_high_range_duty} and
+       servo_weak_data_duty {servo_weak_data_duty}
    * - M5
      - A clamp across RF draws overload current through M5, which leaves
        saturation near 5 uA at ss_cold.
      - medium
-     - The clamp is a PMOS source from vdda into pd (XMC7), driven from a
-       PMOS pair that compares pd with inr through a dead zone.
-     - span_errors and span_duty at 10 uA, low_range_span_errors and
-       low_range_overload_duty at 50 uA (yes)
+     - The clamp is its own leaf, gigrx_clamp, a PMOS source from vdda
+       into pd (MC) driven through a ratio mirror from an NMOS pair that
+       compares pd with inr, so it conducts only once pd sits about 18 mV
+       below inr (gigrx Overload Clamp, section 1).
+     - rows span_errors {span_errors}, span_duty {span_duty},
+       low_range_span_errors {low_range_span_errors} and
+       low_range_overload_duty {low_range_overload_duty}
    * - M6
      - The clamp closes a second loop of gain gm times the transimpedance
        that crosses near 16 MHz with under 30 deg of margin.
      - high
      - The clamp senses pd, whose 5 pF is its dominant pole, and has its
-       own gate. Its loop crosses at 1.2 to 2.0 MHz.
-     - clamp_phase_margin at 10 uA DC (yes); the loop at 50 uA in the low
-       range has no row yet (pending)
+       own gate. Its loop crosses at 3.2 to 4.6 MHz in the high range and
+       below 2.8 MHz in the low range (gigrx Overload Clamp, section 4),
+       above the 2 MHz first planned, because a slower clamp let pd sag
+       during every run of ones.
+     - row clamp_loop {clamp_loop}, with the planted fault
+       clamp_gate_diode_narrow
    * - M7
      - Acquisition on the blanked rx reads every bit as zero and removes
        the data's mean as well.
      - high
      - Acquisition while blank is high runs on bottom holds of out's taps,
        not on rx.
-     - ambient_errors (yes); the low range's ambient row with 8 uA peaks
-       is not built (pending)
+     - rows ambient_high_range_errors {ambient_high_range_errors} and
+       ambient_low_range_errors {ambient_low_range_errors}
    * - M8
      - Nothing lowers the source quickly after a fall of the ambient
        light, and a clamp that shares the servo's gate writes its current
        into the held value.
      - high
      - A second comparator (below) lowers the source fast when out sits
-       60 to 90 mV under its target, and the clamp has a gate of its own.
-     - ambient_step_fall (yes)
+       60 to 90 mV under its target, and the clamp is a cell of its own.
+     - rows ambient_step_fall {ambient_step_fall} and ambient_step_rise
+       {ambient_step_rise}
    * - M9
      - An eight-bit forced-acquisition timer cuts PRBS7's seven ones at
        its fast corner.
      - medium
-     - The timer is 50 nA into 1 pF while slc is high, 8.1 to 10.5 us at
-       the five corners.
-     - ambient_timer row, at least 6 us (yes)
+     - The timer charges a MIM from pgate while slc is high and forces
+       acquisition at its end, after 8.07 to 10.52 us (Ambient-Light
+       Servo, section 2.4).
+     - row ambient_timer {ambient_timer}
    * - M10
      - The sequencer's hold started when test rose, while the blanking can
        last past 100 us with a late ibias or ambient light.
      - medium
      - The sequencer takes ready through two flops and starts its 70-bit
        hold on ready with test high. ready falling clears the run.
-     - sequencer_late_pass, _errors and _bits (ibias 100 us late);
-       seq_rtl cases ready_rises_late and ready_falls_mid_run (yes)
+     - rows sequencer_modes_pass {sequencer_modes_pass},
+       sequencer_modes_errors {sequencer_modes_errors} and
+       sequencer_modes_bits {sequencer_modes_bits}; seq_rtl cases
+       ready_rises_late and ready_falls_mid_run (row logic_bench
+       {logic_bench})
 
 Lesser findings of the same reading and what was done with each:
 

@@ -22,12 +22,12 @@ passives, runs from 1.08 to 1.32 V over -40 to 85 C and is never trimmed.
          |   +------------RF-----------------+             |       |
          |   +--[ gigrx_range ] RF2 || CF ---+    [ gigrx_tia_replica ]  [ gigrx_powerup ] --buf--> ready
          |          ^ range (level shift)    |          ^ inr               ^ acquired
-         +--[ gigrx_ambient ] clamp, servo <-+ out, inr, slc ---------------+
-         |
+         +--[ gigrx_clamp ] <-- pd vs inr    |          |                   |
+         +--[ gigrx_ambient ] servo <--------+ out, inr, slc, blank, lift --+
+         |          ^ amb (level shift)
   [ gigrx_injector ] <-- test, inj (level shift)      [ gigrx_reference ] -> vref
                          [ gigrx_seq ] <-- clk rst_n test rx ready           [ gigrx_bias ] <- ibias
 ```
-
 The pins of the top cell `gigrx` (spice/gigrx.spice) are listed below. The
 sequencer gigrx_seq (rtl/gigrx_seq.sv) runs beside it from vddd and needs
 its 16 MHz clock (8 clocks a bit) whenever test is used.
@@ -39,6 +39,7 @@ its 16 MHz clock (8 clocks a bit) whenever test is used.
 | test | in | enables the injector (k times its current in the low range) and starts the sequencer |
 | inj | in | injector data from the sequencer, 1 = test current on pd |
 | range | in | gain range: 0 = high gain (the specification's receiver), 1 = low gain, RF/8 |
+| amb | in | ambient-light servo: 0 = off (the specification's receiver), 1 = on |
 | rx | out | slicer data, high for light |
 | ready | out | high once the power-up blanking has ended and rx is valid |
 | vdda, vddd, vss | supply | analog and digital 1.2 V supplies, common ground |
@@ -208,20 +209,22 @@ and channel rows are listed below.
 | idle | transient, supply currents after settling, test low | ivdda_a, power_w |
 | tia_noise | .noise from the photodiode source at v(out) - v(thr), the slicer's decision, and at out; the post script groups the budget by block | in_rms_a, in_out_rms_a, budget_GROUP_a, rf_noise_ratio |
 | bw_gain | closed-loop AC of the core with and without C_D | bw_hz, bw_nocd_hz, ratio |
-| seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp, in either range | pass, errors, bits (the sequencer's own compare count), channel latency |
+| seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp, and in one run with range and amb high, ibias 100 us late and vddd at the far end of its range | pass, errors, bits (the sequencer's own compare count), channel latency |
 | seq_rtl | the sequencer in Icarus on a behavioural channel model (rtl/gigrx_channel.sv), six latency lanes, flipped bits, TEST and reset mid-run, PASS in every state | failures, with one line for each case |
 | seq_reset | the sequencer in Icarus from an undriven power-up through a run with TEST toggled | unknown_outputs at every clock edge and output change |
 | seq_flow | the sequencer through ORFS on ihp-sg13g2, then OpenSTA on the extracted block at the slow and the fast corner alone, 5 % derate | route_violations, setup and hold slack at each corner, cells, cell_area_um2 |
-| span | the range deck (64 bits of PRBS7 from power-up, peak and DC ambient set by the row), range 0 at 0.65 and 10 uA and range 1 at 6 and 50 uA | errors, bits, duty_error_ui |
-| ambient | 1 uA PRBS7 decoded from 149.5 us with DC ambient light from power-up, or a 10 uA rise or fall of it in 1 us during data | errors, bits, duty_error_ui |
-| clamp_loop | loop gain of the clamp by Tian's method at its sense gate, 10 uA DC, servo held off | clamp_pm_deg, clamp_crossover_hz |
+| span | the range deck (64 bits of PRBS7 from power-up, peak, DC ambient and amb set by the row), range 0 at 0.65 and 10 uA and range 1 at 6 and 50 uA, and 0.65 uA with amb high | errors, bits, duty_error_ui |
+| clamp_loop | loop gain of the clamp by Tian's method at its sense gate, 10 uA DC in range 0 and 50 uA DC in range 1; 180 deg where the loop gain stays below 1 | pm_deg, crossover and low-frequency gain of each state |
+| ambient_start, ambient | 1 uA PRBS7 (8 uA in range 1) with amb high under DC ambient light from power-up, decoded from 86 us, or from 149.5 us after a 10 uA rise or fall in 1 us during data | errors, bits, duty_error_ui, ready_s |
 | ambient_timer | forced-acquisition timer of the servo under steady light | timer_s |
-| ambient_supply | vdda current in the dark with and without gigrx_ambient | ivdda_ambient_a |
+| servo_supply | vdda current of gigrx_ambient through a sense source on its own supply pin, dark, amb high | servo_supply_a |
 | range_dc | DC on-resistance of the range switch against RF2 | ron_ratio |
 | range_change | range toggled 20 us before the decoded bits | errors, bits |
 | split_supply, supply_order | range and test with vddd at the other end of its range from vdda; either supply first | full_level, ron_ratio, waiting and settled levels |
-| powerup_ramp, powerup_late, powerup_step | dark power-up over a 1 ms ramp, with ibias 100 us late, and a supply step from 1.08 to 1.32 V | dark_high_s, ready_s, thr_step_v |
-| seq_late | the sequencer's self-test with ibias 100 us late | pass, errors, bits |
+| powerup_ramp, powerup_late, powerup_step | dark power-up over a 1 ms ramp, with ibias 100 us late, and supply steps from 1.08 to 1.32 V and back | dark_high_s, ready_s, thr_step_v, step_down_margin_v |
+| powerup_dropout, powerup_dip | ibias at 0 for 10 us, and vdda dipped to 0.8 V for 2 us, after power-up in the dark | dark_high_s, ready_fall_s, ready_return_s |
+| powerup_vddd | vddd removed with range, test, inj and amb high | absent_level, pins_on_level, current_excess_a |
+| prbs_ready | a dark run finds ready, then 64 bits of 0.65 uA PRBS7 start one bit after it | errors, bits, duty_error_ui |
 | core_ac (gigrx_tia_core.toml) | AC of the drawn core alone, extracted, with the photodiode, bench bias and VREF and the slicer's input as load | bw_hz, zt_ohm, peaking_db |
 
 The threshold offset is the mean of the photocurrents at which rx switches
