@@ -402,3 +402,117 @@ The headroom and loop fixtures left lift and release floating once the
 slicer took them as inputs, and headroom at ss_cold fell to 18.9 mV. The
 fixtures now take the power-up cell and the servo from the top level.
 
+
+5 Clamp, servo and power-up in the receiver
+===========================================
+
+The failures below were met while the clamp became a cell of its own, the
+servo got its enable and both were wired in, and the power-up cell was
+repaired. The longer accounts are in the cells' own notes (gigrx Overload
+Clamp, section 9; gigrx Power-up Timing, section 5; Ambient-Light Servo).
+
+5.1 Clamp of the ambient cell too weak
+--------------------------------------
+
+The clamp taken from the ambient cell gave 0.151 UI at 10 uA at tt with
+out at its rail and pd sagging 100 mV, and a 96 times mirror oscillated.
+The clamp was redrawn as gigrx_clamp with an NMOS pair, a ratio mirror
+and a short clamp device.
+
+5.2 Clamp loop margin and onset
+-------------------------------
+
+A 48 times mirror at l = 1 um put the gate pole at the crossover (33 deg),
+a PMOS sense pair starved at ss_cold (0.40 UI at 10 uA), a dead zone set
+by a fixed current left the clamp live in the dark at ff_hot (1.54 nA of
+noise), and an rhigh degeneration moved the onset with temperature. The
+clamp now has l = 0.5 um gate devices, an NMOS pair whose sides compare
+through a ratio of 1.4, and rppd degeneration.
+
+5.3 Clamp conducting at 8 uA in the low range
+---------------------------------------------
+
+With the high range's ratio the clamp conducted at the low range's lit
+point, and peaking rose to 3.55 dB at ss_hot. A leg switched with the range
+raises the ratio to 2.0 there.
+
+5.4 Clamp leakage into pd at ff_hot
+-----------------------------------
+
+The clamp device leaked 28 nA into pd in the dark at ff_hot, with its gate
+resting 67 mV below vdda, because a ratio mirror in weak inversion holds
+its output a fixed number of thermal voltages from the rail. 0.65 uA peaks
+gave 0.179 UI. The clamp device was narrowed to 4.5u/0.5u with the gate
+diode at 0.15u/0.6u, which keeps the mirror's largest current, and the
+leakage fell to 7 nA. A keeper on slc that had been tried instead gave the
+DC operating point at ss_cold a second solution with the receiver blanked.
+
+5.5 Margin read one turn high
+-----------------------------
+
+At the slow corners the clamp loop's phase climbs by half a turn across a
+resonance near 50 kHz, and the bench read margins of 419 deg. The margin is
+read modulo a turn, and a loop whose gain never reaches 1 is given 180 deg
+with its highest gain printed.
+
+5.6 Power-up bias sense and timer
+---------------------------------
+
+A bias sense on pgate let ready fall 640 to 740 ns after a loss, because
+pgate carries the bias mirrors' 5 pF, so the sense moved to nbias (30 to
+234 ns). A timer whose trip rose with vdda had not tripped 47 us after good
+at ff_hot, and a trip in deep weak inversion spread 4 to 1 over corners.
+The trip is now a 0.3u/20u NMOS against a 100 nA load mirrored from pgate.
+
+5.7 rx pulse on a supply dip
+----------------------------
+
+A dip of vdda to 0.8 V gave a 118 ns rx pulse at ss_hot, because the
+supply sense lagged while out rose 170 mV, and ff_cold never tripped. The
+sense now has a 1 uA sink, a 1.2u/15u pull-up and 0.5 um gates.
+
+5.8 Servo holds taken at power-up
+---------------------------------
+
+Under 20 uA of ambient light out sits below ground while the bias comes
+up, and the servo's bottom holds captured that level, so acquired rose
+with out saturated. Both holds are now kept at vdda until lift.
+
+5.9 Servo lock lost on runs of ones
+-----------------------------------
+
+The lock hold drooped 35 mV over seven ones against a window of 10 to
+15 mV at ff_hot, so acquired fell and the blanking returned (14 errors).
+The lock capacitor is 1.5 pF and acquired is latched.
+
+5.10 Servo hold leakage at ff_hot
+---------------------------------
+
+Each NMOS drain on the hold leaked about 1.3 nA at ff_hot, and the zeros
+drifted above thr until rx stuck high. The disable switch moved to the foot
+of the source's resistor, the hold's switches were lengthened and the slow
+rate was doubled.
+
+5.11 Servo supply read as a difference
+--------------------------------------
+
+The servo's supply, read as the difference of two receiver currents, came
+out negative, because a disable pull-down drew 0.9 uA through the lock
+mirror. lock itself is now pulled high when disabled, and the supply is
+read through a sense source on the cell's own pin.
+
+5.12 Noise bench with the servo enabled
+---------------------------------------
+
+With amb high the noise bench's operating point had the servo's source on,
+a state that a dark power-up never reaches, and its RF check lost its step
+to the servo. The deck steers the servo's hold low and checks RF with amb
+low. At ff_hot the operating point still has the source on
+(signoff/pending).
+
+5.13 Two vddd sources in the receiver fixtures
+----------------------------------------------
+
+Once the receiver fixture carried the amb shifter with its own vddd
+source, the range fixture's vddd source made a second one in the clamp and
+headroom decks. Those decks now take the range fixture without its supply.
