@@ -30,33 +30,33 @@ save @n.xrx.xclamp.xmc.nsg13_lv_pmos[ids] @n.xrx.xclamp.xmc.nsg13_lv_pmos[vds] @
 save @n.xrx.xamb.xmt2.nsg13_lv_pmos[ids] @n.xrx.xamb.xmt2.nsg13_lv_pmos[vds] @n.xrx.xamb.xmt2.nsg13_lv_pmos[vdss]
 save @n.xrx.xrange.xmn1.nsg13_lv_nmos[ids] @n.xrx.xrange.xmp1.nsg13_lv_pmos[ids]
 
-tran 20n 100u 0 20n
+tran 50n 70u 0 50n
 
 * levels
-meas tran out_v find v(xrx.out) at=99.9u
-meas tran thr_v find v(xrx.thr) at=99.9u
-meas tran pd_v find v(pd) at=99.9u
-meas tran inr_v find v(xrx.inr) at=99.9u
-meas tran acquired_v find v(xrx.acquired) at=99.9u
+meas tran out_v find v(xrx.out) at=69.9u
+meas tran thr_v find v(xrx.thr) at=69.9u
+meas tran pd_v find v(pd) at=69.9u
+meas tran inr_v find v(xrx.inr) at=69.9u
+meas tran acquired_v find v(xrx.acquired) at=69.9u
 
 * clamp device MC
 let vsg = v(vdda) - v(xrx.xclamp.gate)
-meas tran clamp_vsg_v find vsg at=99.9u
-meas tran clamp_a find @n.xrx.xclamp.xmc.nsg13_lv_pmos[ids] at=99.9u
+meas tran clamp_vsg_v find vsg at=69.9u
+meas tran clamp_a find @n.xrx.xclamp.xmc.nsg13_lv_pmos[ids] at=69.9u
 let margin = abs(@n.xrx.xclamp.xmc.nsg13_lv_pmos[vds]) - abs(@n.xrx.xclamp.xmc.nsg13_lv_pmos[vdss])
-meas tran clamp_margin_v find margin at=99.9u
+meas tran clamp_margin_v find margin at=69.9u
 
 * range switch
 let drop = v(xrx.xrange.tap) - v(pd)
-meas tran switch_drop_v find drop at=99.9u
-meas tran switch_n_a find @n.xrx.xrange.xmn1.nsg13_lv_nmos[ids] at=99.9u
-meas tran switch_p_a find @n.xrx.xrange.xmp1.nsg13_lv_pmos[ids] at=99.9u
+meas tran switch_drop_v find drop at=69.9u
+meas tran switch_n_a find @n.xrx.xrange.xmn1.nsg13_lv_nmos[ids] at=69.9u
+meas tran switch_p_a find @n.xrx.xrange.xmp1.nsg13_lv_pmos[ids] at=69.9u
 
 * servo source MT2
-meas tran servo_hold_v find v(xrx.xamb.hold) at=99.9u
-meas tran servo_a find @n.xrx.xamb.xmt2.nsg13_lv_pmos[ids] at=99.9u
+meas tran servo_hold_v find v(xrx.xamb.hold) at=69.9u
+meas tran servo_a find @n.xrx.xamb.xmt2.nsg13_lv_pmos[ids] at=69.9u
 let margin = abs(@n.xrx.xamb.xmt2.nsg13_lv_pmos[vds]) - abs(@n.xrx.xamb.xmt2.nsg13_lv_pmos[vdss])
-meas tran servo_margin_v find margin at=99.9u
+meas tran servo_margin_v find margin at=69.9u
 .endc
 
 .end
