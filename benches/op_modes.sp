@@ -9,8 +9,6 @@ gigrx op_modes: clamp, range switch and servo operating points in the states of 
 * in the low range, 4 with 20 uA of ambient light and amb high
 .param state      = 0
 .param light      = {state == 1 ? 1u : state == 2 ? 10u : state == 3 ? 50u : state == 4 ? 20u : 0}
-.param gain_range = {state == 3 ? 1 : 0}
-.param amb_on     = {state == 4 ? 1 : 0}
 
 * supplies ramp up with the bias, light present from power-up
 Vdda    vdda  0  pwl(0 0 5u {vdd})
@@ -20,8 +18,11 @@ Iph     pdi 0    {light}
 Cpd     pdi 0    5p
 Rpd     pdi pd   100
 
-* receiver, test inputs low
+* receiver, test inputs low; the mode pins are set after its defaults,
+* since a later .param takes the place of an earlier one
 .include $ROOT/benches/receiver.inc
+.param gain_range = {state == 3 ? 1 : 0}
+.param amb_on     = {state == 4 ? 1 : 0}
 
 .control
 set num_threads=1
