@@ -156,6 +156,60 @@ operating range and above the 0.66 to 0.90 V at which the receiver's
 blocks start to work. Its outputs lift and release come from inverters on
 vdda, so MS1 and MS2 see VSG = 0 in operation at every supply.
 
-The clamp and the servo of gigrx_ambient are not wired into the receiver,
-and their operating points at every corner, dark and at 1, 10 and 50 uA,
-are not tabulated here yet (signoff/pending).
+The operating points of the clamp, the range switch and the servo in the
+states of the modes come from the op_modes bench of ``make characterise``
+(benches/op_modes.sp, ``signoff sim benches/datasheet.toml op_modes``) at
+commit 14e17fe, with the core extracted and the other blocks from their
+schematics. The light is present from the supply ramp, and every figure is
+read at 69.9 us. The states are the dark, 1 uA and 10 uA DC in the high
+range, 50 uA DC in the low range, and 20 uA of DC ambient light with amb
+high. The first table gives the levels of out and pd against inr, which
+sets the clamp's onset.
+
+=============================  ========  ========  ========  ========  ========
+Figure                         tt        ss_cold   ss_hot    ff_cold   ff_hot
+=============================  ========  ========  ========  ========  ========
+out, dark (V)                  0.450     0.493     0.495     0.408     0.407
+out, 1 uA (V)                  0.606     0.722     0.663     0.545     0.507
+out, 10 uA (V)                 1.063     0.979     0.961     1.167     1.078
+out, 50 uA, low range (V)      0.937     0.853     0.840     1.008     0.884
+out, 20 uA ambient (V)         0.475     0.981     0.963     0.432     0.447
+inr - pd, 1 uA (mV)            4.9       5.8       6.5       3.2       3.7
+inr - pd, 10 uA (mV)           45.1      44.0      52.9      40.0      41.0
+inr - pd, 50 uA, low (mV)      127.8     238.9     174.9     88.1      86.4
+=============================  ========  ========  ========  ========  ========
+
+The second table gives the currents of the clamp device MC, the range
+switch's NMOS and the servo's source MT2 into pd, and the clamp's gate drive.
+
+=============================  ========  ========  ========  ========  ========
+Figure                         tt        ss_cold   ss_hot    ff_cold   ff_hot
+=============================  ========  ========  ========  ========  ========
+clamp VSG, dark (mV)           65        61        80        53        67
+clamp current, dark (nA)       0.12      0.0002    0.66      0.009     7.0
+clamp current, 1 uA (nA)       0.21      0.0006    1.3       0.015     9.8
+clamp current, 10 uA (uA)      5.95      7.75      7.07      4.38      3.33
+clamp current, 50 uA (uA)      19.9      29.8      26.7      11.4      8.0
+clamp current, ambient (uA)    0.00      17.6      8.6       0.00      0.00
+switch current, 50 uA (uA)     26.4      17.7      20.4      33.7      36.6
+switch drop, 50 uA (mV)        1.6       1.6       2.4       1.3       1.7
+servo current, dark (nA)       0.045     0.00005   0.25      0.003     3.4
+servo current, ambient (uA)    19.8      0.00      8.4       19.8      19.6
+=============================  ========  ========  ========  ========  ========
+
+The clamp is off in the dark and at the 1 uA point of the lit rows at every
+corner, where pd sits 3 to 7 mV below inr against an onset near 18 mV, and
+its largest leakage is 7.0 nA at ff_hot, with the disabled servo's source
+adding 3.4 nA. At 10 uA the clamp takes 3.3 to 7.8 uA, and out rises to
+0.96 to 1.17 V, past the delay device's linear range. The loop is kept
+closed through the clamp rather than through out, and the span still
+decodes there (section 13.4 of the datasheet). Every device named keeps
+at least 0.46 V above its saturation voltage in each state. At 50 uA in the
+low range the switch carries 18 to 37 uA with at most 2.4 mV across it.
+
+With 20 uA of ambient light and amb high, the servo sources the light at
+tt and the fast corners by 69.9 us, and out sits 25 to 40 mV above its dark
+level. At ss_cold and ss_hot the servo is still acquiring at that time
+(the ambient rows' ready rises at up to 59 us there with data present),
+and the clamp carries what the servo does not yet source. The table holds
+that state as read and was not rerun later.
