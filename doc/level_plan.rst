@@ -150,11 +150,13 @@ on pd leave the high range's rows within 0.22 dB of peaking and 1.6 deg of
 phase margin of their values without it (range block runs, ss_cold).
 
 The power-up cell's timer mirror runs from pgate at 25 nA, and its supply
-sense from nbias at 0.25 uA, so both follow ibias. The sense trips at
-0.80 V (ff_cold) to 1.00 V (ss_hot) of vdda, below the 1.08 V floor of the
-operating range and above the 0.66 to 0.90 V at which the receiver's
-blocks start to work. Its outputs lift and release come from inverters on
-vdda, so MS1 and MS2 see VSG = 0 in operation at every supply.
+and bias senses each sink 1 uA mirrored from nbias, so all three follow
+ibias. The supply sense trips at 0.83 V (ff_cold) to 1.00 V (ss_hot) of
+vdda, below the 1.08 V floor of the operating range and above the 0.66 to
+0.90 V at which the receiver's blocks start to work, and the bias sense
+reads a lost bias within 30 to 234 ns (gigrx Power-up Timing). Its outputs
+lift and release come from inverters on vdda, so MS1 and MS2 see VSG = 0 in
+operation at every supply.
 
 The operating points of the clamp, the range switch and the servo in the
 states of the modes come from the op_modes bench of ``make characterise``
@@ -204,7 +206,7 @@ adding 3.4 nA. At 10 uA the clamp takes 3.3 to 7.8 uA, and out rises to
 0.96 to 1.17 V, past the delay device's linear range. The loop is kept
 closed through the clamp rather than through out, and the span still
 decodes there (section 13.4 of the datasheet). Every device named keeps
-at least 0.46 V above its saturation voltage in each state. At 50 uA in the
+at least 0.45 V above its saturation voltage in each state. At 50 uA in the
 low range the switch carries 18 to 37 uA with at most 2.4 mV across it.
 
 With 20 uA of ambient light and amb high, the servo sources the light at
