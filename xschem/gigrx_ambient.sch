@@ -261,12 +261,13 @@ N 20380 0 20380 1212 {lab=settle}
 N 21660 -1212 26260 -1212 {lab=settle}
 N 26260 -1212 26260 1212 {lab=settle}
 N 20380 1212 26260 1212 {lab=settle}
-N 10980 0 10980 1236 {lab=slc}
+N 10980 0 10960 0 {lab=zero_b}
 N 23460 0 23460 1236 {lab=slc}
 N -200 1236 23460 1236 {lab=slc}
-N 11580 0 11580 1260 {lab=slc_b}
+N 11580 0 11560 0 {lab=zero}
+N 11580 1260 11600 1260 {lab=slc_b}
 N 22600 0 22600 1260 {lab=slc_b}
-N 22900 0 22900 1260 {lab=slc_b}
+N 22900 0 22880 0 {lab=zero}
 N 23580 0 23580 1260 {lab=slc_b}
 N 11580 1260 23580 1260 {lab=slc_b}
 N 13620 -30 13620 -1284 {lab=source_drain}
@@ -390,10 +391,10 @@ T {lower diode, NMOS} 10240 -25 0 0 0.15 0.15 {layer=4}
 T {slow raise, 1/5: about 20 nA,
 so the hold's leakage at ff_hot
 takes a small share of it} 10740 -25 0 0 0.15 0.15 {layer=4}
-T {on while slc is low;
-l = 2u against leakage at ff_hot} 11040 -25 0 0 0.15 0.15 {layer=4}
+T {on once slc has been low for the
+zero delay; l = 2u against leakage at ff_hot} 11040 -25 0 0 0.15 0.15 {layer=4}
 T {slow lower, matches XMU1} 11340 -25 0 0 0.15 0.15 {layer=4}
-T {on while slc is low} 11640 -25 0 0 0.15 0.15 {layer=4}
+T {on once slc has been low for the zero delay} 11640 -25 0 0 0.15 0.15 {layer=4}
 T {fast raise, 2 x: 0.2 uA} 11940 -25 0 0 0.15 0.15 {layer=4}
 T {on while fast} 12240 -25 0 0 0.15 0.15 {layer=4}
 T {fast lower, 2 x} 12540 -25 0 0 0.15 0.15 {layer=4}
@@ -411,9 +412,9 @@ NMOS drain on the hold leaks about
 1.3 nA at ff_hot} 14240 -25 0 0 0.15 0.15 {layer=4}
 T {source diode, l = 2u against leakage} 14540 -25 0 0 0.15 0.15 {layer=4}
 T {20 x XMT1 into pd} 14840 -25 0 0 0.15 0.15 {layer=4}
-T {keeper, 30 nA: takes the leakage of
-XMT0 at ff_hot (about 10 nA) so that
-XMT1 and XMT2 stay off in the dark} 15140 -25 0 0 0.15 0.15 {layer=4}
+T {keeper, 0.24 uA: XMT0 passes 20 to 30 nA
+at ff_hot in the dark while the hold sits
+near 70 mV, so that XMT1 and XMT2 stay off} 15140 -25 0 0 0.15 0.15 {layer=4}
 T {below tail, 20 nA} 15640 -25 0 0 0.15 0.15 {layer=4}
 T {below pair} 15940 -25 0 0 0.15 0.15 {layer=4}
 T {below pair} 16240 -25 0 0 0.15 0.15 {layer=4}
@@ -434,7 +435,9 @@ T {acquired is latched, because the lock
 drops on long runs of ones at ff_hot} 21400 -25 0 0 0.15 0.15 {layer=4}
 T {timer current, 50 nA} 22360 -25 0 0 0.15 0.15 {layer=4}
 T {charges while slc is high} 22660 -25 0 0 0.15 0.15 {layer=4}
-T {clears while slc is low} 22960 -25 0 0 0.15 0.15 {layer=4}
+T {clears once slc has been low for the zero delay,
+so a zero that only dips under the threshold
+does not end a forced acquisition} 22960 -25 0 0 0.15 0.15 {layer=4}
 T {1 pF: about 10 us at tt, so the
 fast corner stays above 6 us} 23260 -25 0 0 0.15 0.15 {layer=4}
 T {timer threshold} 23860 -25 0 0 0.15 0.15 {layer=4}
@@ -785,7 +788,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 15100 0 0 0 {name=MT3
 l=6.5u
-w=0.5u
+w=4u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1072,3 +1075,77 @@ C {devices/lab_pin.sym} 22340 1428 0 0 {name=l143 sig_type=std_logic lab=timer_s
 C {devices/lab_pin.sym} 21060 1452 0 0 {name=l144 sig_type=std_logic lab=unsettle}
 C {devices/lab_pin.sym} 11920 1476 0 0 {name=l145 sig_type=std_logic lab=up_fast}
 C {devices/lab_pin.sym} 10720 1500 0 0 {name=l146 sig_type=std_logic lab=up_slow}
+T {Zero delay} 27200 -1400 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 27200 0 0 0 {name=MZ0
+l=4u
+w=0.5u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 27220 30 0 0 {name=l147 sig_type=std_logic lab=zero_source}
+C {devices/lab_pin.sym} 27220 -30 2 0 {name=l148 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 27180 0 0 0 {name=l149 sig_type=std_logic lab=pgate_amb}
+C {devices/lab_pin.sym} 27220 0 2 0 {name=l150 sig_type=std_logic lab=vdda}
+T {delay current, 50 nA} 27240 -25 0 0 0.15 0.15 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 27500 0 0 0 {name=MZ1
+l=0.5u
+w=0.5u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 27520 30 0 0 {name=l151 sig_type=std_logic lab=zero_timer}
+C {devices/lab_pin.sym} 27520 -30 2 0 {name=l152 sig_type=std_logic lab=zero_source}
+C {devices/lab_pin.sym} 27480 0 0 0 {name=l153 sig_type=std_logic lab=slc}
+C {devices/lab_pin.sym} 27520 0 2 0 {name=l154 sig_type=std_logic lab=vdda}
+T {charges while slc is low} 27540 -25 0 0 0.15 0.15 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 27800 0 0 0 {name=MZ2
+l=0.5u
+w=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 27820 -30 2 0 {name=l155 sig_type=std_logic lab=zero_timer}
+C {devices/lab_pin.sym} 27820 30 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 27780 0 0 0 {name=l157 sig_type=std_logic lab=slc}
+C {devices/lab_pin.sym} 27820 0 2 0 {name=l158 sig_type=std_logic lab=vss}
+T {clears while slc is high} 27840 -25 0 0 0.15 0.15 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 28100 0 0 0 {name=MZ3
+l=2u
+w=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 28120 -30 2 0 {name=l159 sig_type=std_logic lab=zero_timer}
+C {devices/lab_pin.sym} 28120 30 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 28080 0 0 0 {name=l161 sig_type=std_logic lab=amb_en_b}
+C {devices/lab_pin.sym} 28120 0 2 0 {name=l162 sig_type=std_logic lab=vss}
+T {held low with amb low} 28140 -25 0 0 0.15 0.15 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 28400 0 0 0 {name=CZ
+w=7.4e-6
+l=7.4e-6
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {devices/lab_pin.sym} 28400 -30 2 0 {name=l163 sig_type=std_logic lab=zero_timer}
+C {devices/lab_pin.sym} 28400 30 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {82 fF: about 0.8 us at tt, so the
+tail of a run of ones has decayed
+and a two-bit zero still counts} 28440 -25 0 0 0.15 0.15 {layer=4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 28700 0 0 0 {name=Xzeroinv VDD=vdda VSS=vss prefix=sg13g2_ }
+N 28660 0 28640 0 {lab=zero_timer}
+N 28740 0 28760 0 {lab=zero_b}
+C {devices/lab_pin.sym} 28640 0 0 0 {name=l165 sig_type=std_logic lab=zero_timer}
+C {devices/lab_pin.sym} 28760 0 2 0 {name=l166 sig_type=std_logic lab=zero_b}
+T {delay threshold} 28700 -25 0 0 0.15 0.15 {layer=4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 29000 0 0 0 {name=Xzerobuf VDD=vdda VSS=vss prefix=sg13g2_ }
+N 28960 0 28940 0 {lab=zero_b}
+N 29040 0 29060 0 {lab=zero}
+C {devices/lab_pin.sym} 28940 0 0 0 {name=l167 sig_type=std_logic lab=zero_b}
+C {devices/lab_pin.sym} 29060 0 2 0 {name=l168 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 10960 0 0 0 {name=l169 sig_type=std_logic lab=zero_b}
+C {devices/lab_pin.sym} 11560 0 0 0 {name=l170 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 22880 0 0 0 {name=l171 sig_type=std_logic lab=zero}
