@@ -14,17 +14,29 @@ dark level and not the mean of the data. A string of rhigh resistors with a
 matching follower on inr gives the reference. A comparator compares the
 held servo tap with the reference, and its two sides are mirrored into a
 10 pF hold capacitor. The hold drives an NMOS degenerated
-by 250 kohm of rhigh, whose current a 1:20 PMOS mirror sources into pd.
+by 250 kohm of rhigh, whose current a 1:20 PMOS mirror sources into pd. A
+0.24 uA keeper on the mirror's diode takes what the NMOS passes near the
+bottom of the hold (20 to 30 nA at ff_hot), so the source stays off in the
+dark.
 
 The hold moves in two modes.
 
-- Slow mode, 2 mV/us at full error, only while slc is low, so the servo
-  corrects during zeros and holds during ones.
+- Slow mode, 2 mV/us at full error, only once slc has been low for the
+  zero delay (about 0.8 us at tt), so the servo corrects during zeros
+  whose run of ones has decayed and holds otherwise.
 - Fast mode, 20 mV/us, while blank, forced or below is high. blank comes
-  from the power-up cell, forced from a timer that runs while slc stays high
-  (twelve bits or more at every corner), and below from a comparator that
+  from the power-up cell, forced from a timer that runs while slc is high
+  and clears only once slc has been low for the zero delay (twelve bits or
+  more at every corner), and below from a comparator that
   fires when out sits 60 to 90 mV under the target, as after a fall of the
   ambient light.
+
+The zero delay is a 50 nA current charging 82 fF while slc is low, and
+cleared while slc is high. A single zero of PRBS7 (0.5 us) is shorter than
+the delay, and a run of two zeros is longer. Because a single zero no longer
+clears the timer, it counts the ones between runs of two or more zeros, at
+most 13 bits (6.5 us) in PRBS7, which stays under the 8 us of the fastest
+timer.
 
 acquired is latched. It is set when the lock tap's bottom lies under the
 reference and below is low, and cleared by below or while lift is low at
@@ -62,9 +74,11 @@ vdda, vss   supply
 =========
 
 Every figure below is from signoff sim on the schematic of gigrx_ambient
-with the extracted TIA core, one corner at a time, with the circuit of
-commit c8f56cc (the later commits change only benches, rows and documents).
-The rows are project rows of the receiver's configuration.
+with the extracted TIA core and the clamp in the receiver, one corner at a
+time, with the circuit of commit 2fe190d. A figure given as "nr" was not
+run on that circuit. The figures of the earlier circuit (commit c8f56cc,
+without the clamp) no longer stand and are not repeated. The rows are
+project rows of the receiver's configuration.
 
 2.1 Acquisition under 20 uA of ambient light
 --------------------------------------------
@@ -72,17 +86,18 @@ The rows are project rows of the receiver's configuration.
 The light is present from power-up. In the high range 64 bits of 1 uA
 PRBS7 are decoded from 86 us (ambient_start bench). In the low range 64
 bits of 8 uA PRBS7 are decoded from 149.5 us (ambient bench), because the
-lock came only at 92 us at ff_hot.
+lock comes only at 93 us at ff_hot. The results are given in the following
+table.
 
 ===========================  =======  =======  =======  =======  =======
 Figure                       tt       ss_cold  ss_hot   ff_cold  ff_hot
 ===========================  =======  =======  =======  =======  =======
-high range: ready (us)       32.4     59.0     41.5     23.0     22.7
-high range: errors           0        0        0        0        0
-high range: duty (UI)        0.056    0.058    0.078    0.051    0.102
-low range: ready (us)        36.3     58.5     55.4     26.6     92.3
-low range: errors            0        0        0        0        0
-low range: duty (UI)         0.008    0.025    0.018    0.003    0.007
+high range: ready (us)       28.1     nr       nr       nr       28.5
+high range: errors           0        nr       nr       nr       0
+high range: duty (UI)        0.083    nr       nr       nr       0.123
+low range: ready (us)        28.1     nr       nr       21.8     92.8
+low range: errors            0        nr       nr       0        0
+low range: duty (UI)         0.011    nr       nr       0.009    0.026
 ===========================  =======  =======  =======  =======  =======
 
 2.2 Steps of the ambient light
@@ -90,81 +105,124 @@ low range: duty (UI)         0.008    0.025    0.018    0.003    0.007
 
 The ambient light rises from 0 to 10 uA, or falls from 10 uA to 0, in 1 us
 at 49.5 us during 1 uA data, and the 64 bits from 149.5 us are decoded
-(ambient bench). Two cases fail. After the fall at ff_hot the servo still
-sources a few hundred nanoamperes at 149.5 us, so the ones are short and rx
-rises 2 us late on the pattern's first run, because below releases 60 to
-90 mV under the target and from there only the slow mode lowers the source.
-After the rise at ff_cold the zeros hover at the threshold. Each burst of
-forced acquisition ends as soon as one zero dips under it and clears the
-timer, and the slow mode acts only on the few zeros that reach slc, so the
-source stalls short of the rise and rx is high when the pattern starts.
+(ambient bench). The results are given in the following table.
 
 ==========================  =======  =======  =======  =======  =======
 Figure                      tt       ss_cold  ss_hot   ff_cold  ff_hot
 ==========================  =======  =======  =======  =======  =======
-rise: errors                0        0        0        fails    0
-rise: duty (UI)             0.042    0.053    0.047    --       0.156
-fall: errors                0        0        0        0        fails
-fall: duty (UI)             0.085    0.006    0.083    0.068    --
+rise: errors                0        nr       nr       stops    0
+rise: duty (UI)             0.036    nr       nr       --       0.050
+fall: errors                0        nr       nr       0        0
+fall: duty (UI)             0.043    nr       nr       0.003    0.015
 ==========================  =======  =======  =======  =======  =======
+
+The rise at ff_cold stays open. The transient stops at 92.9 us with a time
+step too small at ibias. On the circuit before the keeper was widened (the
+zero delay alone) the run completed with 27 errors. There, the forced
+acquisition raises the source until out dips 60 mV or more under the
+target on the zeros that follow a run of ones, so below fires on a short
+dip and the fast mode alternates between raising under forced and
+lowering under below. The bottom hold of below has no capacitor of its own
+and follows such a dip within a bit. The loop settles for a while (105 to
+145 us) and starts again before 149.5 us.
 
 2.3 Data with the servo enabled in the dark
 -------------------------------------------
 
 The prbs bench (1 uA PRBS7, the threshold ramp) and the span bench at
-0.65 uA peaks were run with amb high. At ff_hot the slow mode raises the
-source during zeros that still carry the tail of a run of ones, because the
-target lies only 10 mV above the dark level there. The zeros then settle
-under the dark level, the threshold ramp reads 0.17 uA high and the
-pulse-width error of 0.65 uA peaks reaches 0.439 UI.
+0.65 uA peaks were run with amb high. The results are given in the
+following table.
 
 ===============================  =======  =======  =======  =======  =======
 Figure                           tt       ss_cold  ss_hot   ff_cold  ff_hot
 ===============================  =======  =======  =======  =======  =======
-1 uA PRBS7: errors               0        0        0        0        0
-1 uA PRBS7: duty (UI)            0.001    0.006    0.005    0.003    0.031
-1 uA PRBS7: ready (us)           18.4     18.3     20.3     16.4     22.7
-threshold offset (uA)            0.001    -0.013   0.010    -0.010   0.169
+1 uA PRBS7: errors               nr       nr       nr       0        0
+1 uA PRBS7: duty (UI)            nr       nr       nr       0.003    0.010
+1 uA PRBS7: ready (us)           nr       nr       nr       21.8     25.7
+threshold offset (uA)            nr       nr       nr       -0.010   0.023
 0.65 uA PRBS7: errors            0        0        0        0        0
-0.65 uA PRBS7: duty (UI)         0.097    0.084    0.131    0.066    0.439
+0.65 uA PRBS7: duty (UI)         0.098    0.080    0.131    0.066    0.148
 ===============================  =======  =======  =======  =======  =======
 
-With amb low the same prbs bench gives 0 errors, 0.001 UI (tt) and
-0.005 UI (ff_hot), and a threshold offset of -0.003 and 0.007 uA.
+With amb low, where the servo is cut, the 0.65 uA span gives 0.141 UI at
+ff_hot (span bench, on the zero delay before the keeper was widened), so
+the servo adds 0.007 UI there.
+With amb low the prbs bench gives 0 errors, 0.008 UI and a threshold
+offset of 0.015 uA at ff_hot (commit 2fe190d).
 
-2.4 Timer, supply and noise
----------------------------
+2.4 Timer and supply
+--------------------
 
 The timer is measured from the rise of slc under a 2 uA light step to the
 rise of forced (ambient_timer bench). The supply is the cell's own vdda
 current in the dark from 25 to 30 us, through a sense source on its supply
-pin (servo_supply bench).
+pin (servo_supply bench). The results are given in the following table.
 
 =============================  =======  =======  =======  =======  =======
 Figure                         tt       ss_cold  ss_hot   ff_cold  ff_hot
 =============================  =======  =======  =======  =======  =======
-timer (us)                     9.67     10.27    10.52    8.07     9.61
-supply, amb high (uA)          0.32     0.27     0.30     0.35     0.42
-supply, amb low (nA)           5.8      2.6      6.2      10.0     77.8
+timer (us)                     nr       nr       nr       8.06     nr
+supply, amb high (uA)          nr       nr       nr       nr       0.48
+supply, amb low (nA)           nr       nr       nr       nr       104
 =============================  =======  =======  =======  =======  =======
 
-With amb low the receiver's rows of the specification hold at tt and ff_hot
-as before: noise 0.983 nA (tt) and 1.340 nA (ff_hot), transimpedance
-99.3 kohm and bandwidth 5.82 MHz at ff_hot, phase margin 60.2 deg (tt),
-headroom 66.6 mV (tt) and 75.1 mV (ff_hot).
+2.5 Noise
+---------
 
 The noise with amb high is not judged. The .noise operating point of the
 receiver with the servo enabled has the source on and below asserted (out
 at 0.30 V against a dark level of 0.45 V at tt, hold at 0.32 V), and .noise
-reads 24.3 nA at tt and 61.8 nA at ff_hot from the servo's own devices. The
-dark transient does not reach that state: after 400 us at tt the servo
-draws 0.31 uA, its hold sits at 31 mV and out at 0.450 V. The row
+reads 24.3 nA at tt and 61.8 nA at ff_hot from the servo's own devices
+(commit c8f56cc). The dark transient does not reach that state. The row
 servo_noise stays open until the noise bench starts from the transient's
 state.
+
+2.6 Planted fault
+-----------------
+
+With the gates of the servo's comparator pair exchanged
+(servo_inputs_swapped), the ready row no longer catches the fault at tt
+(ambient_start bench, commit 2fe190d with the patch). ready rises at
+28.1 us as without the fault, and rx stays high throughout, so the decoder gives no figure for the
+error and duty rows. The servo_supply row does not catch it either
+(0.58 uA at tt). A row that catches it with a figure is still to be
+chosen.
 
 3 Not run
 =========
 
-The following were not run at the time of writing: the ambient tolerance from 0.1 to 20 uA, mismatch samples and the corner
-crossings. The clamp (gigrx_clamp) was not in the receiver for any of
-these runs.
+On the circuit of commit 2fe190d the following were not run: the ambient
+bench at ss_cold and ss_hot, ambient_start at ss_cold, ss_hot and ff_cold,
+the prbs bench with amb high at tt, ss_cold and ss_hot, the timer at every
+corner but ff_cold, the supply at every corner but ff_hot, tia_ac and the
+prbs bench with amb low at tt, the ambient tolerance from 0.1 to 20 uA,
+mismatch samples and the corner crossings.
+
+4 Design failures
+=================
+
+Slow mode on the tail of the ones
+   With the clamp in the receiver, 0.65 uA data in the dark with amb high
+   gave 6 errors and a pulse-width error beyond 1 UI at ff_hot (span bench,
+   commit cc4d3d6). The slow mode raised the source during zeros that still
+   carried the tail of a run of ones, which lies above the 10 mV target at
+   ff_hot, so the zeros settled under the dark level. The slow mode now
+   acts only once slc has been low for the zero delay, which brought the
+   figure to 0.169 UI.
+
+Source open in the dark at ff_hot
+   The remaining 0.169 UI came from the source itself. In the dark the hold
+   settles near 55 to 80 mV at ff_hot, because the slow mode's lowering
+   side loses its drain voltage there, and XMT0 then passes 20 to 30 nA.
+   The 30 nA keeper on the mirror's diode took most of it in triode, 20 to
+   70 mV under vdda, so the 1:20 mirror still sourced a few nanoamperes into
+   pd. The keeper was widened to 0.24 uA, which brought the figure to
+   0.148 UI (0.141 UI with amb low).
+
+Forced acquisition ended by one zero
+   After a 10 uA rise at ff_cold the zeros hovered at the threshold, and
+   each forced acquisition ended as soon as one zero dipped under it,
+   because any zero cleared the timer. The timer now clears only after the
+   zero delay. The rise at ff_cold is still not met (section 2.2), and the
+   fall at ff_hot, which stalled with a few hundred nanoamperes of source
+   at 149.5 us, now decodes without error.
