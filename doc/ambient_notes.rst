@@ -95,9 +95,9 @@ Figure                       tt       ss_cold  ss_hot   ff_cold  ff_hot
 high range: ready (us)       28.1     nr       nr       nr       28.5
 high range: errors           0        nr       nr       nr       0
 high range: duty (UI)        0.083    nr       nr       nr       0.123
-low range: ready (us)        28.1     35.5     nr       21.8     92.8
-low range: errors            0        0        nr       0        0
-low range: duty (UI)         0.011    0.080    nr       0.009    0.026
+low range: ready (us)        28.1     35.5     35.3     21.8     92.8
+low range: errors            0        0        0        0        0
+low range: duty (UI)         0.011    0.080    0.057    0.009    0.026
 ===========================  =======  =======  =======  =======  =======
 
 2.2 Steps of the ambient light
@@ -110,10 +110,10 @@ at 49.5 us during 1 uA data, and the 64 bits from 149.5 us are decoded
 ==========================  =======  =======  =======  =======  =======
 Figure                      tt       ss_cold  ss_hot   ff_cold  ff_hot
 ==========================  =======  =======  =======  =======  =======
-rise: errors                0        0        nr       stops    0
-rise: duty (UI)             0.036    0.056    nr       --       0.050
-fall: errors                0        0        nr       0        0
-fall: duty (UI)             0.043    0.006    nr       0.003    0.015
+rise: errors                0        0        0        stops    0
+rise: duty (UI)             0.036    0.056    0.047    --       0.050
+fall: errors                0        0        0        0        0
+fall: duty (UI)             0.043    0.006    0.005    0.003    0.015
 ==========================  =======  =======  =======  =======  =======
 
 The rise at ff_cold stays open. The transient stops at 92.9 us with a time
@@ -191,8 +191,7 @@ chosen.
 3 Not run
 =========
 
-On the circuit of commit 2fe190d the following were not run: the ambient
-bench at ss_hot, ambient_start at ss_cold, ss_hot and ff_cold,
+On the circuit of commit 2fe190d the following were not run: ambient_start at ss_cold, ss_hot and ff_cold,
 the prbs bench with amb high at tt, ss_cold and ss_hot, the timer at every
 corner but ff_cold, the supply at every corner but ff_hot, tia_ac and the
 prbs bench with amb low at tt, the ambient tolerance from 0.1 to 20 uA,
