@@ -191,7 +191,8 @@ chosen.
 3 Not run
 =========
 
-On the circuit of commit 2fe190d the following were not run: ambient_start at ss_cold, ss_hot and ff_cold,
+On the circuit of commit 2fe190d the following were not run:
+ambient_start at ss_cold, ss_hot and ff_cold,
 the prbs bench with amb high at tt, ss_cold and ss_hot, the timer at every
 corner but ff_cold, the supply at every corner but ff_hot, tia_ac and the
 prbs bench with amb low at tt, the ambient tolerance from 0.1 to 20 uA,
