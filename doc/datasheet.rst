@@ -24,18 +24,22 @@ maximum-flatness condition G <= 1 / (delta [2 + delta (1 + phi (1 - phi)))]
 with measured loop gain, open-loop pole and intrinsic delay. Section 5
 describes what the delay stage does in the built circuit.
 
-The signal path is shown below.
+The signal path with the cells of the modes (section 13) is shown below.
 
 ::
 
-            vdda                                        vddd
-             |                                           |
-  pd ----+---+----[ gigrx_tia_core ]--------+----> [ gigrx_slicer ] --buf--> rx
- (5 pF)  |   |   pair > delay(C_D) > out    |             ^ thr
-         |   +------------RF----------------+             |
-         |        ^ vref                        [ gigrx_tia_replica ] <- ibias/16
-  [ gigrx_injector ] <--buf-- inj        [ gigrx_reference ] -> vref (shared)
-         ^ test (buf)       [ gigrx_seq ] <-- clk rst_n test rx   [ gigrx_bias ] <- ibias
+            vdda                                             vddd
+             |                                                |
+  pd ----+---+----[ gigrx_tia_core ]---------+----> [ gigrx_slicer ] --buf--> rx
+ (5 pF)  |   |   pair > delay(C_D) > out     |             ^ thr   ^ lift, release
+         |   +------------RF-----------------+             |       |
+         |   +--[ gigrx_range ] RF2 || CF ---+    [ gigrx_tia_replica ]  [ gigrx_powerup ] --buf--> ready
+         |          ^ range (level shift)    |          ^ inr               ^ acquired
+         +--[ gigrx_clamp ] <-- pd vs inr    |          |                   |
+         +--[ gigrx_ambient ] servo <--------+ out, inr, slc, blank, lift --+
+         |          ^ amb (level shift)
+  [ gigrx_injector ] <-- test, inj (level shift)      [ gigrx_reference ] -> vref
+                         [ gigrx_seq ] <-- clk rst_n test rx ready           [ gigrx_bias ] <- ibias
 
 2 Pins
 ======
@@ -87,39 +91,38 @@ dark time after the supply ramp       35 us before data or test
 4 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run signoff/gigrx.toml`` at commit
-65b0c30 on a clean clone, which ended SIGNOFF OPEN with only the rows of
-signoff/pending missed (section 13). In that run the amplifier core
-gigrx_tia_core was simulated from its extracted layout (capacitance only)
-and every other block from its schematic netlist
-(build/signoff/gigrx/netlists/ holds gigrx_tia_core.spice, the extraction,
-and the schematic netlists of the rest). The range is low (high gain). The
-AC figures are the worse of the dark and a 1 uA DC photocurrent. The model
-row compares the Verilog-A model with the extracted core, dark and lit.
+The figures below come from ``signoff run signoff/gigrx.toml`` run by
+``.ci/run`` at commit 3f3665e on a clean clone (the clean-clone run named
+throughout this datasheet). In that run the amplifier core gigrx_tia_core
+was simulated from its extracted layout (capacitance only) and every other
+block, the clamp and the disabled servo included, from its schematic
+netlist. The range and amb are low (high gain, servo off). The AC figures
+are the worse of the dark and a 1 uA DC photocurrent. The model row
+compares the Verilog-A model with the extracted core, dark and lit.
 
 ===================================  ========  ========  ========  ========  ========  ==============
 Figure                               tt        ss_cold   ss_hot    ff_cold   ff_hot    Limit
 ===================================  ========  ========  ========  ========  ========  ==============
-transimpedance (kohm)                155.0     228.9     167.6     136.7     99.4      at least 85
-bandwidth (MHz)                      5.59      5.39      4.32      7.90      5.85      at least 1.5
-peaking (dB)                         0.18      0.77      0.00      0.65      0.00      below 2
-loop phase margin (deg)              61.6      56.0      65.0      56.9      68.1      at least 45
-replica phase margin (deg)           69.9      64.0      74.1      63.7      74.8      at least 45
-input noise, 1 kHz to 2 MHz (nA)     0.98      0.72      1.12      0.85      1.33      at most 1.5
+transimpedance (kohm)                155.0     228.9     167.6     136.7     99.1      at least 85
+bandwidth (MHz)                      5.48      5.20      4.26      7.66      5.80      at least 1.5
+peaking (dB)                         0.31      0.95      0.07      0.84      0.00      below 2
+loop phase margin (deg)              60.3      54.6      63.8      55.6      67.2      at least 45
+replica phase margin (deg)           70.4      64.6      74.5      64.4      75.4      at least 45
+input noise, 1 kHz to 2 MHz (nA)     0.99      0.73      1.13      0.85      1.35      at most 1.5
 PRBS7 errors in 64 bits              0         0         0         0         0         0
-pulse-width error (UI)               0.001     0.007     0.003     0.003     0.005     at most 0.15
+pulse-width error (UI)               0.001     0.007     0.003     0.003     0.008     at most 0.15
 rx high in the dark after power-up   0         0         0         0         0         0
-ready after a 5 us ramp (us)         18.4      18.3      20.3      16.4      22.7      12 to 38
+ready after a 5 us ramp (us)         28.1      35.5      35.3      21.8      25.7      12 to 38
 sequencer PASS, errors, bits         1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32
 headroom (mV)                        67        53        73        58        75        at least 50
 delta / delta*, high range           0.98      1.29      0.88      1.15      0.77      0.6 to 1.3
 model bandwidth error (%)            4.4       3.5       4.1       4.3       4.9       at most 10
 ===================================  ========  ========  ========  ========  ========  ==============
 
-The off range switch adds its capacitance to pd and the loop, so delta /
-delta* of the high range rose from 1.19 to 1.29 at ss_cold, close to its
-bound of 1.3, and the peaking there from 0.55 to 0.77 dB. The model
-bandwidth error is the worse of the dark and 1 uA.
+The lit peaking rose with the clamp and the disabled servo on pd, from
+0.77 to 0.95 dB at ss_cold and from 0.65 to 0.84 dB at ff_cold, and delta
+/ delta* of the high range stays at 1.29 at ss_cold, close to its bound of
+1.3. The model bandwidth error is the worse of the dark and 1 uA.
 
 The rows that the specification sets at typical alone are given below,
 from the same run.
@@ -128,27 +131,25 @@ from the same run.
 Figure                                     tt          Limit
 =========================================  ==========  ================================
 bandwidth gain over the loop without C_D   1.422       at least 1.4 (schematic row)
-analog supply current, injector off        62.9 uA     at most 100 uA
-idle power                                 75.5 uW     60 uW (stretch, missed)
+analog supply current, injector off        66.5 uA     at most 100 uA
+idle power                                 79.8 uW     60 uW (stretch, missed)
 =========================================  ==========  ================================
 
 Under mismatch (10 samples with fixed seeds at each corner named) the
 channel decodes without error, and rx stays low in the dark after
 power-up in every sample. The worst pulse-width error is 0.008 UI at tt,
-0.016 UI at ff_hot and 0.010 UI at ss_hot.
+0.020 UI at ff_hot and 0.011 UI at ss_hot.
 
 The sequencer's logic is judged on its RTL and its routed block. The
-self-checking bench around the channel model has no failure in its 20
-cases, the reset test finds no unknown output, and the stock OpenROAD flow
-routes it with no violation. With a 5 % derate the worst setup slack is
-48.69 ns at the slow corner and 49.45 ns at the fast corner, and the worst
-hold slack 0.29 ns and 0.12 ns (gigrx Sequencer Flow).
+self-checking bench around the channel model has no failure in its cases,
+the reset test finds no unknown output, and the stock OpenROAD flow routes
+it with no violation (gigrx Sequencer Flow gives its slack).
 
-The stretch figures are met for the bandwidth (5.59 MHz at tt against
-2.5 MHz) and missed for the noise (1.33 nA at ff_hot against 1.0 nA, met
-at tt, ss_cold and ff_cold) and for the idle power (75.5 uW against
+The stretch figures are met for the bandwidth (5.48 MHz at tt against
+2.5 MHz) and missed for the noise (1.35 nA at ff_hot against 1.0 nA, met
+at tt, ss_cold and ff_cold) and for the idle power (79.8 uW against
 60 uW). The input pair runs at 32 uA to hold the noise row, which sets the
-power.
+power, and the power-up senses and the clamp add about 3.6 uA.
 
 5 Delay stage
 =============
@@ -216,81 +217,73 @@ Latency) and 71.9 to 94.0 ns over the corner crossings.
 7 Start-up
 ==========
 
-The reference filter and the threshold low-pass settle in about 35 us
-after the supply ramp at ss_cold, and the slicer is blanked until they
-have. The blanking is released by the bias (gigrx_powerup). A 25 nA
-current mirrored from ibias charges a 0.6 pF MIM, so nothing charges
-without ibias, and a supply sense clears the capacitor while vdda is below
-0.80 V (ff_cold) to 1.00 V (ss_hot). An early trip of the capacitor lets
-thr go from vdda (lift), and a late trip releases the slicer's output and
-raises ready. The table below gives when ready rises and when thr is within
-1 mV of its level, from the prbs and power-up benches on the schematics
-(core extracted) in the sign-off runs of the power-up cell.
+The slicer is blanked until the threshold has settled after power-up, and
+the blanking is released by the bias (gigrx_powerup). Two senses must agree
+before anything starts. The supply sense compares a PMOS pull-up that grows
+with vdda with a 1 uA sink mirrored from nbias, and reads a good supply
+above 0.83 V (ff_cold) to 1.00 V (ss_hot). The bias sense compares another
+1 uA sink from nbias with a weak pull-up, so a lost bias reads as bad.
+While either is bad, the timer capacitor (1.7 pF MIM) is cleared, thr is
+held at vdda (lift) and the slicer's output is held low (release). Once
+both are good, thr settles from vdda through the replica's filter and a
+25 nA current from pgate charges the timer. The timer ends where a long
+NMOS carries a 100 nA load mirrored from pgate, a trip that is highest at
+the slow corners, where thr settles slowest, and its end raises ready. With
+amb high the end of the blanking also waits for the servo's acquired
+(section 13.3).
 
-=========  ==============  ==============  ==============  ===============
-Corner     ready, 5 us     thr within      ready, 1 ms     ready, ibias
-           ramp (us)       1 mV (us)       ramp (us)       at 105 us (us)
-=========  ==============  ==============  ==============  ===============
-tt         18.4            30.2            683             120.3
-ss_cold    18.3            38.1            814             120.2
-ss_hot     20.3            34.1            919             122.4
-ff_cold    16.4            24.8            500             117.9
-ff_hot     22.7            19.4            557             128.3
-=========  ==============  ==============  ==============  ===============
+The table below gives when ready rises after a 5 us ramp (prbs bench) and
+with ibias ramped at 105 us (powerup_late bench) in the clean-clone run,
+and when it rises again after a 10 us loss of ibias at 50 us, counted from
+the loss (powerup_dropout bench at commit d144b71, before the clamp and
+the servo were added). thr within 1 mV of its level comes from the hand
+run of gigrx Power-up Timing, section 2, at the same commit.
+
+=========  ==============  ==============  ==================  ================
+Corner     ready, 5 us     thr within      ready after a bias  ready, ibias
+           ramp (us)       1 mV (us)       loss (us)           at 105 us (us)
+=========  ==============  ==============  ==================  ================
+tt         28.1            23.8            34.8                132.8
+ss_cold    35.5            30.7            41.6                139.3
+ss_hot     35.3            27.0            41.3                138.8
+ff_cold    21.8            19.7            29.0                128.3
+ff_hot     25.7            17.7            32.9                131.4
+=========  ==============  ==============  ==================  ================
 
 rx stays low in the dark over a 5 us and a 1 ms ramp, with ibias 100 us
-late and over a supply step from 1.08 to 1.32 V in 100 ns, at every
-corner, and the step moves thr by at most 0.94 mV. The sequencer starts
+late, over supply steps from 1.08 to 1.32 V and back in 100 ns, through a
+10 us loss of ibias and through a dip of vdda to 0.8 V for 2 us, at every
+corner. ready falls within 30 to 234 ns of the loss of ibias and within
+125 to 259 ns of the start of the dip, and 64 bits of 0.65 uA PRBS7 that
+start one bit after ready decode without error within 0.132 UI (rows
+bias_dropout_ready, supply_dip_ready and data_from_ready_duty at commit
+d144b71; section 13 gives them from the clean-clone run). The sequencer starts
 its hold when ready rises, so its self-test passes with ibias 100 us late.
-A dip of vdda to 0.8 V in 200 ns for 2 us restarts the blanking at tt, but
-at ss_hot rx rose for 190 ns before the supply sense reacted, and no row
-holds the dip yet.
+
+The supply sense's trip moves with ibias, because its sink is mirrored
+from nbias, so on a 1 ms ramp of supplies and bias together ready rises at
+vdda 0.73 V (ff_cold) to 1.01 V (ss_hot), below the operating range, while
+rx stays low and the data after ready decode (gigrx Power-up Timing,
+section 4). At the crossing of ff transistors with wcs passives at -40 C,
+which no row runs, ready rose at 26.2 us while thr was within 1 mV only
+from 31.5 us, although 0.65 uA data from ready still decoded there.
 
 8 Range of photocurrent
 =======================
 
 The threshold is fixed at half of the 1 uA design peak, so the decoded
-range is bounded below by the threshold and above by overload of the delay
-stage, whose device leaves saturation as out nears the supply. The range
-was swept with the range bench (64 bits of PRBS7, a peak scaled from the
-prbs bench's pattern) by ``make characterise``, with the core extracted
-and the other blocks from their schematics, at commit 1cf84ae (0.5 uA at
-ss_cold and ff_cold was added at commit b5e5602 with the same circuit). A peak
-counts as decoded when all 64 bits are right and the pulse-width error is
-at most 0.15 UI. The table gives the least and the greatest peak of the
-unbroken decoded span around 1 uA, and the first peak beyond each end that
-failed.
+span is bounded below by the threshold. Above, the clamp (section 13.2)
+keeps the loop closed, and the high range decodes 0.65 to 20 uA peaks at
+every corner and the low range 6 to 50 uA. Both spans come from
+``make characterise`` and are given in section 13.4.
 
-=========  ============  ===============  ==============  ================
-Corner     Least peak    Failed below     Greatest peak   Failed above
-           (uA)          (uA)             (uA)            (uA)
-=========  ============  ===============  ==============  ================
-tt         0.60          0.55             3.5             4.0
-ss_cold    0.55          0.50             2.0             2.5
-ss_hot     0.65          0.60             2.5             3.0
-ff_cold    0.55          0.50             4.0             not swept
-ff_hot     0.65          0.60             4.0             not swept
-=========  ============  ===============  ==============  ================
-
-Peaks from 0.65 to 2.0 uA decode at every corner. At ss_cold a 2.5 uA peak
-gives a pulse-width error of 0.48 UI and 3 uA gives bit errors, because
-out clips, the loop opens and pd discharges over a long run of ones.
-
-A DC ambient photocurrent is not rejected, and it moves out against the
-fixed threshold. With ambient light present from power-up and 1 uA peaks,
-the pulse-width error stays within 0.15 UI up to the ambient below (same
-bench and commit, swept in steps of 0.1 uA). At 0.5 uA the channel fails
-at every corner but ss_cold.
-
-=========  ==========================
-Corner     Largest ambient (uA)
-=========  ==========================
-tt         0.4
-ss_cold    0.4
-ss_hot     0.3
-ff_cold    0.4
-ff_hot     0.3
-=========  ==========================
+A DC ambient photocurrent with amb low is not rejected, and it moves out
+against the fixed threshold. With ambient light present from power-up and
+1 uA peaks, the pulse-width error stayed within 0.15 UI up to 0.3 uA
+(ss_hot, ff_hot) and 0.4 uA (tt, ss_cold, ff_cold) in the characterisation
+at commit 1cf84ae, before the clamp and the servo were added, and this
+sweep was not repeated. With amb high the servo removes the ambient light
+(section 13.3).
 
 9 Supply rejection
 ==================
@@ -363,6 +356,14 @@ with the core extracted and the other blocks from their schematics.
 13 Modes
 ========
 
+Three parts beyond the specification's receiver give it a second gain
+range, overload handling and ambient-light rejection, and the power-up of
+section 7 serves all of them. Every row of the specification is judged in
+the default state (range and amb low, dark) with the clamp in place, since
+the clamp is in the receiver in every state. The figures of this section
+come from the clean-clone run of section 4 unless a table names another
+run.
+
 13.1 Second gain range
 ----------------------
 
@@ -372,72 +373,168 @@ through a transmission gate on the pd side, so the transimpedance falls by
 since the replica is unchanged and both resistors are rhigh of one width.
 CF (a 14 um MIM, 0.31 pF) sits across RF2 and so is switched with it. The
 design script solves the flat point at the low range's own loop gain and
-pole and prints delta_ratio for each range. range, test and inj reach vdda
-devices through level shifters (gigrx_level), which hold their outputs low
-while vddd is absent. In the low range the injector sinks 8 uA.
+pole and prints delta_ratio for each range. range, test, inj and amb reach
+vdda devices through level shifters (gigrx_level), whose outputs fall to
+their inactive state whenever vddd is absent. In the low range the
+injector sinks 8 uA and the clamp's onset moves out (section 13.2).
 
-The table below gives the low range's figures at the five corners from the
-sign-off run of section 4 (new cells from their schematics, core
-extracted, AC dark and at 8 uA DC).
+The table below gives the low range's figures at the five corners (AC dark
+and at 8 uA DC).
 
-=============================  ========  ========  ========  ========  ========
-Figure                         tt        ss_cold   ss_hot    ff_cold   ff_hot
-=============================  ========  ========  ========  ========  ========
-transimpedance (kohm)          17.5      27.5      18.8      15.7      10.6
-bandwidth, dark (MHz)          13.9      12.0      11.1      18.6      16.4
-peaking, lit (dB)              0.75      0.23      0.36      1.51      1.08
-phase margin (deg)             54.2      55.6      58.1      48.7      55.4
-noise (nA, 1 kHz to 2 MHz)     3.58      2.18      3.67      3.51      6.24
-switch Ron / RF2 (%)           0.44      2.75      1.59      0.24      0.35
-delta_ratio, low range         0.858     0.740     0.787     1.008     0.956
-=============================  ========  ========  ========  ========  ========
+LOWRANGE_TABLE
 
-64 bits of PRBS7 at 6 uA peaks decode without error with a pulse-width
-error of at most 0.061 UI, the range changes in either direction within
-20 us, and the sequencer passes its self-test in the low range at every
-corner. The range and test pins drive the switch and the injector at full
-level with vddd at the other end of its range from vdda. Peaks of 50 uA
-decode without error, but their pulse-width error reaches 0.48 UI at
-ss_cold, because the TIA overloads without the clamp (section 14).
+The range changes in either direction within 20 us during data, and the
+sequencer passes its self-test in the low range in the combined run of
+section 13.5.
 
-13.2 Clamp and ambient-light servo
-----------------------------------
+13.2 Overload clamp
+-------------------
 
-gigrx_ambient (a clamp from vdda into pd that senses pd against inr, and a
-servo that follows the dark level through bottom holds, with a forced
-acquisition timer of 8.1 to 10.5 us) is drawn as a schematic and has its
-own benches, but it is not wired into the receiver. With it in place the
-servo removed the DC photocurrent that the AC, loop, headroom and
-threshold-ramp benches apply as the data's peak, so those rows of the
-specification failed (transimpedance 7.6 kohm at 1 uA at tt, headroom
--73 mV at ss_cold). The receiver therefore tolerates about 0.3 uA of
-ambient light and peaks up to 2 to 3.5 uA in the high range, as in
-section 8.
+gigrx_clamp sources current from vdda into pd once the photocurrent drives
+the TIA past its linear range, so that pd does not discharge over a run of
+ones. An NMOS pair with 0.5 uA tails compares pd with inr, the replica's
+input, and a ratio mirror of 1.4 (2.0 in the low range) turns the clamp
+device MC (4.5u/0.5u, a 36 times mirror of its gate diode) on once pd sits
+about 18 mV below inr, past the 1 uA operating point. Its loop closes
+through pd's 5 pF and crosses at 3.2 to 4.6 MHz in the high range, above
+the 2 MHz first planned, because a slower clamp let pd sag during every run
+of ones. The clamp draws 0.94 to 1.03 uA and leaks 7 nA into pd in the
+dark at ff_hot. Its design and thresholds are in gigrx Overload Clamp.
 
-13.3 Photodiode capacitance
+CLAMP_TABLE
+
+13.3 Ambient-light servo
+------------------------
+
+gigrx_ambient sources into pd the DC photocurrent that is not data. It
+follows the dark level and not the mean of the data: a bottom hold of a
+tap Delta below out (16 mV at tt, 10 mV at ff_hot) is compared with a
+matching hold on inr, and the result is integrated on a 10 pF hold that
+drives the source. It raises the source slowly during zeros, holds during
+ones, acquires fast while the power-up blanking holds rx low, and lowers
+the source fast when out falls 60 to 90 mV under its target. A timer
+forces acquisition when slc stays high for longer than the data's longest
+run. With amb low (the default) the cell passes no bias, its source is cut
+and acquired is held high, so the power-up behaves as without it. With amb
+high the blanking also waits for acquired. Its design is in Ambient-Light
+Servo.
+
+AMBIENT_TABLE
+
+13.4 Span of each range
+-----------------------
+
+The span of each range was swept with the range bench (64 bits of PRBS7 from
+power-up in the dark, amb low, a peak scaled from the prbs bench's pattern)
+by ``make characterise`` at commit 14e17fe, with the core extracted and the
+other blocks from their schematics. A peak counts as decoded when all 64
+bits are right and the pulse-width error is at most 0.15 UI. The table
+gives the least and the greatest peak of the unbroken decoded span around
+1 uA (high range) and 8 uA (low range), and the first peak beyond each end
+that failed. The high range was swept at 0.5, 0.55, 0.6, 0.65, 1, 4, 10, 20
+and 30 uA and the low range at 3, 4, 5, 6, 8, 30, 50 and 100 uA.
+
+=========  ===================  ===================  ===================  ===================
+Corner     High range, least    High range,          Low range, least     Low range,
+           (failed below)       greatest (failed     (failed below)       greatest (failed
+                                above)                                    above)
+=========  ===================  ===================  ===================  ===================
+tt         0.60 (0.55)          30 (not swept)       5 (4)                50 (100)
+ss_cold    0.55 (0.50)          30 (not swept)       5 (4)                50 (100)
+ss_hot     0.65 (0.60)          30 (not swept)       5 (4)                50 (100)
+ff_cold    0.55 (0.50)          20 (30)              5 (4)                50 (100)
+ff_hot     0.65 (0.60)          30 (not swept)       6 (5)                100 (not swept)
+=========  ===================  ===================  ===================  ===================
+
+Every figure is in uA. The high range decodes 0.65 to 20 uA and the low
+range 6 to 50 uA at every corner, so the two overlap from 6 to 20 uA and
+the receiver covers 0.65 to 50 uA without a hole, a span of 38 dB. Between
+the swept points the span was not searched, so a narrow hole between 1 and
+4 uA or between 8 and 30 uA would not show. At the upper ends the
+pulse-width error grows (0.208 UI at 30 uA at ff_cold in the high range,
+0.166 to 0.254 UI at 100 uA in the low range), because the clamp reaches
+its largest current and pd discharges over a run of ones.
+
+13.5 Power-up and sequencer with the modes
+------------------------------------------
+
+The power-up of section 7 serves the modes. With amb high the blanking
+also waits for the servo's acquired, so under 20 uA of ambient light from
+power-up ready rises at up to AMBREADY (ambient_high_range_ready and
+ambient_low_range_ready). The sequencer starts its hold on ready, and one
+run of the seq_channel bench holds range and amb high, ibias 100 us late
+and vddd at the far end of its range from vdda (1.32 V at the slow corners,
+1.08 V at the others). It ends with SEQMODES at every corner
+(sequencer_modes_pass, _errors and _bits).
+
+13.6 Photodiode capacitance
 ---------------------------
 
-The loop is sized for 5 pF. A 2.5 pF photodiode gives 3.2 to 4.2 dB of
-peaking at ff_cold and ss_cold and a 4 pF one 1.37 dB, in the runs of the
-review of the complete receiver (gigrx Design Review Findings, section 6),
-which no bench of the project repeats. The photodiode must therefore be at
-least 4 pF.
+The loop is sized for 5 pF. The tia_ac bench was swept over the
+photodiode's capacitance by ``make characterise`` at commit 14e17fe (core
+extracted), at tt, ss_hot, ff_cold and ff_hot. Its runs at ss_cold stopped
+at the operating point, before the simulations were given a 1 Tohm shunt
+on every node, and were not repeated. The table gives the largest lit
+peaking of those four corners in each range and the least dark bandwidth
+of the high range.
+
+============  ==================  ==================  ====================
+Photodiode    Peaking, high       Peaking, low        Bandwidth, high
+(pF)          range (dB)          range (dB)          range (MHz)
+============  ==================  ==================  ====================
+2.5           4.45 (ff_cold)      4.44 (ff_hot)       7.44 (ss_hot)
+3             3.32 (ff_cold)      3.65 (ff_cold)      6.61 (ss_hot)
+4             1.78 (ff_cold)      2.45 (ff_cold)      5.28 (ss_hot)
+5             0.83 (ff_cold)      1.55 (ff_cold)      4.26 (ss_hot)
+6             0.28 (ff_cold)      0.88 (ff_cold)      3.49 (ss_hot)
+8             below 0.01          0.08 (ff_cold)      2.46 (ss_hot)
+10            below 0.01          below 0.01          1.86 (ss_hot)
+============  ==================  ==================  ====================
+
+The photodiode must therefore be 5 to 10 pF for both ranges to hold their
+2 dB and 1.5 MHz rows at these corners. In the high range alone 4 pF gives
+1.78 dB. ss_cold, where the 5 pF peaking is 0.76 dB in section 4, is not
+covered by the sweep.
+
+13.7 Cost of the modes
+----------------------
+
+With range and amb low the clamp draws 0.94 to 1.03 uA and the disabled
+servo a few nanoamperes, and the idle bench reads 66.5 uA of analog supply
+at tt, against 62.9 uA before the modes' cells (65.5 uA with the power-up
+repairs alone). The clamp leaks 7 nA into pd in the dark at ff_hot and the
+disabled servo's source 3.4 nA (gigrx Level Plan, section 5), and the
+input noise at ff_hot is 1.35 nA against 1.33 nA before them. With amb
+high the servo adds SERVOSUP (servo_supply), so the clamp and servo
+together stay within 3 uA.
 
 14 Not met and not covered
 ==========================
 
-The items below are unmet or outside what was run.
+The items below are unmet or outside what was run, and each unmet row
+stands in signoff/pending.
 
+* After a 10 uA rise of the ambient light at ff_cold with amb high, the
+  transient stops with a time step too small before the decoded bits
+  (ambient_step_rise). An earlier variant of the servo ran to 27 errors
+  there, because forced acquisition and the below comparator alternate.
+* The noise with amb high (servo_noise) is met at tt and ss_hot, but at
+  ff_hot the noise bench's operating point settles with the servo's source
+  on, a state that a dark power-up does not reach.
+* With amb low several nodes of the disabled servo are set by leakage
+  alone, so every simulation runs with a 1 Tohm shunt on each node,
+  without which the operating point at ss_cold failed. Those nodes should
+  be tied to a rail while the servo is disabled.
+* The supply sense's trip follows ibias, so on a 1 ms ramp of supplies and
+  bias together ready can rise at vdda 0.73 V (section 7).
+* The corner crossings of the modes, the long records with ambient light,
+  the amb-low ambient sweep with the clamp in place, the photodiode sweep at
+  ss_cold and the ambient tolerance from 0.1 to 20 uA at every corner were
+  not run. The ambient rows hold 20 uA from power-up and 10 uA steps.
 * The noise stretch (1.0 nA) is missed at ss_hot and ff_hot, and the power
   stretch (60 uW) at tt.
-* delta / delta* lies above the design target of 1.0 at ss_cold (1.19)
-  and ff_cold (1.07), within the plan's bound of 1.3.
 * The delay stage is mostly a lag (section 5), and the bandwidth gain falls
   below 1.4 away from typical.
-* The clamp and the ambient-light servo are not wired into the receiver
-  (section 13.2), so overload beyond 2 uA in the high range and 50 uA in
-  the low range and ambient light above about 0.3 uA are not handled.
-* Only the amplifier core is drawn and extracted. The bias, reference,
-  replica, slicer and injector are simulated from their schematics with
-  estimated wire loads.
+* Only the amplifier core is drawn and extracted. The other cells are
+  simulated from their schematics with estimated wire loads.
 * The routed sequencer was not simulated at gate level and has no LVS.

@@ -8,8 +8,10 @@ gigrx Design Review Findings
 The plan of the receiver was reviewed before design work by readers who had
 only the specification and the plan. Each finding below was worked as a
 concrete case, and the plan was changed where it held. The table gives each
-finding, its severity, the fix, the test or run that covers it and whether
-that test exists in the project yet.
+finding, its severity and the fix. Its last column, in this section and in
+the later ones, names the rows of signoff/gigrx.toml that cover the case,
+each with its status and worst figure in the clean-clone run of the
+datasheet's section 4, or says pending.
 
 .. list-table::
    :header-rows: 1
@@ -442,8 +444,8 @@ runs at one corner at a time.
 The plan of the modes (the clamp, the second gain range, ambient-light
 rejection and power-up from the bias) was read by two reviewers who had no
 part in it, working by arithmetic on the figures of the built receiver.
-The table gives each finding with what was built. Section 9 of the
-datasheet gives the figures of the modes and what is not met.
+The table gives each finding with what was built. Section 13 of the
+datasheet gives the figures of the modes and section 14 what is not met.
 
 .. list-table::
    :header-rows: 1
@@ -568,3 +570,83 @@ Lesser findings of the same reading and what was done with each:
   injection, the clamp at ss_hot and the servo's flicker noise were not
   checked by a row of their own.
 
+8 Review of the modes landing
+=============================
+
+The receiver with the range pin, the power-up cell, the level shifters and
+the ambient cell beside it was read again by one reviewer who had no part in
+it, with short runs at one corner at a time. The table gives each finding
+with what was built and the row that covers it, with its worst figure from the
+clean-clone run of section 4 of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R22
+     - ready rose before thr had settled (18.3 us against 38.1 us at
+       ss_cold), so 0.65 uA data started on ready lost their first seven
+       bits.
+     - high
+     - The timer of gigrx_powerup now ends where a long NMOS carries a
+       100 nA load mirrored from pgate. That trip is highest at the slow
+       corners, where thr settles slowest, and lift releases thr as soon as
+       supply and bias are good, so ready rises after thr is within 1 mV
+       of its level at the five corners (gigrx Power-up Timing,
+       section 2).
+     - rows data_from_ready_errors {data_from_ready_errors},
+       data_from_ready_duty {data_from_ready_duty} and ready_after_ramp
+       {ready_after_ramp}
+   * - R23
+     - A lost bias read as a good supply, so ready stayed high and rx rose
+       in the dark when the bias returned. A dip of vdda to 0.8 V gave a
+       190 ns rx pulse at ss_hot.
+     - high
+     - A bias sense (a 1 uA sink from nbias against a weak pull-up) joins
+       the supply sense, and either one clears the timer, lifts thr and
+       lowers ready. The supply sense's sink is 1 uA with a 1.2u/15u
+       pull-up, so it trips at 0.83 to 1.00 V.
+     - rows bias_dropout_dark {bias_dropout_dark},
+       bias_dropout_ready {bias_dropout_ready}, ready_after_dropout
+       {ready_after_dropout}, supply_dip {supply_dip} and
+       supply_dip_ready {supply_dip_ready}; planted fault timer_on_nbias,
+       aimed at ready_after_dropout
+   * - R24
+     - The level shifters held their last state without vddd, so a host
+       that power-gates vddd left the injector sinking 8 uA.
+     - medium
+     - Each gigrx_level senses vddd in the vdda domain and clears its latch
+       while vddd is absent, and an NMOS gated by vddd in series with the
+       input pull-down keeps a pin left high from setting it.
+     - rows vddd_absent_level {vddd_absent_level},
+       vddd_absent_pins_on {vddd_absent_pins_on} and vddd_absent_current
+       {vddd_absent_current}
+   * - R25
+     - The modes' review table named rows that existed in no
+       configuration, and the README drew gigrx_ambient wired into pd.
+     - high
+     - Every covered-by entry of this document now names rows of the
+       receiver's configuration with their figures from the clean-clone run,
+       or says pending, and the README's diagram shows the receiver as built.
+     - reading this document against signoff/gigrx.toml (done for this
+       landing)
+   * - R26
+     - The servo treated every DC photocurrent as ambient light, so the
+       benches that hold a DC photocurrent as the data's peak failed with
+       it in place, and the clamp was left out with it.
+     - high
+     - The clamp is its own leaf, gigrx_clamp, in the receiver in every
+       state. The servo, gigrx_ambient, has the enable pin amb, at 0 by
+       default, where it passes no bias, its source is cut and acquired is
+       held high.
+     - every row of the specification with the clamp in place and amb at 0;
+       rows span_errors {span_errors}, span_duty {span_duty},
+       low_range_overload_duty {low_range_overload_duty}, clamp_loop
+       {clamp_loop}, ambient_high_range_errors
+       {ambient_high_range_errors}, servo_prbs_errors {servo_prbs_errors},
+       servo_prbs_duty {servo_prbs_duty} and servo_noise {servo_noise}
