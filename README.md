@@ -53,86 +53,52 @@ is not met.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/gigrx.toml` at commit
-65b0c30 on a clean clone, which ends SIGNOFF OPEN: every row below is
-met, and only the overload rows of the modes in signoff/pending are
-missed (section 2.1). build/signoff/gigrx/netlists/ of that
-run shows the views: the amplifier core gigrx_tia_core was simulated from
-its extracted layout (capacitance only, gigrx_tia_core.spice) and the other
-blocks from their schematic netlists. The table that `signoff` writes says
-"met on the schematic" for every row of this configuration, also where the
-core's extraction ran. The worst column gives the worst of the five
-corners, or of the 10 mismatch samples for the mismatch rows.
+The figures below come from `signoff run signoff/gigrx.toml`, run by
+`.ci/run` at commit 3f3665e on a clean clone (CI_VERDICT). In that run the
+amplifier core gigrx_tia_core was simulated from its extracted layout
+(capacitance only) and every other block, the clamp and the disabled servo
+included, from its schematic netlist (build/signoff/gigrx/netlists/ shows
+the views). The table that `signoff` writes says "met on the schematic" for
+every row of this configuration, also where the core's extraction ran. The
+worst column gives the worst of the five corners, or of the 10 mismatch
+samples for the mismatch rows. Range and amb are low.
 
 | Row | Bench | tt | Worst (where) | Limit |
 |---|---|---|---|---|
-| transimpedance | tia_ac | 155.0 kohm | 99.4 kohm (ff_hot) | at least 85 kohm |
-| bandwidth | tia_ac | 5.59 MHz | 4.32 MHz (ss_hot) | at least 1.5 MHz (stretch 2.5 MHz at tt) |
-| peaking | tia_ac | 0.18 dB | 0.77 dB (ss_cold) | below 2 dB |
+| transimpedance | tia_ac | 155.0 kohm | 99.1 kohm (ff_hot) | at least 85 kohm |
+| bandwidth | tia_ac | 5.48 MHz | 4.26 MHz (ss_hot) | at least 1.5 MHz (stretch 2.5 MHz at tt) |
+| peaking | tia_ac | 0.31 dB | 0.95 dB (ss_cold) | below 2 dB |
 | bandwidth gain | bw_gain | 1.422 | tt only | at least 1.4 |
-| phase margin | tia_loop | 61.6 deg | 56.0 deg (ss_cold) | at least 45 deg |
-| replica phase margin | replica_loop | 69.9 deg | 63.7 deg (ff_cold) | at least 45 deg |
-| input noise at the decision point, 1 kHz to 2 MHz | tia_noise | 0.98 nA | 1.33 nA (ff_hot) | at most 1.5 nA (stretch 1.0 nA) |
+| phase margin | tia_loop | 60.3 deg | 54.6 deg (ss_cold) | at least 45 deg |
+| replica phase margin | replica_loop | 70.4 deg | 64.4 deg (ff_cold) | at least 45 deg |
+| input noise at the decision point, 1 kHz to 2 MHz | tia_noise | 0.99 nA | 1.35 nA (ff_hot) | at most 1.5 nA (stretch 1.0 nA) |
 | PRBS7 errors in 64 bits | prbs | 0 | 0 | 0 |
-| pulse-width error | prbs | 0.001 UI | 0.007 UI (ss_cold) | at most 0.15 UI |
-| pulse-width error, 10 mismatch samples | prbs | 0.008 UI | 0.016 UI (ff_hot) | at most 0.15 UI |
-| analog supply current | idle | 62.9 uA | tt only | at most 100 uA |
-| idle power | idle | 75.5 uW | tt only | 60 uW (stretch, missed) |
+| pulse-width error | prbs | 0.001 UI | 0.008 UI (ff_hot) | at most 0.15 UI |
+| pulse-width error, 10 mismatch samples | prbs | 0.008 UI | 0.020 UI (ff_hot) | at most 0.15 UI |
+| analog supply current | idle | 66.5 uA | tt only | at most 100 uA |
+| idle power | idle | 79.8 uW | tt only | 60 uW (stretch, missed) |
 | sequencer PASS, errors, bits | seq_channel | 1, 0, 32 | 1, 0, 32 | 1, 0, at least 32 |
 | model bandwidth error, dark and at 1 uA | model_fit | 4.4 % | 4.9 % (ff_hot) | at most 10 % |
-| sequencer bench failures | seq_rtl | 0 | no corner | 0 |
-| unknown outputs after reset | seq_reset | 0 | no corner | 0 |
-| routing violations | seq_flow | 0 | no corner | 0 |
-| setup slack, 5 % derate | seq_flow | 48.69 ns (slow), 49.45 ns (fast) | | at least 0 |
-| hold slack, 5 % derate | seq_flow | 0.29 ns (slow), 0.12 ns (fast) | | at least 0 |
 | headroom (project row) | headroom | 67 mV | 53 mV (ss_cold) | at least 50 mV |
 | delta/delta* (project row), high and low range | design | 0.98, 0.86 | 1.29 (ss_cold, high range) | 0.6 to 1.3 |
 | rx high in the dark after power-up (project rows) | prbs | 0 | 0, also in 30 mismatch samples | 0 |
-| fitted lag of the delay stage (project row) | model_fit | 15.6 ns | 10.4 ns (ff_hot) to 22.4 ns (ss_cold) | 7 to 34 ns |
+| fitted lag of the delay stage (project row) | model_fit | 15.7 ns | 10.4 ns (ff_hot) to 22.4 ns (ss_cold) | 7 to 34 ns |
 
-The six planted faults are caught: C_D on the mirror diode fails the
-bandwidth gain and the fitted lag, a capacitor on the replica's output
-fails the noise row, a sequencer that takes PASS from the count before
-the last comparison fails its bench, the range switch's NMOS gate driven
-from the inverted pin fails the switch resistance row, and the power-up
-timer mirrored from nbias instead of pgate lets rx rise in the dark with a
-late ibias. The planted servo fault waits for the servo to be wired in.
-The drawn core passes its own
-configuration, `signoff run signoff/gigrx_tia_core.toml`, with SIGNOFF
-PASS: DRC and LVS are clean, the core alone (core_ac) reaches 4.3 MHz at
-ss_hot on its extraction, and a pair drain drawn on the wrong net fails
-LVS. The core measures 85.5 um by 152.9 um (13,076 um2). The noise stretch
-is met at tt, ss_cold and ff_cold, and the power stretch is missed,
-because the pair runs at 32 uA to hold the noise row. The receiver needs
-35 us of dark after the supply ramp before data (the threshold filter's
-settling at ss_cold), and rx stays low in the dark from power-up.
+The sequencer's own benches (seq_rtl, seq_reset) and its flow (seq_flow)
+have no failure, no unknown output and no routing violation. FAULTS_TEXT
+The drawn core passes its own configuration, `signoff run
+signoff/gigrx_tia_core.toml`, with SIGNOFF PASS: DRC and LVS are clean on
+the redrawn schematic, the core alone (core_ac) reaches 4.3 MHz at ss_hot
+on its extraction, and a pair drain drawn on the wrong net fails LVS. The
+core measures 85.5 um by 152.9 um (13,076 um2).
 
 ### 2.1 Modes
 
-The modes of the receiver beyond the specification are judged by project
-rows of the same configuration. The figures below come from the same run, on
-the schematics of the new cells with the core extracted. They keep every row of the
-specification in the default state (range low, dark).
+The modes beyond the specification are judged by project rows of the same
+configuration and are described in section 13 of the datasheet. Their
+figures come from the same run unless named otherwise.
 
-| Row | Figure | Limit |
-|---|---|---|
-| low range transimpedance | 10.6 kohm (ff_hot) to 27.5 kohm (ss_cold) | at least 10 kohm (85 kohm over 8) |
-| low range bandwidth, peaking, phase margin | at least 11.1 MHz, at most 1.51 dB, at least 48.7 deg | 1.5 MHz, 2 dB, 45 deg |
-| low range noise | at most 6.24 nA (ff_hot) | 8 times 1.5 nA |
-| switch on-resistance | at most 2.75 % of RF2 (ss_cold) | 5 % |
-| low range span, 6 uA peaks | 0 errors, at most 0.061 UI | 0, 0.15 UI |
-| low range span, 50 uA peaks | 0 errors, up to 0.48 UI (ss_cold) | missed, listed in signoff/pending |
-| high range span, 0.65 uA peaks | 0 errors, at most 0.132 UI (ff_hot) | 0, 0.15 UI |
-| high range span, 10 uA peaks | 14 to 25 errors at four corners | missed, listed in signoff/pending |
-| range change, either way | 0 errors from 20 us after the step | 0 |
-| ready after a 5 us ramp | 16.4 to 22.7 us | 12 to 38 us |
-| rx in the dark over a 1 ms ramp, with ibias 100 us late, over a supply step | never high | never high |
-| sequencer with ibias 100 us late, and in the low range | pass, 0 errors, 32 bits | pass, 0, 32 |
-
-The clamp and the ambient-light servo (gigrx_ambient) are drawn as a
-schematic with benches of their own but are not wired into the receiver,
-because with them in place several rows of the specification failed. That
-block, its rows and its planted fault stand in signoff/pending.
+MODES_TABLE
 
 ## 3 Set-up
 
