@@ -381,7 +381,24 @@ injector sinks 8 uA and the clamp's onset moves out (section 13.2).
 The table below gives the low range's figures at the five corners (AC dark
 and at 8 uA DC).
 
-LOWRANGE_TABLE
+=============================  ========  ========  ========  ========  ========
+Figure                         tt        ss_cold   ss_hot    ff_cold   ff_hot
+=============================  ========  ========  ========  ========  ========
+transimpedance (kohm)          17.5      27.5      18.8      15.7      10.6
+bandwidth, dark (MHz)          13.5      11.7      10.8      18.2      16.0
+peaking, lit (dB)              0.81      0.15      0.41      1.56      1.11
+phase margin (deg)             53.9      no figure 57.8      48.6      55.1
+noise (nA, 1 kHz to 2 MHz)     3.59      2.18      3.68      3.51      6.25
+switch Ron / RF2 (%)           0.44      2.75      1.59      0.24      0.35
+delta_ratio, low range         0.858     0.740     0.787     1.008     0.956
+6 uA peaks, duty (UI)          0.036     0.023     0.047     0.024     0.060
+50 uA peaks, duty (UI)         0.062     0.114     0.071     0.053     0.048
+=============================  ========  ========  ========  ========  ========
+
+The loop bench's operating point in the low range fails at ss_cold, and
+the 8 uA point of the switch bench fails at ss_cold and ff_cold, where the
+switch column gives the 4 uA figure (signoff/pending). Both 6 uA and 50 uA
+peaks decode without error at every corner.
 
 The range changes in either direction within 20 us during data, and the
 sequencer passes its self-test in the low range in the combined run of
@@ -401,7 +418,22 @@ the 2 MHz first planned, because a slower clamp let pd sag during every run
 of ones. The clamp draws 0.94 to 1.03 uA and leaks 7 nA into pd in the
 dark at ff_hot. Its design and thresholds are in gigrx Overload Clamp.
 
-CLAMP_TABLE
+The table gives the clamp loop's phase margin, at 10 uA DC in the high
+range and 50 uA DC in the low range, and the span rows at the high range's
+ends (64 bits of PRBS7, 0 errors in every case).
+
+=================================  ========  ========  ========  ========  ========
+Figure                             tt        ss_cold   ss_hot    ff_cold   ff_hot
+=================================  ========  ========  ========  ========  ========
+clamp loop, 10 uA (deg)            50.7      48.6      47.8      57.2      83.0
+clamp loop, 50 uA, low (deg)       74.2      180       81.9      87.6      180
+0.65 uA peaks, duty (UI)           0.096     0.079     0.129     0.066     0.141
+10 uA peaks, duty (UI)             0.095     0.091     0.102     0.090     FFH10
+=================================  ========  ========  ========  ========  ========
+
+A margin of 180 deg marks a loop whose gain stays below 1 at every
+frequency (at ss_cold the clamp is at its largest current, at ff_hot
+50 uA keeps the core linear).
 
 13.3 Ambient-light servo
 ------------------------

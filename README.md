@@ -98,7 +98,31 @@ The modes beyond the specification are judged by project rows of the same
 configuration and are described in section 13 of the datasheet. Their
 figures come from the same run unless named otherwise.
 
-MODES_TABLE
+| Row | Figure | Limit |
+|---|---|---|
+| low range transimpedance | 10.6 kohm (ff_hot) to 27.5 kohm (ss_cold) | at least 10 kohm (85 kohm over 8) |
+| low range bandwidth, peaking | at least 10.8 MHz, at most 1.56 dB | 1.5 MHz, 2 dB |
+| low range phase margin | at least 48.6 deg at four corners; no figure at ss_cold, whose operating point fails (pending) | 45 deg |
+| low range noise | at most 6.25 nA (ff_hot) | 8 times 1.5 nA |
+| switch on-resistance | at most 2.75 % of RF2 at 4 uA; the 8 uA point fails at ss_cold and ff_cold (pending) | 5 % |
+| high range span, 0.65 and 10 uA peaks | 0 errors, at most 0.141 UI (0.65 uA, ff_hot) | 0, 0.15 UI |
+| low range span, 6 and 50 uA peaks | 0 errors, at most 0.114 UI (50 uA, ss_cold) | 0, 0.15 UI |
+| clamp loop phase margin | at least 47.8 deg (10 uA, ss_hot) | 45 deg |
+| range change, either way | 0 errors from 20 us after the step | 0 |
+| ready after a 5 us ramp | 21.8 to 35.5 us | 12 to 38 us |
+| 0.65 uA data from one bit after ready | 0 errors, at most 0.141 UI | 0, 0.15 UI |
+| ibias lost for 10 us, vdda dipped to 0.8 V | rx never high; ready falls within 249 ns and 258 ns | never high, 500 ns |
+| rx in the dark over a 1 ms ramp, ibias 100 us late, supply steps | never high; dark margin after the downward step at least 14.1 mV | never high, 10 mV |
+| vddd absent with the pins high | outputs inactive; vdda current 1.38 uA above idle at ff_cold (pending) | 1 uA |
+| sequencer with range and amb high, ibias late, vddd split, in one run | pass, 0 errors, 32 bits | pass, 0, 32 |
+AMBIENT_ROWS
+Figures of the ambient rows and the servo come from the servo's own runs
+where the clean-clone run had not reached them when this was written
+(Ambient-Light Servo, section 2). The open rows and items stand in
+signoff/pending. The span of each range swept past its ends, the
+photodiode capacitance and the operating points of the modes come from
+`make characterise` (datasheet sections 13.4 and 13.6, level plan section
+5).
 
 ## 3 Set-up
 
