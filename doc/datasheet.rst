@@ -428,7 +428,7 @@ Figure                             tt        ss_cold   ss_hot    ff_cold   ff_ho
 clamp loop, 10 uA (deg)            50.7      48.6      47.8      57.2      83.0
 clamp loop, 50 uA, low (deg)       74.2      180       81.9      87.6      180
 0.65 uA peaks, duty (UI)           0.096     0.079     0.129     0.066     0.141
-10 uA peaks, duty (UI)             0.095     0.091     0.102     0.090     FFH10
+10 uA peaks, duty (UI)             0.095     0.091     0.102     0.090     0.087
 =================================  ========  ========  ========  ========  ========
 
 A margin of 180 deg marks a loop whose gain stays below 1 at every
@@ -451,7 +451,33 @@ and acquired is held high, so the power-up behaves as without it. With amb
 high the blanking also waits for acquired. Its design is in Ambient-Light
 Servo.
 
-AMBIENT_TABLE
+The table gives the servo's rows with amb high. The ambient rows hold
+20 uA of DC light from power-up (1 uA peaks in the high range decoded from
+86 us, 8 uA peaks in the low range from 149.5 us) and a 10 uA rise or fall
+in 1 us at 49.5 us during 1 uA data (bits from 149.5 us). Every case that
+gave a figure decoded without error.
+
+==================================  ========  ========  ========  ========  ========
+Figure                              tt        ss_cold   ss_hot    ff_cold   ff_hot
+==================================  ========  ========  ========  ========  ========
+20 uA, high range: duty (UI)        0.083     no figure no figure 0.038     0.123
+20 uA, high range: ready (us)       28.1      no figure no figure 21.8      28.5
+20 uA, low range: duty (UI)         0.011     0.080     0.058     0.009     0.026
+20 uA, low range: ready (us)        28.1      35.5      35.3      21.8      92.8
+10 uA rise: duty (UI)               0.036     0.057     0.047     0.035     0.050
+10 uA fall: duty (UI)               0.043     0.006     0.005     0.003     0.015
+1 uA PRBS7, dark: duty (UI)         0.001     0.006     0.005     0.003     0.010
+0.65 uA PRBS7, dark: duty (UI)      0.098     0.080     0.131     0.066     0.148
+forced-acquisition timer (us)       9.67      10.27     10.52     8.07      9.61
+servo supply (uA)                   0.36      0.28      0.34      0.35      0.49
+noise, dark (nA)                    0.99      no figure 1.14      0.85      18.4
+==================================  ========  ========  ========  ========  ========
+
+At ss_cold and ss_hot rx was high when the decoded pattern of the high
+range's ambient row started, so the decoder gave no figure, and at ff_hot
+the noise bench's operating point settles with the servo's source on,
+which a dark power-up does not reach (signoff/pending). The ambient
+tolerance between 0.1 and 20 uA was not swept.
 
 13.4 Span of each range
 -----------------------
@@ -492,11 +518,11 @@ its largest current and pd discharges over a run of ones.
 
 The power-up of section 7 serves the modes. With amb high the blanking
 also waits for the servo's acquired, so under 20 uA of ambient light from
-power-up ready rises at up to AMBREADY (ambient_high_range_ready and
-ambient_low_range_ready). The sequencer starts its hold on ready, and one
+power-up ready rises at up to 92.8 us in the low range at ff_hot
+(ambient_low_range_ready). The sequencer starts its hold on ready, and one
 run of the seq_channel bench holds range and amb high, ibias 100 us late
 and vddd at the far end of its range from vdda (1.32 V at the slow corners,
-1.08 V at the others). It ends with SEQMODES at every corner
+1.08 V at the others). It ends with PASS, no error and 32 bits at every corner
 (sequencer_modes_pass, _errors and _bits).
 
 13.6 Photodiode capacitance
@@ -537,7 +563,7 @@ at tt, against 62.9 uA before the modes' cells (65.5 uA with the power-up
 repairs alone). The clamp leaks 7 nA into pd in the dark at ff_hot and the
 disabled servo's source 3.4 nA (gigrx Level Plan, section 5), and the
 input noise at ff_hot is 1.35 nA against 1.33 nA before them. With amb
-high the servo adds SERVOSUP (servo_supply), so the clamp and servo
+high the servo adds 0.28 to 0.49 uA (servo_supply), so the clamp and servo
 together stay within 3 uA.
 
 14 Not met and not covered
