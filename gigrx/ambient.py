@@ -13,7 +13,6 @@ from .spice import BenchError
 INSTANCE  = "Xamb"
 ROOT      = Path(__file__).resolve().parent.parent
 SOURCE    = ROOT / "benches" / "ambient_source.inc"
-RECEIVER  = ROOT / "benches" / "receiver.inc"
 
 # ----------------------------------------------------------------------------
 # Test light
@@ -78,11 +77,7 @@ def cell_current(value, state):
 
 
 def dark_current(setup, top_path, enabled):
-    body = "\n".join([f'.include "{top_path}"',
-                      "Vdda vdda 0 pwl(0 0 5u {vdd})", "Vddd vddd 0 pwl(0 0 5u {vddd})",
-                      "Ibias 0 ibias pwl(0 0 5u 2u)",
-                      "Iph pdi 0 dc 0", "Cpd pdi 0 5p", "Rpd pdi pd 100",
-                      f'.include "{RECEIVER}"', f".param amb_on = {enabled}"])
+    body = "\n".join([spice.top_fixture(top_path, ramp_s=5e-6), f".param amb_on = {enabled}"])
     branch = f"v.xrx.{SENSE.lower()}#branch"
     control = "\n".join(["set num_threads=1", f"save {branch}", f"tran 20n {STOP_S:g} 0 20n",
                          f"meas tran iservo avg {branch} from={SETTLE_S:g} to={STOP_S:g}",

@@ -517,6 +517,25 @@ def range_fixture(selected, nets=None, top_text=None, supply=True):
     return "\n".join(lines)
 
 
+# The whole top cell as the plain decks instantiate it, through the
+# receiver's own include with its pin drivers and output loads.
+
+RECEIVER_PINS = TOP_LEVEL.parent.parent / "benches" / "receiver.inc"
+
+
+def top_fixture(top_path=TOP_LEVEL, source="dc 0", ramp_s=None):
+    """The top cell on the photodiode, with its supplies, the bias current and its pins held as in the plain decks."""
+    for path in (Path(top_path), RECEIVER_PINS):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    if ramp_s is None:
+        supply = ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Ibias 0 ibias 2u"]
+    else:
+        supply = [f"Vdda vdda 0 pwl(0 0 {ramp_s:g} {{vdd}})", f"Vddd vddd 0 pwl(0 0 {ramp_s:g} {{vddd}})",
+                  f"Ibias 0 ibias pwl(0 0 {ramp_s:g} 2u)"]
+    return "\n".join([f'.include "{top_path}"', *supply, photodiode(source, "pd"), f'.include "{RECEIVER_PINS}"'])
+
+
 def closed_loop_response(setup, name, text, cell="gigrx_tia_core", sweep=AC_SWEEP, extra="", light=0.0):
     """Frequency and v(out) of the core's closed loop with 1 A AC from the photodiode at a DC photocurrent.
 

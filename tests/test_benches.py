@@ -17,9 +17,11 @@ from gigrx import spice
 CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).parent.parent
 
-# Stands in for ngspice: a one-pole receiver whose bandwidth doubles with
-# XCD in the netlist, and for each loop state a loop with a 200 kHz pole,
-# 60 ns of delay and the gain that STAND_IN_GAINS gives the state's name.
+# Stands in for ngspice: a one-pole receiver of 1.5 MHz whose bandwidth
+# grows with XCD in the netlist by the factor that STAND_IN_WIDENING gives
+# the state that ends the file's name (2 by default), and for each loop
+# state a loop with a 200 kHz pole, 60 ns of delay and the gain that
+# STAND_IN_GAINS gives the state's name.
 STAND_IN = r'''#!PYTHON
 import math, os, re, sys
 from pathlib import Path
@@ -28,6 +30,7 @@ import numpy as np
 deck = Path(sys.argv[-1]).read_text()
 cells = Path(re.findall(r'\.include "([^"]+)"', deck)[1]).read_text()
 gains = dict(pair.split("=") for pair in os.environ.get("STAND_IN_GAINS", "").split(",") if pair)
+widening = dict(pair.split("=") for pair in os.environ.get("STAND_IN_WIDENING", "").split(",") if pair)
 frequency = np.logspace(3, 9, 301)
 s = 2j * math.pi * frequency
 
@@ -51,8 +54,9 @@ for name, vectors in re.findall(r"wrdata (\S+)(.*)", deck):
             write(name, **{vectors[0]: (1 + forward) * node / driver})
     else:
         core = re.search(r"(?ims)^\.subckt gigrx_tia_core .*?^\.ends", cells)[0]
-        corner = 3e6 if re.search(r"(?im)^XCD ", core) else 1.5e6
-        write(name, **{"v(out)": 140e3 / (1 + s / (2 * math.pi * corner))})
+        state = name[:-4].rsplit("_", 1)[-1]
+        corner = 1.5e6 * (float(widening.get(state, 2)) if re.search(r"(?im)^XCD ", core) else 1)
+        write(name, **{vectors[0]: 140e3 / (1 + s / (2 * math.pi * corner))})
 print("Circuit: stand-in")
 '''
 
@@ -83,9 +87,33 @@ def command(environment, *words):
 
 def test_bandwidth_gain(bench):
     printed = figures(command(bench, "gigrx.bwgain"))
-    assert printed["bw_hz"] == pytest.approx(3e6, rel=0.01)
-    assert printed["bw_nocd_hz"] == pytest.approx(1.5e6, rel=0.01)
+    for state in ("dark", "lit"):
+        assert printed[f"bw_{state}_hz"] == pytest.approx(3e6, rel=0.01)
+        assert printed[f"bw_nocd_{state}_hz"] == pytest.approx(1.5e6, rel=0.01)
+        assert printed[f"ratio_{state}"] == pytest.approx(2.0, rel=0.01)
     assert printed["ratio"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("dark, lit", [(1.3, 1.6), (1.6, 1.3)])
+def test_bandwidth_gain_is_the_worse_of_dark_and_lit(bench, dark, lit):
+    printed = figures(command(dict(bench, STAND_IN_WIDENING=f"dark={dark},lit={lit}"), "gigrx.bwgain"))
+    assert printed["ratio_dark"] == pytest.approx(dark, rel=0.01)
+    assert printed["ratio_lit"] == pytest.approx(lit, rel=0.01)
+    assert printed["ratio"] == pytest.approx(1.3, rel=0.01)
+
+
+def test_bandwidth_gain_runs_the_whole_top_cell(bench):
+    figures(command(bench, "gigrx.bwgain"))
+    for name in ("with_cd", "without_cd"):
+        deck = (Path(bench["SIGNOFF_DIR"]) / f"{name}.sp").read_text()
+        assert re.search(r'(?m)^\.include ".*/spice/gigrx\.spice"$', deck)
+        assert re.search(r'(?m)^\.include ".*/benches/receiver\.inc"$', deck)
+        assert re.search(r"(?m)^Rpd pdi pd 100$", deck) and re.search(r"(?m)^Cpd pdi 0 5e-12$", deck)
+        assert re.findall(r"(?m)^alter iph dc=(\S+)$", deck) == ["0", "1e-06"]
+    cells = (Path(bench["SIGNOFF_DIR"]) / "without_cd.cells.spice").read_text()
+    core = [words[0] for words in spice.statements_of(cells, "gigrx_tia_core")]
+    replica = [words[0] for words in spice.statements_of(cells, "gigrx_tia_replica")]
+    assert "XCD" not in core and "XRF" in core and "XCD" in replica
 
 
 # ----------------------------------------------------------------------------

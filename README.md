@@ -201,7 +201,7 @@ and channel rows are listed below.
 | prbs | transient from a supply ramp, 35 us of dark, 64 bits of PRBS7, then a slow ramp to 1 uA and back | errors, bits, duty_error_ui; dark_high_s, the time rx is high before the pattern; threshold_offset_a and threshold_offset_v from the ramp |
 | idle | transient, supply currents after settling, test low | ivdda_a, power_w |
 | tia_noise | .noise from the photodiode source at v(out) - v(thr), the slicer's decision, and at out; the post script groups the budget by block | in_rms_a, in_out_rms_a, budget_GROUP_a, rf_noise_ratio |
-| bw_gain | closed-loop AC of the core with and without C_D | bw_hz, bw_nocd_hz, ratio |
+| bw_gain | AC of the whole receiver from the photodiode, dark and at 1 uA DC, once as drawn and once with C_D removed from the core | bw_STATE_hz, bw_nocd_STATE_hz, ratio_STATE, and ratio as the worse of the two states |
 | seq_channel | the sequencer in d_cosim through the whole channel from the supply ramp, and in one run with range and amb high, ibias 100 us late and vddd at the far end of its range | pass, errors, bits (the sequencer's own compare count), channel latency |
 | seq_rtl | the sequencer in Icarus on a behavioural channel model (rtl/gigrx_channel.sv), six latency lanes, flipped bits, TEST and reset mid-run, PASS in every state | failures, with one line for each case |
 | seq_reset | the sequencer in Icarus from an undriven power-up through a run with TEST toggled | unknown_outputs at every clock edge and output change |
