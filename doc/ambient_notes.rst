@@ -45,7 +45,9 @@ until lift, because out sits below ground while the bias comes up under
 ambient light, and a hold taken there would read as acquired.
 
 The amb pin (vddd domain, shifted by Xlamb) enables the servo. With amb low
-the cell passes no bias (nbias and pgate reach it through transmission
+a transmission gate (MI0, MI1) disconnects the string from out and MI2
+holds it at vss, so about 6 fF is left on out in place of 41 fF, and the
+cell passes no bias (nbias and pgate reach it through transmission
 gates, and its own bias lines are clamped to their rails), its source is
 cut at the foot of the degeneration resistor and its gate held at vdda,
 the timer is cleared, below is held low and lock high, so acquired stays

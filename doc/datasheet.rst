@@ -178,11 +178,14 @@ ff_cold    32.6       5.26         13.2        12.1          0.69         -0.51
 ff_hot     18.3       5.26         10.4        15.3          1.30         -0.21
 =========  =========  ===========  ==========  ============  ===========  ============
 
-The bandwidth gain of 1.42 at tt holds the specification's row, but it is
-below 1.4 at eight of the twelve corner crossings (1.32 at ff, 1.32 V,
--40 C with worst-case passives, gigrx Crossings of the Corners). Bringing
-the stage toward a true all-pass, with a lower stage gain, more
-degeneration and a lower drive impedance, is left for later work.
+Because the stage is a lag, the bandwidth gain in the receiver is 1.33 at
+tt (the worse of the dark and 1 uA), under the specification's 1.4, and
+the row stands open in signoff/pending. A lag that keeps the response
+maximally flat gains at most about 1.39 over the loop without it. Meeting
+the row needs the stage toward the all-pass condition, with a stage gain
+near 2 and a lower drive impedance, which lowers G, so the clamp's
+threshold and the replica must change with it (gigrx Design Failures,
+section 6.3).
 
 6 Test mode
 ===========
@@ -446,8 +449,8 @@ drives the source. It raises the source slowly during zeros, holds during
 ones, acquires fast while the power-up blanking holds rx low, and lowers
 the source fast when out falls 60 to 90 mV under its target. A timer
 forces acquisition when slc stays high for longer than the data's longest
-run. With amb low (the default) the cell passes no bias, its source is cut
-and acquired is held high, so the power-up behaves as without it. With amb
+run. With amb low (the default) its tap string is switched off out and held
+at vss, the cell passes no bias, its source is cut and acquired is held high, so the power-up behaves as without it. With amb
 high the blanking also waits for acquired. Its design is in Ambient-Light
 Servo.
 
@@ -591,8 +594,8 @@ stands in signoff/pending.
   not run. The ambient rows hold 20 uA from power-up and 10 uA steps.
 * The noise stretch (1.0 nA) is missed at ss_hot and ff_hot, and the power
   stretch (60 uW) at tt.
-* The delay stage is mostly a lag (section 5), and the bandwidth gain falls
-  below 1.4 away from typical.
+* The bandwidth gain of C_D in the receiver is 1.33 at tt against the
+  specification's 1.4, because the delay stage is mostly a lag (section 5).
 * Only the amplifier core is drawn and extracted. The other cells are
   simulated from their schematics with estimated wire loads.
 * The routed sequencer was not simulated at gate level and has no LVS.

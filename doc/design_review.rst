@@ -63,7 +63,7 @@ datasheet's section 4, or says pending.
      - high
      - The design script measures the delay per unit C_D and confirms with a
        closed-loop AC run.
-     - rows bandwidth_gain (met, 1.422 at tt) and model_bandwidth
+     - rows bandwidth_gain (pending, 1.329 at tt) and model_bandwidth
        (met, 4.876 % at ff_hot); design script pytest cases
    * - R6
      - The first-stage level gap moves over corners and becomes pair
@@ -361,7 +361,7 @@ had no part in it, and each case below was shown by a short run.
        the all-pass condition is left until the specification stands.
      - rows model_bandwidth (met, 4.876 % at ff_hot), stage_lag (met, 2.239e-08 s at ss_cold)
        (planted fault cd_on_mirror_diode_model) and bandwidth_gain
-       (met, 1.422 at tt)
+       (pending, 1.329 at tt)
    * - R19
      - Overload: at ss_cold a 2.5 uA peak gave 0.48 UI and 3 uA gave bit
        errors, because out clips, the loop opens and pd discharges over a
@@ -650,3 +650,24 @@ clean-clone run of section 4 of the datasheet.
        (met, 47.78 deg at ss_hot), ambient_high_range_errors
        (pending; 0 at ff_cold where measured), servo_prbs_errors (met, 0 at ff_hot),
        servo_prbs_duty (met, 0.01022 UI at ff_hot) and servo_noise (pending; 1.842e-08 A at ff_hot where measured)
+
+9 Defects found in the built receiver
+=====================================
+
+The table gives each defect found after the modes landed with what was
+built and the row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R27
+     - Bandwidth gain judged on the core alone; receiver gave 1.25.
+     - high
+     - Range PMOS narrowed, servo string switched off out, C_D resized on the receiver's loop; 1.33 remains, a lag's ceiling.
+     - row bandwidth_gain (pending)

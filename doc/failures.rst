@@ -516,3 +516,68 @@ low. At ff_hot the operating point still has the source on
 Once the receiver fixture carried the amb shifter with its own vddd
 source, the range fixture's vddd source made a second one in the clamp and
 headroom decks. Those decks now take the range fixture without its supply.
+
+6 Bandwidth gain in the receiver
+================================
+
+The figures below are from `signoff sim signoff/gigrx.toml bw_gain --corner
+tt` on the whole receiver in its default state, dark and at 1 uA DC, with
+the core extracted unless the schematic is named. Each pair is dark, then
+1 uA.
+
+6.1 Bandwidth gain judged on the core alone
+-------------------------------------------
+
+The bw_gain bench and the design script ran the core with only the bias
+cell, the reference and 20 fF on out, so both read 1.42 while the receiver
+as wired at the top level gave 1.29 and 1.25 on the schematic (1.27 and
+1.21 extracted). The range cell held RF2 and CF behind its off switch on
+out, and the disabled servo held its resistor string and follower gates on
+out, together about 80 fF, and every 20 fF on out costs about 0.04 of
+bandwidth gain. Both now run in the receiver as the top level wires it,
+the bench through the top cell itself, as tia_ac does.
+
+6.2 Loads of the range switch and of the disabled servo
+-------------------------------------------------------
+
+The range switch's PMOS was 40u/0.13u, and its well junctions sat on tap,
+which CF ties to out. It added almost nothing to the on-resistance (2.74 %
+of RF2 at ss_cold with 40 um, 2.77 % with 4 um), so it is now 4 um, and the NMOS has
+its drain, the smaller diffusion, on tap. The servo's string now reaches
+out through a transmission gate that is open while amb is low, with the
+string held at vss, so about 6 fF is left on out in place of 41 fF. The
+held string also ended the failed and meaningless operating points of the
+range_dc, split_supply, tia_ac and tia_loop benches in the low range at
+ss_cold and ff_cold. The bandwidth gain rose to 1.35 and 1.33 (1.37 and
+1.36 on the schematic).
+
+6.3 Bandwidth gain still under 1.4
+----------------------------------
+
+The delay stage is a lag (datasheet section 5). Its pole, C_D times the
+stage's gain driven from R1/2, lies about 18 times below its right-half-
+plane zero, because the stage's gain A2 is near 5. A first-order loop of
+the same G, p1 and intrinsic delay with a maximally flat lag gains at most
+1.39 in bandwidth over the loop without it, against 1.9 for a Pade section
+and about 1.5 when the pole lies five times below the zero. Three attempts
+were made at tt, each with C_D swept for the best of the worse state.
+
+* C_D sized by the design script on the receiver's loop after the loads
+  were cut, 8.06 um on the extraction and 8.23 um on the schematic, drawn
+  at 8.1 um. This is the circuit as built, 1.35 and 1.33 (1.37 and 1.36
+  on the schematic).
+* A narrower delay device (8u/0.5u) with RE of 4 um, which lowers G from
+  26 to about 19: 1.41 on the schematic at C_D 10 um, with the bandwidth
+  down from 5.5 to 4.5 MHz and the clamp starting at the 1 uA point at
+  ss_hot (transimpedance 148 kohm against 165 kohm dark). Not kept.
+* More degeneration (RE of 6 to 13 um), toward the all-pass condition: 1.46
+  to 1.55 on the schematic at C_D 12 to 17 um, but G falls to 8 to 13 and
+  the bandwidth to 2.4 to 3.5 MHz at tt. With the clamp in place the 1 uA
+  point turns the clamp on at every corner (48 to 90 kohm lit), because pd
+  moves further per microampere at the lower G. Not kept.
+
+The third attempt shows where the row can be met: a delay stage of gain
+about 2 with the clamp's threshold raised in proportion to 1/G and the
+replica's stage scaled with the core's. That is a redesign of the core,
+the replica and the clamp together, and the row stays open in
+signoff/pending with 1.33 at tt.

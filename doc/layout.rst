@@ -197,10 +197,14 @@ sized C_D side cd_side_um  8.47 um     8.62 um
 bandwidth gain ratio       1.415       1.428
 =========================  ==========  ===========
 
-These runs were made at tt only, with the drawn C_D of 8.2 um. C_D was then
-redrawn at 8.5 um from the sized value, which gives a bandwidth gain of
-1.422 on the extraction, and the whole receiver configuration was run on
-that extraction at every corner (README, Results). Mismatch was not
+These runs were made at tt only, with the drawn C_D of 8.2 um and the
+core alone on the photodiode. C_D was then redrawn at 8.5 um from the
+sized value, and later at 8.1 um, where the design script puts the flat
+point of the receiver's own loop (8.06 um on the extraction, 8.23 um on
+the schematic). In the receiver the bandwidth gain is 1.35 dark and 1.33
+at 1 uA on the extraction (bw_gain, signoff sim at tt), and the whole
+receiver configuration was run on that extraction at every corner
+(README, Results). Mismatch was not
 simulated on the core alone, and the wires were extracted without
 resistance.
 

@@ -142,12 +142,13 @@ offset follows the core's, and the threshold sits at 0.49 to 0.50 of the
 The range switch sits on the pd side of RF2, where pd stays within a few
 millivolts of its dark level (0.39 V at ff_hot to 0.48 V at ss_cold) in
 both ranges, because the loop holds the input. Its NMOS (20u/0.13u) has
-0.6 to 0.9 V of gate drive and carries most of the current, and the PMOS
-(40u/0.13u) helps at the fast corners. The range_dc bench gives an
-on-resistance of 0.24 % (ff_cold) to 2.75 % (ss_cold) of RF2 at 4 and
-8 uA DC, against the 5 % budget. The off switch's leakage and capacitance
-on pd leave the high range's rows within 0.22 dB of peaking and 1.6 deg of
-phase margin of their values without it (range block runs, ss_cold).
+0.6 to 0.9 V of gate drive and carries the current, and the PMOS
+(4u/0.13u) adds almost nothing below 0.5 V. The range_dc bench gives an
+on-resistance of 0.24 % (ff_cold) to 2.77 % (ss_cold) of RF2 at 4 and
+8 uA DC, against the 5 % budget (signoff sim of range_dc at the five
+corners, core extracted, on the circuit of this section). The off
+switch's junctions on tap reach out through CF, so the PMOS is kept
+narrow and the NMOS has its drain on tap.
 
 The power-up cell's timer mirror runs from pgate at 25 nA, and its supply
 and bias senses each sink 1 uA mirrored from nbias, so all three follow

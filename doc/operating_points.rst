@@ -8,8 +8,8 @@ gigrx Core and Replica Operating Points
 The tables below come from the op_points bench, run at the five corners
 with ``signoff sim signoff/gigrx.toml op_points`` on the schematic netlists
 before the core was drawn (2026-12-23, C_D 8.2 um; ``--schematic`` gives the
-same netlists now, and the later C_D of 8.5 um leaves the DC levels as they
-are). Each point is the end of a transient from the
+same netlists now, and the later C_D of 8.5 um and then 8.1 um leaves the DC levels
+as they are). Each point is the end of a transient from the
 supply ramp, at 29.9 us in the dark, at 49.9 us after a 1 uA DC
 photocurrent steps on at 30 us and at 69.9 us after it rises to 1.5 uA at
 50 us. The replica takes only its half-peak current, so it has one state.

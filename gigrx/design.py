@@ -149,18 +149,18 @@ def tone_source(light=0.0):
     return f"DC {light:g} SIN({light:g} {TONE_A:g} {TONE_HZ:g})"
 
 
-def tone_control(name):
+def tone_control(name, input_node="in"):
     stop = TONE_PERIODS / TONE_HZ
-    return f"tran 0.5n {stop:g} 0 1n\nwrdata {name}.txt v(in) v(out)"
+    return f"tran 0.5n {stop:g} 0 1n\nwrdata {name}.txt v({input_node}) v(out)"
 
 
-def read_tone_delay(folder, name):
-    """Delay from v(in) to -v(out) over the last periods, since the core inverts."""
+def read_tone_delay(folder, name, input_node="in"):
+    """Delay from the core's input to -v(out) over the last periods, since the core inverts."""
     path = Path(folder) / f"{name}.txt"
     data = spice.read_wrdata(path)
     time = spice.column(data, "time", path)
     keep = time >= time[-1] - FIT_PERIODS / TONE_HZ
-    return measure.tone_delay(time[keep], spice.column(data, "v(in)", path)[keep],
+    return measure.tone_delay(time[keep], spice.column(data, f"v({input_node})", path)[keep],
                               -spice.column(data, "v(out)", path)[keep], TONE_HZ)
 
 
@@ -205,10 +205,19 @@ def metres(value):
 
 
 class Design:
-    def __init__(self, setup, light=0.0):
+    """The core's loop, alone on the photodiode (the model fit) or in the receiver as the top level wires it.
+
+    In the receiver the core's input is the top level's pd, and the range
+    switch, the clamp, the servo, the replica and the slicer load it as
+    they do in every other AC bench.
+    """
+
+    def __init__(self, setup, light=0.0, receiver=False):
         self.setup = setup
         self.folder = setup.folder
         self.light = light
+        self.receiver = receiver
+        self.input_node = "pd" if receiver else "in"
         self.text = setup.netlist.read_text(errors="replace")
         self.no_capacitor = spice.remove_instance(self.text, CELL, delay_capacitor(self.text))
         self.resistor, self.inner = netlist.feedback_segment(self.text, CELL)
@@ -222,7 +231,17 @@ class Design:
         """
         if self.selected is None:
             return ""
-        return spice.range_fixture(self.selected, {"pd": "in", "out": "rfp" if probe else "out"})
+        nets = {"out": "rfp"} if probe else {}
+        if self.receiver:
+            return spice.range_fixture(self.selected, nets, supply=False)
+        return spice.range_fixture(self.selected, {"pd": "in", **nets})
+
+    def fixture(self, text, source, probe=False):
+        if self.receiver:
+            body, _ = spice.receiver_fixture(text, CELL if probe else None, ["rfp"] if probe else [], source=source)
+        else:
+            body = spice.core_fixture(source=source, probe=probe)
+        return "\n".join([body, self.switch(probe)]).strip()
 
     def netlist(self, name, text):
         path = self.folder / f"{name}.cells.spice"
@@ -238,8 +257,7 @@ class Design:
         opened, added, driven = spice.open_loop(text, CELL, self.resistor, input_node=self.inner)
         if added != ["rfp"] or driven.lower() != "out":
             raise BenchError(f"RF in {CELL} is driven from {driven}, not from out")
-        fixture = "\n".join([spice.core_fixture(source=f"DC {self.light:g}", probe=True), self.switch(probe=True),
-                             spice.probe_sources(), body]).strip()
+        fixture = "\n".join([self.fixture(opened, f"DC {self.light:g}", probe=True), spice.probe_sources(), body]).strip()
         self.run(name, opened, fixture, spice.tian_control(spice.AC_SWEEP, name, vectors), [f"{name}_v.txt", f"{name}_i.txt"])
         return spice.tian_from_files(self.folder, name)
 
@@ -261,18 +279,21 @@ class Design:
         return stage.figures(frequency, loop_with, loop_without)
 
     def tone_delay(self, name, text):
-        body = "\n".join([spice.core_fixture(source=tone_source(self.light)), self.switch()]).strip()
-        self.run(name, text, body, tone_control(name), [f"{name}.txt"])
-        return read_tone_delay(self.folder, name)
+        self.run(name, text, self.fixture(text, tone_source(self.light)), tone_control(name, self.input_node),
+                 [f"{name}.txt"])
+        return read_tone_delay(self.folder, name, self.input_node)
 
     def closed_loop(self, name, text):
-        frequency, response = spice.closed_loop_response(self.setup, name, text, CELL, extra=self.switch(),
-                                                         light=self.light)
+        self.run(name, text, self.fixture(text, f"DC {self.light:g} AC 1"),
+                 f"ac {spice.AC_SWEEP}\nwrdata {name}.txt v(out)", [f"{name}.txt"])
+        path = self.folder / f"{name}.txt"
+        data = spice.read_wrdata(path, complex_data=True)
+        frequency, response = spice.column(data, "frequency", path), spice.column(data, "v(out)", path)
         return (measure.low_frequency_value(frequency, response), measure.bandwidth_3db(frequency, response),
                 measure.peaking_db(frequency, response))
 
 def main():
-    design = Design(spice.setup())
+    design = Design(spice.setup(), receiver=True)
     design.selected = 0
     figures = {}
 

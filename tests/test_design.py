@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -171,3 +172,36 @@ def test_tone_carries_the_light_into_the_transient():
     # a SIN's own offset sets the transient, so a DC value alone would drop the light
     assert design.tone_source() == "DC 0 SIN(0 2e-08 2e+06)"
     assert design.tone_source(1e-6) == "DC 1e-06 SIN(1e-06 2e-08 2e+06)"
+
+
+def design_on(monkeypatch, tmp_path, receiver):
+    (tmp_path / "cells.spice").write_text((CASES / "receiver_cells.spice").read_text())
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench = design.Design(spice.setup(), receiver=receiver)
+    bench.selected = 0
+    return bench
+
+
+def test_design_solves_the_loop_of_the_receiver(monkeypatch, tmp_path):
+    bench = design_on(monkeypatch, tmp_path, receiver=True)
+    opened = spice.open_loop(bench.text, "gigrx_tia_core")[0]
+    probed = bench.fixture(opened, "DC 0", probe=True)
+    assert re.search(r"(?m)^Xcore pd vref out icore vdda 0 rfp gigrx_tia_core$", probed)
+    assert re.search(r"(?m)^Xrange pd rfp rng rng_b vdda 0 gigrx_range$", probed)
+    for instance in ("Xrep", "Xslc", "Xclamp", "Xamb"):
+        assert re.search(rf"(?m)^{instance} ", probed)
+    assert re.search(r"(?m)^Rpd pdi pd 100$", probed)
+    closed = bench.fixture(bench.text, "DC 0 AC 1")
+    assert re.search(r"(?m)^Xrange pd out rng rng_b vdda 0 gigrx_range$", closed)
+    assert "v(pd) v(out)" in design.tone_control("tone", bench.input_node)
+
+
+def test_model_fit_keeps_the_core_alone(monkeypatch, tmp_path):
+    bench = design_on(monkeypatch, tmp_path, receiver=False)
+    closed = bench.fixture(bench.text, "DC 0 AC 1")
+    assert re.search(r"(?m)^Xdut in vref out icore vdda 0 gigrx_tia_core$", closed)
+    assert not re.search(r"(?m)^X(rep|slc|clamp|amb) ", closed)
+    assert "v(in) v(out)" in design.tone_control("tone", bench.input_node)

@@ -221,7 +221,17 @@ N 19680 0 19680 1044 {lab=nbias_amb}
 N 1720 -1044 26120 -1044 {lab=nbias_amb}
 N 26120 -1044 26120 1044 {lab=nbias_amb}
 N 580 1044 26120 1044 {lab=nbias_amb}
-N 0 -30 0 -1068 {lab=out}
+N 0 -330 0 -1068 {lab=out}
+N -120 -330 -120 -360 {lab=out}
+N -120 -360 0 -360 {lab=out}
+N 0 -270 0 -30 {lab=string_top}
+N -120 -270 -120 -240 {lab=string_top}
+N -120 -240 0 -240 {lab=string_top}
+N -40 -300 -40 348 {lab=amb_en}
+N -160 -300 -160 372 {lab=amb_en_b}
+N 120 120 120 90 {lab=tap_servo}
+N 120 90 0 90 {lab=tap_servo}
+N 80 150 80 372 {lab=amb_en_b}
 N 0 -1068 26140 -1068 {lab=out}
 N 26140 -1068 26140 1068 {lab=out}
 N -200 1068 26140 1068 {lab=out}
@@ -343,6 +353,14 @@ T {Delta, 64 k: 16 mV at tt, 10 mV at ff_hot;
 above the 4 mV replica offset and the
 servo offset, under a quarter of the threshold} 40 -25 0 0 0.15 0.15 {layer=4}
 T {116 k: lock tap 45 mV below out} 340 -25 0 0 0.15 0.15 {layer=4}
+T {string switch: off, it leaves about 6 fF
+on out in place of 41 fF; 8 um keeps it
+under 5 % of RS1 at ss_cold; drain on out} 40 -365 0 0 0.15 0.15 {layer=4}
+T {2 um: conducts only while out is
+high, on ones and in overload;
+drain on out} -420 -365 0 0 0.15 0.15 {layer=4}
+T {string held at vss while disabled,
+so no follower gate floats} 140 125 0 0 0.15 0.15 {layer=4}
 T {string sink, 0.25 uA from nbias;
 sets Delta and the lock level} 640 -25 0 0 0.15 0.15 {layer=4}
 T {nbias switch; a transmission gate,
@@ -480,6 +498,32 @@ ng=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -300 0 0 {name=MI0
+l=0.13u
+w=8u
+ng=2
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 0 -300 2 0 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 -270 2 0 {name=l173 sig_type=std_logic lab=string_top}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 2 1 {name=MI1
+l=0.13u
+w=2u
+ng=2
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} -120 -300 2 0 {name=l174 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=MI2
+l=2u
+w=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
+C {devices/lab_pin.sym} 120 150 2 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 180 2 0 {name=l176 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=ME0
 l=0.5u
 w=1u

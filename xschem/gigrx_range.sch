@@ -34,7 +34,7 @@ C {devices/ipin.sym} -900 -260 0 0 {name=p4 lab=range_b}
 C {devices/iopin.sym} -900 -220 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -900 -180 0 0 {name=p6 lab=vss}
 T {Ports} -900 -460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 2 1 {name=MN1
 l=0.13u
 w=20u
 ng=4
@@ -43,8 +43,8 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1
 l=0.13u
-w=40u
-ng=8
+w=4u
+ng=2
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -75,10 +75,13 @@ C {devices/lab_pin.sym} 200 0 0 0 {name=l7 sig_type=std_logic lab=range_b}
 C {devices/lab_pin.sym} 320 0 2 0 {name=l8 sig_type=std_logic lab=vdda}
 T {Transmission gate} -100 -200 0 0 0.4 0.4 {}
 T {n side 20u/0.13u: pd sits at 0.39 to 0.48 V,
-so the NMOS carries most of the current} -120 40 0 0 0.2 0.2 {layer=4}
-T {p side 40u/0.13u, twice the n width
-for the hole mobility; together under
-3 % of RF2 at every corner} 200 40 0 0 0.2 0.2 {layer=4}
+so the NMOS carries the current (under 3 % of
+RF2 at every corner). Its drain, the smaller
+diffusion, faces tap, which CF ties to out} -120 40 0 0 0.2 0.2 {layer=4}
+T {p side 4u/0.13u: adds nothing to the
+on-resistance below 0.5 V, and kept narrow
+because its junctions on tap load out
+and cost the high range bandwidth gain} 200 40 0 0 0.2 0.2 {layer=4}
 T {RF2 = RF/7, so RF falls by 8
 (same rhigh width as RF, so
 the ratio holds over corners)} 640 200 0 0 0.2 0.2 {layer=4}

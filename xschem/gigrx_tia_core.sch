@@ -195,12 +195,13 @@ body=vss
 b=0}
 T {RC to vss sets the delay-stage current, vref/RC, which tracks vref and not the supply} 1060 300 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 900 10 0 0 {name=CD
-w=8.5e-6
-l=8.5e-6
+w=8.1e-6
+l=8.1e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
-T {C_D 8.5 um square from the design script} 860 -50 0 0 0.18 0.18 {layer=4}
+T {C_D 8.1 um square, the design script's flat point
+on the loop of the receiver} 860 -50 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/rhigh.sym} 400 -360 0 0 {name=RF
 w=1e-6
 l=110e-6
