@@ -581,3 +581,28 @@ about 2 with the clamp's threshold raised in proportion to 1/G and the
 replica's stage scaled with the core's. That is a redesign of the core,
 the replica and the clamp together, and the row stays open in
 signoff/pending with 1.33 at tt.
+
+6.4 Pulse width at the low end of the span
+------------------------------------------
+
+After the loads were cut and C_D was resized, the clean-clone run of the
+receiver at commit ccc2218 gave 0.1535 UI for 0.65 uA data from ready and
+for the span's 0.65 uA peaks at ff_hot, and 0.152 UI with amb high, against
+the 0.15 UI limit (0.141 and 0.148 UI before). At 0.65 uA the threshold,
+51.1 mV above the dark level at ff_hot, leaves 13 mV of overdrive on the
+rising edge, 7 mV past the slicer's hysteresis, and the slicer took 82 ns
+to decide there against 44 ns on the falling edge, which has 51 mV; out -
+thr itself came out 39 ns short. Each of the three changes lowered the
+early peak of out - thr on the rising edge by a few tenths of a millivolt
+and made the rising decision a few nanoseconds slower (0.155, 0.160 and
+0.156 UI on the schematic with C_D at 8.5 um, the old range cell or the old
+servo cell put back alone, 0.162 UI as built). The slicer's PMOS loads and
+their copies are now half as wide (diode loads 3 x 1u/0.5u, cross-coupled 4
+x 1u/0.5u, copies 3 x 1u/0.5u), which halves the gate capacitance on nega
+and negb at the same 2 uA tail. The rising decision at ff_hot now takes 64
+ns and the falling one 37 ns, and the three rows read 0.132, 0.132 and
+0.131 UI (signoff sim of prbs_ready and span at ff_hot, core extracted).
+The hysteresis falls from +-6.2 to +-5.9 mV at ff_hot, +-5.8 to +-5.4 mV at
+tt and +-4.6 to +-4.3 mV at ss_cold (a slow ngspice ramp of the slicer
+alone, which is no committed bench), and the worst duty under mismatch at
+ff_hot is 0.016 UI in 10 samples (signoff sim of prbs).
