@@ -596,13 +596,23 @@ thr itself came out 39 ns short. Each of the three changes lowered the
 early peak of out - thr on the rising edge by a few tenths of a millivolt
 and made the rising decision a few nanoseconds slower (0.155, 0.160 and
 0.156 UI on the schematic with C_D at 8.5 um, the old range cell or the old
-servo cell put back alone, 0.162 UI as built). The slicer's PMOS loads and
-their copies are now half as wide (diode loads 3 x 1u/0.5u, cross-coupled 4
-x 1u/0.5u, copies 3 x 1u/0.5u), which halves the gate capacitance on nega
-and negb at the same 2 uA tail. The rising decision at ff_hot now takes 64
-ns and the falling one 37 ns, and the three rows read 0.132, 0.132 and
-0.131 UI (signoff sim of prbs_ready and span at ff_hot, core extracted).
-The hysteresis falls from +-6.2 to +-5.9 mV at ff_hot, +-5.8 to +-5.4 mV at
-tt and +-4.6 to +-4.3 mV at ss_cold (a slow ngspice ramp of the slicer
-alone, which is no committed bench), and the worst duty under mismatch at
-ff_hot is 0.016 UI in 10 samples (signoff sim of prbs).
+servo cell put back alone, 0.162 UI as built).
+
+The slicer's decision is set by the gate capacitance on nega and negb. Its
+PMOS loads were first made half as wide at L = 0.5 um, which gave 0.132 UI,
+but their higher VSG left the slicer's input device 22.8 mV above
+saturation at 1.5 uA at ss_cold (headroom row, clean-clone run of commit
+dc9a53d). The loads and the second stage's copies now keep their widths at
+L = 0.25 um (diode loads 6 x 1u/0.25u, cross-coupled 8 x 1u/0.25u), half
+the gate area at a lower VSG: 0.129 UI for data from ready at ff_hot and
+51.9 mV of headroom at ss_cold (signoff sim of prbs_ready and headroom,
+core extracted). The hysteresis falls from +-5.8 to +-5.2 mV at tt, +-4.6
+to +-4.2 mV at ss_cold and +-6.2 to +-5.2 mV at ff_hot (a slow ngspice ramp
+of the slicer alone, which is no committed bench).
+
+With any of the faster slicers tried (half width, or L of 0.25, 0.30 or
+0.35 um) 1 uA data after a 10 uA rise of the ambient light at ff_cold with
+amb high end with 26 errors in 64 bits, where the slower slicer gave none
+(signoff sim of ambient at ff_cold). The servo at ff_cold is the case that
+already fails under 20 uA from power-up, and ambient_step_rise stays open
+in signoff/pending with the servo's other ff_cold rows.

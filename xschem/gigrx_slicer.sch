@@ -80,11 +80,11 @@ tail saturation voltage at ss cold, which leaves no room.
 WL = 10 um2 each gives about 1.6 mV rms offset
 at 25 fF input capacitance} 50 80 0 0 0.2 0.2 {layer=4}
 T {matches MN2} 750 80 0 0 0.2 0.2 {layer=4}
-T {diode loads, 3 x 1u/0.5u, small gate
-area on nega and negb for a fast decision} -150 -320 0 0 0.2 0.2 {layer=4}
-T {cross-coupled, 4 x 1u/0.5u.
+T {diode loads, 6 x 1u/0.25u, short for a small gate
+area on nega and negb and a fast decision} -150 -320 0 0 0.2 0.2 {layer=4}
+T {cross-coupled, 8 x 1u/0.25u.
 The 4:3 ratio to the diode sets the hysteresis
-to +-5.4 mV at tt (+-4.3 mV ss cold, +-5.9 mV ff hot)} 450 -320 0 0 0.2 0.2 {layer=4}
+to +-5.2 mV at tt (+-4.2 mV ss cold, +-5.2 mV ff hot)} 450 -320 0 0 0.2 0.2 {layer=4}
 T {matches MP1} 1050 -320 0 0 0.2 0.2 {layer=4}
 T {matches MP0} 1650 -320 0 0 0.2 0.2 {layer=4}
 T {1:1 copies of the loads, 2 uA
@@ -154,9 +154,9 @@ C {devices/lab_pin.sym} 620 150 2 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 560 100 0 0 {name=l15 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 620 100 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MP0
-l=0.5u
-w=3u
-ng=3
+l=0.25u
+w=6u
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -165,9 +165,9 @@ C {devices/lab_pin.sym} -280 -250 2 0 {name=l18 sig_type=std_logic lab=nega}
 C {devices/lab_pin.sym} -340 -300 0 0 {name=l19 sig_type=std_logic lab=nega}
 C {devices/lab_pin.sym} -280 -300 2 0 {name=l20 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP1
-l=0.5u
-w=4u
-ng=4
+l=0.25u
+w=8u
+ng=8
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -176,9 +176,9 @@ C {devices/lab_pin.sym} 320 -250 2 0 {name=l22 sig_type=std_logic lab=nega}
 C {devices/lab_pin.sym} 260 -300 0 0 {name=l23 sig_type=std_logic lab=negb}
 C {devices/lab_pin.sym} 320 -300 2 0 {name=l24 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MP2
-l=0.5u
-w=4u
-ng=4
+l=0.25u
+w=8u
+ng=8
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -187,9 +187,9 @@ C {devices/lab_pin.sym} 920 -250 2 0 {name=l26 sig_type=std_logic lab=negb}
 C {devices/lab_pin.sym} 860 -300 0 0 {name=l27 sig_type=std_logic lab=nega}
 C {devices/lab_pin.sym} 920 -300 2 0 {name=l28 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MP3
-l=0.5u
-w=3u
-ng=3
+l=0.25u
+w=6u
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -198,9 +198,9 @@ C {devices/lab_pin.sym} 1520 -250 2 0 {name=l30 sig_type=std_logic lab=negb}
 C {devices/lab_pin.sym} 1460 -300 0 0 {name=l31 sig_type=std_logic lab=negb}
 C {devices/lab_pin.sym} 1520 -300 2 0 {name=l32 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MP4
-l=0.5u
-w=3u
-ng=3
+l=0.25u
+w=6u
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -209,9 +209,9 @@ C {devices/lab_pin.sym} 2120 -250 2 0 {name=l34 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 2060 -300 0 0 {name=l35 sig_type=std_logic lab=negb}
 C {devices/lab_pin.sym} 2120 -300 2 0 {name=l36 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MP5
-l=0.5u
-w=3u
-ng=3
+l=0.25u
+w=6u
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"}
