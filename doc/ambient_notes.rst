@@ -118,8 +118,10 @@ fall: errors                0        0        0        0        0
 fall: duty (UI)             0.043    0.006    0.005    0.003    0.015
 ==========================  =======  =======  =======  =======  =======
 
-The rise at ff_cold stays open. The transient stops at 92.9 us with a time
-step too small at ibias. On the circuit before the keeper was widened (the
+The rise at ff_cold stays open: in the clean-clone run of commit 282006c
+it ends with 26 errors (gigrx Design Failures, section 6.4), and in the
+run of this table the transient stopped at 92.9 us with a time step too
+small at ibias. On the circuit before the keeper was widened (the
 zero delay alone) the run completed with 27 errors. There, the forced
 acquisition raises the source until out dips 60 mV or more under the
 target on the zeros that follow a run of ones, so below fires on a short
@@ -148,7 +150,9 @@ threshold offset (uA)            nr       nr       nr       -0.010   0.023
 
 With amb low, where the servo is cut, the 0.65 uA span gives 0.141 UI at
 ff_hot (span bench, on the zero delay before the keeper was widened), so
-the servo adds 0.007 UI there.
+the servo adds 0.007 UI there. With the slicer's faster decision (gigrx
+Design Failures, section 6.4) the clean-clone run of commit 282006c gives
+0.129 UI at ff_hot with amb high and with amb low.
 With amb low the prbs bench gives 0 errors, 0.008 UI and a threshold
 offset of 0.015 uA at ff_hot (commit 2fe190d).
 

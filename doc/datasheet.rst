@@ -92,7 +92,7 @@ dark time after the supply ramp       35 us before data or test
 ============================
 
 The figures below come from ``signoff run signoff/gigrx.toml`` run by
-``.ci/run`` at commit 3f3665e on a clean clone (the clean-clone run named
+``.ci/run`` at commit 282006c on a clean clone (the clean-clone run named
 throughout this datasheet). In that run the amplifier core gigrx_tia_core
 was simulated from its extracted layout (capacitance only) and every other
 block, the clamp and the disabled servo included, from its schematic
@@ -104,25 +104,24 @@ compares the Verilog-A model with the extracted core, dark and lit.
 Figure                               tt        ss_cold   ss_hot    ff_cold   ff_hot    Limit
 ===================================  ========  ========  ========  ========  ========  ==============
 transimpedance (kohm)                155.0     228.9     167.6     136.7     99.1      at least 85
-bandwidth (MHz)                      5.48      5.20      4.26      7.66      5.80      at least 1.5
-peaking (dB)                         0.31      0.95      0.07      0.84      0.00      below 2
-loop phase margin (deg)              60.3      54.6      63.8      55.6      67.2      at least 45
+bandwidth (MHz)                      5.56      5.46      4.26      7.96      5.70      at least 1.5
+peaking (dB)                         0.03      0.48      0.00      0.38      0.00      below 2
+loop phase margin (deg)              63.6      58.2      67.0      59.0      70.0      at least 45
 replica phase margin (deg)           70.4      64.6      74.5      64.4      75.4      at least 45
-input noise, 1 kHz to 2 MHz (nA)     0.99      0.73      1.13      0.85      1.35      at most 1.5
+input noise, 1 kHz to 2 MHz (nA)     0.98      0.73      1.13      0.85      1.35      at most 1.5
 PRBS7 errors in 64 bits              0         0         0         0         0         0
-pulse-width error (UI)               0.001     0.007     0.003     0.003     0.008     at most 0.15
+pulse-width error (UI)               0.001     0.005     0.005     0.002     0.009     at most 0.15
 rx high in the dark after power-up   0         0         0         0         0         0
 ready after a 5 us ramp (us)         28.1      35.5      35.3      21.8      25.7      12 to 38
 sequencer PASS, errors, bits         1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32  1, 0, 32
-headroom (mV)                        67        53        73        58        75        at least 50
-delta / delta*, high range           0.98      1.29      0.88      1.15      0.77      0.6 to 1.3
-model bandwidth error (%)            4.4       3.5       4.1       4.3       4.9       at most 10
+headroom (mV)                        67        52        73        58        75        at least 50
+delta / delta*, high range           0.91      1.20      0.82      1.08      0.72      0.6 to 1.3
+model bandwidth error (%)            4.6       3.8       4.2       4.7       4.9       at most 10
 ===================================  ========  ========  ========  ========  ========  ==============
 
-The lit peaking rose with the clamp and the disabled servo on pd, from
-0.77 to 0.95 dB at ss_cold and from 0.65 to 0.84 dB at ff_cold, and delta
-/ delta* of the high range stays at 1.29 at ss_cold, close to its bound of
-1.3. The model bandwidth error is the worse of the dark and 1 uA.
+The largest peaking is 0.48 dB, lit at ss_cold, and delta / delta* of the
+high range is 1.20 at ss_cold, within its bound of 1.3. The model
+bandwidth error is the worse of the dark and 1 uA.
 
 The rows that the specification sets at typical alone are given below,
 from the same run.
@@ -130,24 +129,24 @@ from the same run.
 =========================================  ==========  ================================
 Figure                                     tt          Limit
 =========================================  ==========  ================================
-bandwidth gain over the loop without C_D   1.422       at least 1.4 (schematic row)
-analog supply current, injector off        66.5 uA     at most 100 uA
-idle power                                 79.8 uW     60 uW (stretch, missed)
+bandwidth gain over the loop without C_D   1.329       at least 1.4 (schematic row), not met
+analog supply current, injector off        66.6 uA     at most 100 uA
+idle power                                 80.0 uW     60 uW (stretch, missed)
 =========================================  ==========  ================================
 
 Under mismatch (10 samples with fixed seeds at each corner named) the
 channel decodes without error, and rx stays low in the dark after
-power-up in every sample. The worst pulse-width error is 0.008 UI at tt,
-0.020 UI at ff_hot and 0.011 UI at ss_hot.
+power-up in every sample. The worst pulse-width error is 0.006 UI at tt,
+0.017 UI at ff_hot and 0.010 UI at ss_hot.
 
 The sequencer's logic is judged on its RTL and its routed block. The
 self-checking bench around the channel model has no failure in its cases,
 the reset test finds no unknown output, and the stock OpenROAD flow routes
 it with no violation (gigrx Sequencer Flow gives its slack).
 
-The stretch figures are met for the bandwidth (5.48 MHz at tt against
+The stretch figures are met for the bandwidth (5.56 MHz at tt against
 2.5 MHz) and missed for the noise (1.35 nA at ff_hot against 1.0 nA, met
-at tt, ss_cold and ff_cold) and for the idle power (79.8 uW against
+at tt, ss_cold and ff_cold) and for the idle power (80.0 uW against
 60 uW). The input pair runs at 32 uA to hold the noise row, which sets the
 power, and the power-up senses and the clamp add about 3.6 uA.
 
@@ -171,11 +170,11 @@ magnitude change at the loop's crossover would be 0 dB for an all-pass.
 Corner     Loop gain  Intrinsic    Lag tau_s   Lag pole      All-pass     Change at
            G          delay (ns)   (ns)        (MHz)         tau_a (ns)   crossover (dB)
 =========  =========  ===========  ==========  ============  ===========  ============
-tt         26.4       5.90         15.6        10.2          0.94         -0.40
-ss_cold    38.6       6.75         22.4        7.11          0.39         -0.74
-ss_hot     22.5       6.47         18.2        8.76          1.12         -0.35
-ff_cold    32.6       5.26         13.2        12.1          0.69         -0.51
-ff_hot     18.3       5.26         10.4        15.3          1.30         -0.21
+tt         26.4       5.91         14.3        11.1          0.80         -0.34
+ss_cold    38.6       6.76         20.5        7.77          0.21         -0.64
+ss_hot     22.5       6.47         16.6        9.60          0.95         -0.29
+ff_cold    32.6       5.27         12.0        13.3          0.59         -0.43
+ff_hot     18.3       5.26         9.41        16.9          1.20         -0.17
 =========  =========  ===========  ==========  ============  ===========  ============
 
 Because the stage is a lag, the bandwidth gain in the receiver is 1.33 at
@@ -388,19 +387,17 @@ and at 8 uA DC).
 Figure                         tt        ss_cold   ss_hot    ff_cold   ff_hot
 =============================  ========  ========  ========  ========  ========
 transimpedance (kohm)          17.5      27.5      18.8      15.7      10.6
-bandwidth, dark (MHz)          13.5      11.7      10.8      18.2      16.0
-peaking, lit (dB)              0.81      0.15      0.41      1.56      1.11
-phase margin (deg)             53.9      no figure 57.8      48.6      55.1
-noise (nA, 1 kHz to 2 MHz)     3.59      2.18      3.68      3.51      6.25
-switch Ron / RF2 (%)           0.44      2.75      1.59      0.24      0.35
-delta_ratio, low range         0.858     0.740     0.787     1.008     0.956
-6 uA peaks, duty (UI)          0.036     0.023     0.047     0.024     0.060
-50 uA peaks, duty (UI)         0.062     0.114     0.071     0.053     0.048
+bandwidth, dark (MHz)          13.9      12.0      11.0      18.8      16.4
+peaking, lit (dB)              0.55      0.09      0.20      1.26      0.86
+phase margin (deg)             55.5      57.0      59.5      50.1      56.7
+noise (nA, 1 kHz to 2 MHz)     3.59      2.18      3.67      3.51      6.25
+switch Ron / RF2 (%)           0.44      2.77      1.73      0.24      0.35
+delta_ratio, low range         0.802     0.670     0.730     0.948     0.908
+6 uA peaks, duty (UI)          0.034     0.024     0.044     0.024     0.050
+50 uA peaks, duty (UI)         0.058     0.109     0.066     0.049     0.044
 =============================  ========  ========  ========  ========  ========
 
-The loop bench's operating point in the low range fails at ss_cold, and
-the 8 uA point of the switch bench fails at ss_cold and ff_cold, where the
-switch column gives the 4 uA figure (signoff/pending). Both 6 uA and 50 uA
+The switch column gives the worse of 4 and 8 uA DC. Both 6 uA and 50 uA
 peaks decode without error at every corner.
 
 The range changes in either direction within 20 us during data, and the
@@ -428,10 +425,10 @@ ends (64 bits of PRBS7, 0 errors in every case).
 =================================  ========  ========  ========  ========  ========
 Figure                             tt        ss_cold   ss_hot    ff_cold   ff_hot
 =================================  ========  ========  ========  ========  ========
-clamp loop, 10 uA (deg)            50.7      48.6      47.8      57.2      83.0
+clamp loop, 10 uA (deg)            50.7      48.5      47.8      57.2      83.5
 clamp loop, 50 uA, low (deg)       74.2      180       81.9      87.6      180
-0.65 uA peaks, duty (UI)           0.096     0.079     0.129     0.066     0.141
-10 uA peaks, duty (UI)             0.095     0.091     0.102     0.090     0.087
+0.65 uA peaks, duty (UI)           0.094     0.078     0.125     0.064     0.129
+10 uA peaks, duty (UI)             0.088     0.085     0.095     0.084     0.082
 =================================  ========  ========  ========  ========  ========
 
 A margin of 180 deg marks a loop whose gain stays below 1 at every
@@ -458,29 +455,32 @@ The table gives the servo's rows with amb high. The ambient rows hold
 20 uA of DC light from power-up (1 uA peaks in the high range decoded from
 86 us, 8 uA peaks in the low range from 149.5 us) and a 10 uA rise or fall
 in 1 us at 49.5 us during 1 uA data (bits from 149.5 us). Every case that
-gave a figure decoded without error.
+gave a figure decoded without error except the 10 uA rise at ff_cold.
 
 ==================================  ========  ========  ========  ========  ========
 Figure                              tt        ss_cold   ss_hot    ff_cold   ff_hot
 ==================================  ========  ========  ========  ========  ========
-20 uA, high range: duty (UI)        0.083     no figure no figure 0.038     0.123
-20 uA, high range: ready (us)       28.1      no figure no figure 21.8      28.5
-20 uA, low range: duty (UI)         0.011     0.080     0.058     0.009     0.026
+20 uA, high range: duty (UI)        0.095     no figure no figure no figure 0.111
+20 uA, high range: ready (us)       28.1      no figure no figure no figure 28.4
+20 uA, low range: duty (UI)         0.010     0.075     0.053     0.008     0.022
 20 uA, low range: ready (us)        28.1      35.5      35.3      21.8      92.8
-10 uA rise: duty (UI)               0.036     0.057     0.047     0.035     0.050
-10 uA fall: duty (UI)               0.043     0.006     0.005     0.003     0.015
-1 uA PRBS7, dark: duty (UI)         0.001     0.006     0.005     0.003     0.010
-0.65 uA PRBS7, dark: duty (UI)      0.098     0.080     0.131     0.066     0.148
+10 uA rise: errors                  0         0         0         26        0
+10 uA rise: duty (UI)               0.033     0.057     0.045     no figure 0.046
+10 uA fall: duty (UI)               0.044     0.005     0.006     0.002     0.015
+1 uA PRBS7, dark: duty (UI)         0.002     0.005     0.005     0.002     0.011
+0.65 uA PRBS7, dark: duty (UI)      0.094     0.079     0.126     0.065     0.129
 forced-acquisition timer (us)       9.67      10.27     10.52     8.07      9.61
 servo supply (uA)                   0.36      0.28      0.34      0.35      0.49
-noise, dark (nA)                    0.99      no figure 1.14      0.85      18.4
+noise, dark (nA)                    0.99      no figure 1.13      0.85      1.36
 ==================================  ========  ========  ========  ========  ========
 
-At ss_cold and ss_hot rx was high when the decoded pattern of the high
-range's ambient row started, so the decoder gave no figure, and at ff_hot
-the noise bench's operating point settles with the servo's source on,
-which a dark power-up does not reach (signoff/pending). The ambient
-tolerance between 0.1 and 20 uA was not swept.
+At ss_cold, ss_hot and ff_cold rx was high when the decoded pattern of the
+high range's ambient row started, so the decoder gave no figure; after the
+10 uA rise at ff_cold the servo takes up the step only about 15 us before
+the decoded bits and 26 of them are wrong (gigrx Design Failures, section
+6.4); and at ss_cold the noise bench's operating point fails
+(signoff/pending). The ambient tolerance between 0.1 and 20 uA was not
+swept.
 
 13.4 Span of each range
 -----------------------
@@ -554,14 +554,14 @@ Photodiode    Peaking, high       Peaking, low        Bandwidth, high
 
 The photodiode must therefore be 5 to 10 pF for both ranges to hold their
 2 dB and 1.5 MHz rows at these corners. In the high range alone 4 pF gives
-1.78 dB. ss_cold, where the 5 pF peaking is 0.76 dB in section 4, is not
+1.78 dB. ss_cold, where the 5 pF peaking is 0.48 dB in section 4, is not
 covered by the sweep.
 
 13.7 Cost of the modes
 ----------------------
 
 With range and amb low the clamp draws 0.94 to 1.03 uA and the disabled
-servo a few nanoamperes, and the idle bench reads 66.5 uA of analog supply
+servo a few nanoamperes, and the idle bench reads 66.6 uA of analog supply
 at tt, against 62.9 uA before the modes' cells (65.5 uA with the power-up
 repairs alone). The clamp leaks 7 nA into pd in the dark at ff_hot and the
 disabled servo's source 3.4 nA (gigrx Level Plan, section 5), and the
@@ -575,13 +575,16 @@ together stay within 3 uA.
 The items below are unmet or outside what was run, and each unmet row
 stands in signoff/pending.
 
-* After a 10 uA rise of the ambient light at ff_cold with amb high, the
-  transient stops with a time step too small before the decoded bits
-  (ambient_step_rise). An earlier variant of the servo ran to 27 errors
-  there, because forced acquisition and the below comparator alternate.
-* The noise with amb high (servo_noise) is met at tt and ss_hot, but at
-  ff_hot the noise bench's operating point settles with the servo's source
-  on, a state that a dark power-up does not reach.
+* After a 10 uA rise of the ambient light at ff_cold with amb high, 26 of
+  the 64 decoded bits are wrong (ambient_step_rise), because the servo
+  takes up the step only about 15 us before they start. Under 20 uA from
+  power-up the high range gives no figure at ss_cold, ss_hot and ff_cold.
+* The noise with amb high (servo_noise) is met at four corners, but at
+  ss_cold the noise bench's operating point fails.
+* With vddd removed after the pins were held high, vdda draws 1.38 uA
+  above idle at ff_cold (vddd_absent_current), and at ff_hot the transient
+  of that bench stops at 50.65 us with a time step too small, so the three
+  vddd rows have no figure there.
 * With amb low several nodes of the disabled servo are set by leakage
   alone, so every simulation runs with a 1 Tohm shunt on each node,
   without which the operating point at ss_cold failed. Those nodes should

@@ -29,14 +29,14 @@ datasheet's section 4, or says pending.
      - Read as G <= 1/(delta [2 + delta (1 + phi (1 - phi))]), stated in the
        solver.
      - pytest solver case, delta = 0.0607 at G = 8 with no peaking; row
-       peaking (met, 0.955 dB at ss_cold)
+       peaking (met, 0.4823 dB at ss_cold)
    * - R2
      - R1 across the mirror gives A1 = gm1 R1/2. With 40 kohm the
        transimpedance falls to 79 kohm at ff_hot and the bandwidth to
        1.41 MHz at ss_hot.
      - high
      - R1 = 79 kohm rppd; the first-stage node resistance is R1/2.
-     - rows transimpedance (met, 9.913e+04 ohm at ff_hot) and bandwidth (met, 4.263e+06 Hz at ss_hot);
+     - rows transimpedance (met, 9.913e+04 ohm at ff_hot) and bandwidth (met, 4.262e+06 Hz at ss_hot);
        the design script prints G and p1
    * - R3
      - The delay stage starved at ss_cold with a 1 uA peak when its current
@@ -47,7 +47,7 @@ datasheet's section 4, or says pending.
        first-stage level across RE and grows with light, so it needs no
        separate source, and none is in the netlist. It carries at least
        5.2 uA in the dark at every corner.
-     - rows phase_margin (met, 54.64 deg at ss_cold) and duty (met, 0.00808 UI at ff_hot); operating-point
+     - rows phase_margin (met, 58.19 deg at ss_cold) and duty (met, 0.009081 UI at ff_hot); operating-point
        table of the level plan
    * - R4
      - The delay device left saturation at ff_hot in the dark because RE's
@@ -56,7 +56,7 @@ datasheet's section 4, or says pending.
      - RE is 3 squares of rhigh (about 4 kohm), and the PMOS device keeps
        its margin from vdda. Headroom is a project row at every corner,
        dark and at 1 and 1.5 uA.
-     - row headroom (met, 0.05283 V at ss_cold)
+     - row headroom (met, 0.0519 V at ss_cold)
    * - R5
      - Driven from R1/2, the delay stage is a lag-lead, so a C_D sized from
        the all-pass formula leaves the delay short.
@@ -64,7 +64,7 @@ datasheet's section 4, or says pending.
      - The design script measures the delay per unit C_D and confirms with a
        closed-loop AC run.
      - rows bandwidth_gain (pending, 1.329 at tt) and model_bandwidth
-       (met, 4.876 % at ff_hot); design script pytest cases
+       (met, 4.863 % at ff_hot); design script pytest cases
    * - R6
      - The first-stage level gap moves over corners and becomes pair
        imbalance through R1.
@@ -73,7 +73,7 @@ datasheet's section 4, or says pending.
        not to match: x - d is 88 mV at tt and stays within -13 to +105 mV
        from dark to 1.5 uA at every corner, with a systematic offset of at
        most 21 mV (operating-point table).
-     - rows transimpedance (met, 9.913e+04 ohm at ff_hot) and bandwidth (met, 4.263e+06 Hz at ss_hot);
+     - rows transimpedance (met, 9.913e+04 ohm at ff_hot) and bandwidth (met, 4.262e+06 Hz at ss_hot);
        operating-point table of the level plan
    * - R7
      - A delay read one zero crossing early gives a negative delay and a
@@ -89,8 +89,8 @@ datasheet's section 4, or says pending.
      - medium
      - The sequencer compares against a delayed copy of the sent bits and
        raises DONE after the last comparison.
-     - row channel_bits (met, 64 at ss_cold); rows sequencer_bits
-       (met, 32 at ss_cold); the seq_rtl bench runs its latency lanes (row
+     - row channel_bits (met, 64 at ff_cold); rows sequencer_bits
+       (met, 32 at ff_cold); the seq_rtl bench runs its latency lanes (row
        logic_bench (met, 0 at tt))
    * - R9
      - A 4 us VREF filter left the first bits of a pattern wrong after the
@@ -99,8 +99,8 @@ datasheet's section 4, or says pending.
      - Filter time constant below 2 us at ss_cold; benches leave 20 us of
        dark after the ramp. The level plan's slower filters later needed
        35 us (item L1).
-     - rows channel_corners (met, 0 at ss_cold) and sequencer_pass
-       (met, 1 at ss_cold), both from a supply ramp
+     - rows channel_corners (met, 0 at tt) and sequencer_pass
+       (met, 1 at ff_cold), both from a supply ramp
    * - R10
      - The replica's delta was 1.3 times the core's with the slicer load and
        the bcs MIM corner.
@@ -113,7 +113,7 @@ datasheet's section 4, or says pending.
      - medium
      - Mirror long and in moderate inversion; the delay-stage source has low
        gm and the core's bias lines are filtered; ff_hot is the worst corner.
-     - row noise (met, 1.348e-09 A at ff_hot), core extracted
+     - row noise (met, 1.346e-09 A at ff_hot), core extracted
    * - R12
      - The drawn core cannot be judged for DRC, LVS and extraction by the
        models configuration alone.
@@ -143,7 +143,7 @@ Two more cases came from a second reading of the plan.
      - high
      - PASS is DONE and a zero count, so it is low in reset, during a run,
        after a failed run and after TEST falls.
-     - row sequencer_pass (met, 1 at ss_cold); seq_rtl state checks at every
+     - row sequencer_pass (met, 1 at ff_cold); seq_rtl state checks at every
        clock (row logic_bench (met, 0 at tt))
    * - S2
      - A run started 4 us after power-up meets VREF far from its final
@@ -152,7 +152,7 @@ Two more cases came from a second reading of the plan.
      - The sequencer holds INJ low for 40 bit times (20 us) before the
        pattern, and TEST high at reset release starts a run. The hold is
        now 70 bit times (35 us, item L1).
-     - row sequencer_pass (met, 1 at ss_cold), from the supply ramp with
+     - row sequencer_pass (met, 1 at ff_cold), from the supply ramp with
        TEST high at reset release
 
 3 Review of the level plan
@@ -206,8 +206,8 @@ The findings are listed below.
        85 C and 1.08 V. The receiver is ready 35 us after the ramp (thr
        within 1.3 mV at ss_cold), and the prbs and seq_channel benches and
        the sequencer's INJ hold (70 bits) leave that much dark.
-     - rows duty (met, 0.00808 UI at ff_hot), ready_after_ramp (met, 3.548e-05 s at ss_cold) and
-       data_from_ready_duty (met, 0.1407 UI at ff_hot)
+     - rows duty (met, 0.009081 UI at ff_hot), ready_after_ramp (met, 3.548e-05 s at ss_cold) and
+       data_from_ready_duty (met, 0.1291 UI at ff_hot)
    * - L2
      - The 32 uA tail raises the idle supply to 62.6 uA and 75.2 uW at tt,
        against the specification's 60 uW. The stretch row misses at tt, and
@@ -230,7 +230,7 @@ The findings are listed below.
      - tia_ac takes its rows as the worst of dark and 1 uA and prints the
        1.5 uA figures. The headroom bench judges the core, the replica and
        the slicer's input stage at 0, 1 and 1.5 uA.
-     - rows transimpedance (met, 9.913e+04 ohm at ff_hot) and headroom (met, 0.05283 V at ss_cold)
+     - rows transimpedance (met, 9.913e+04 ohm at ff_hot) and headroom (met, 0.0519 V at ss_cold)
 
 The cases below hold at the five corners, dark and at 1.5 uA.
 
@@ -282,7 +282,7 @@ corner. The fixes came with the level plan.
        rhigh and MIM low-pass (RT, CT) inside its cell, so thr carries only
        DC. The decision point now reads 0.98 nA at tt and 1.33 nA at ff_hot
        on the extracted core.
-     - row noise (met, 1.348e-09 A at ff_hot), at the decision point
+     - row noise (met, 1.346e-09 A at ff_hot), at the decision point
    * - R14
      - The AC rows were judged only in the dark. With a 1 uA DC photocurrent
        the bandwidth was 0.70 MHz at ss_hot and the transimpedance
@@ -291,8 +291,8 @@ corner. The fixes came with the level plan.
      - tia_ac runs dark, at 1 uA and at 1.5 uA and takes the worst of dark
        and 1 uA for its rows; the level plan keeps the delay stage alive to
        1.5 uA.
-     - rows transimpedance (met, 9.913e+04 ohm at ff_hot), bandwidth (met, 4.263e+06 Hz at ss_hot) and
-       peaking (met, 0.955 dB at ss_cold), dark and lit
+     - rows transimpedance (met, 9.913e+04 ohm at ff_hot), bandwidth (met, 4.262e+06 Hz at ss_hot) and
+       peaking (met, 0.4823 dB at ss_cold), dark and lit
    * - R15
      - replica_loop added a light current that never reaches the replica,
        and loaded it with 20 fF instead of the slicer's input and wire.
@@ -312,8 +312,8 @@ corner. The fixes came with the level plan.
        to +4.4 mV over the 30 samples at tt, ff_hot and ss_hot, and the duty
        error at most 0.016 UI (ff_hot), so the replica pair, slicer loads
        and output mirror keep their sizes.
-     - rows duty_mismatch_ff_hot (met, 0.0203 UI at ff_hot sample 5) and
-       duty_mismatch_ss_hot (met, 0.01081 UI at ss_hot sample 5)
+     - rows duty_mismatch_ff_hot (met, 0.01737 UI at ff_hot sample 1) and
+       duty_mismatch_ss_hot (met, 0.009799 UI at ss_hot sample 1)
 
 5 Review of the drawn and extracted receiver
 ============================================
@@ -343,8 +343,8 @@ had no part in it, and each case below was shown by a short run.
        (VSG = 0), so noise, offset and the 35 us lead-in are unchanged.
        They were first driven by an RC on vdda and are now driven by the
        power-up cell (R20).
-     - rows dark_after_power_up (met, 0 s at ss_cold) and
-       dark_after_power_up_mismatch (met, 0 s at tt sample 1)
+     - rows dark_after_power_up (met, 0 s at tt) and
+       dark_after_power_up_mismatch (met, 0 s at tt sample 9)
    * - R18
      - The delay stage acts as a lag, not as a first-order all-pass. Its
        pole at x (C_D times the stage's gain, driven from R1/2) lies far
@@ -359,7 +359,7 @@ had no part in it, and each case below was shown by a short run.
        -0.74 dB at crossover. The design script prints the same figures,
        and the datasheet says what the stage is. Bringing the stage toward
        the all-pass condition is left until the specification stands.
-     - rows model_bandwidth (met, 4.876 % at ff_hot), stage_lag (met, 2.239e-08 s at ss_cold)
+     - rows model_bandwidth (met, 4.863 % at ff_hot), stage_lag (met, 9.412e-09 s at ff_hot)
        (planted fault cd_on_mirror_diode_model) and bandwidth_gain
        (pending, 1.329 at tt)
    * - R19
@@ -422,9 +422,9 @@ runs at one corner at a time.
        acquired, releases MS2 (release) and raises ready. Both gate
        voltages come from inverter outputs on vdda, so a supply step
        moves them with the supply.
-     - rows dark_slow_ramp (met, 0 s at ss_cold), dark_late_bias
-       (met, 0 s at ss_cold), dark_supply_step (met, 0 s at ss_cold),
-       threshold_supply_step (met, 0.0007308 V at ff_cold) and ready_after_ramp
+     - rows dark_slow_ramp (met, 0 s at tt), dark_late_bias
+       (met, 0 s at tt), dark_supply_step (met, 0 s at tt),
+       threshold_supply_step (met, 0.0007312 V at ff_cold) and ready_after_ramp
        (met, 3.548e-05 s at ss_cold)
    * - R21
      - The model was fitted and compared in the dark only. At 1 uA DC the
@@ -436,7 +436,7 @@ runs at one corner at a time.
        points (gigrx Long Records, section 1). model_fit prints
        bw_error_pct for both states, 2.98 to 4.88 % on the extracted core
        in the run of that document.
-     - row model_bandwidth (met, 4.876 % at ff_hot), dark and lit
+     - row model_bandwidth (met, 4.863 % at ff_hot), dark and lit
 
 7 Review of the modes
 =====================
@@ -463,19 +463,19 @@ datasheet gives the figures of the modes and section 14 what is not met.
      - high
      - The blanking ends only when the servo's acquired is high, and the
        servo acquires fast (about 20 mV/us) while blank is high.
-     - rows ambient_high_range_errors (pending; 0 at ff_cold where measured),
-       ambient_high_range_ready (pending; 2.849e-05 s at ff_hot where measured),
-       ambient_low_range_errors (met, 0 at ff_hot) and
-       ambient_low_range_ready (met, 9.277e-05 s at ff_hot)
+     - rows ambient_high_range_errors (pending; 0 at ff_hot where measured),
+       ambient_high_range_ready (pending; 2.836e-05 s at ff_hot where measured),
+       ambient_low_range_errors (met, 0 at tt after=2e-05 amb_on=1 before=2e-05 gain_range=1 peak=8e-06) and
+       ambient_low_range_ready (met, 9.276e-05 s at ff_hot after=2e-05 amb_on=1 before=2e-05 gain_range=1 peak=8e-06)
    * - M2
      - A servo that integrates out toward the dark level settles on the
        mean of PRBS7, which leaves the ones within 2 mV of the threshold.
      - high
      - The servo raises its source only while slc is low (about 1 mV/us)
        and holds while it is high, so it follows the zeros.
-     - rows ambient_high_range_duty (pending; 0.1229 UI at ff_hot where measured),
-       servo_prbs_duty (met, 0.01022 UI at ff_hot) and servo_weak_data_duty
-       (met, 0.1478 UI at ff_hot)
+     - rows ambient_high_range_duty (pending; 0.1111 UI at ff_hot where measured),
+       servo_prbs_duty (met, 0.01071 UI at ff_hot amb_on=1) and servo_weak_data_duty
+       (met, 0.1288 UI at ff_hot amb_on=1 ambient=0 peak=6.5e-07)
    * - M3
      - With the drawn C_D alone the low range's phase margin falls to
        about 42 to 44 deg and delta/delta* rises to about 1.8.
@@ -483,17 +483,17 @@ datasheet gives the figures of the modes and section 14 what is not met.
      - The design script solves the flat point at the low range's own G
        and p1 and sizes CF (0.31 pF MIM) across RF2, so CF is switched
        with the range. delta_ratio is printed for both ranges.
-     - rows delta_ratio (met, 1.287 at ss_cold), low_range_phase_margin
-       (pending; 48.55 deg at ff_cold where measured), low_range_peaking (pending; 1.556 dB at ff_cold where measured)
-       and low_range_bandwidth (pending; 1.078e+07 Hz at ss_hot where measured)
+     - rows delta_ratio (met, 0.6695 at ss_cold), low_range_phase_margin
+       (met, 50.08 deg at ff_cold), low_range_peaking (met, 1.264 dB at ff_cold)
+       and low_range_bandwidth (met, 1.101e+07 Hz at ss_hot)
    * - M4
      - A servo target at VREF moves the threshold to 0.71 of the swing at
        ff_hot, because the core's input sits 20 mV above VREF.
      - medium
      - The target is a tap 10 to 23 mV below out compared with inr, the
        replica's input, which carries the same systematic offset.
-     - rows ambient_high_range_duty (pending; 0.1229 UI at ff_hot where measured) and
-       servo_weak_data_duty (met, 0.1478 UI at ff_hot)
+     - rows ambient_high_range_duty (pending; 0.1111 UI at ff_hot where measured) and
+       servo_weak_data_duty (met, 0.1288 UI at ff_hot amb_on=1 ambient=0 peak=6.5e-07)
    * - M5
      - A clamp across RF draws overload current through M5, which leaves
        saturation near 5 uA at ss_cold.
@@ -502,9 +502,9 @@ datasheet gives the figures of the modes and section 14 what is not met.
        into pd (MC) driven through a ratio mirror from an NMOS pair that
        compares pd with inr, so it conducts only once pd sits about 18 mV
        below inr (gigrx Overload Clamp, section 1).
-     - rows span_errors (met, 0 at ff_hot), span_duty (met, 0.1407 UI at ff_hot),
-       low_range_span_errors (met, 0 at ss_cold) and
-       low_range_overload_duty (met, 0.1143 UI at ss_cold)
+     - rows span_errors (met, 0 at tt ambient=0 peak=6.5e-07), span_duty (met, 0.1291 UI at ff_hot ambient=0 peak=6.5e-07),
+       low_range_span_errors (met, 0 at tt gain_range=1 peak=6e-06) and
+       low_range_overload_duty (met, 0.1089 UI at ss_cold gain_range=1 peak=5e-05)
    * - M6
      - The clamp closes a second loop of gain gm times the transimpedance
        that crosses near 16 MHz with under 30 deg of margin.
@@ -514,7 +514,7 @@ datasheet gives the figures of the modes and section 14 what is not met.
        below 2.8 MHz in the low range (gigrx Overload Clamp, section 4),
        above the 2 MHz first planned, because a slower clamp let pd sag
        during every run of ones.
-     - row clamp_loop (met, 47.78 deg at ss_hot), with the planted fault
+     - row clamp_loop (met, 47.77 deg at ss_hot), with the planted fault
        clamp_gate_diode_narrow
    * - M7
      - Acquisition on the blanked rx reads every bit as zero and removes
@@ -522,8 +522,8 @@ datasheet gives the figures of the modes and section 14 what is not met.
      - high
      - Acquisition while blank is high runs on bottom holds of out's taps,
        not on rx.
-     - rows ambient_high_range_errors (pending; 0 at ff_cold where measured) and
-       ambient_low_range_errors (met, 0 at ff_hot)
+     - rows ambient_high_range_errors (pending; 0 at ff_hot where measured) and
+       ambient_low_range_errors (met, 0 at tt after=2e-05 amb_on=1 before=2e-05 gain_range=1 peak=8e-06)
    * - M8
      - Nothing lowers the source quickly after a fall of the ambient
        light, and a clamp that shares the servo's gate writes its current
@@ -531,8 +531,8 @@ datasheet gives the figures of the modes and section 14 what is not met.
      - high
      - A second comparator (below) lowers the source fast when out sits
        60 to 90 mV under its target, and the clamp is a cell of its own.
-     - rows ambient_step_fall (met, 0 at tt) and ambient_step_rise
-       (met, 0 at tt)
+     - rows ambient_step_fall (met, 0 at tt after=0 amb_on=1 before=1e-05) and ambient_step_rise
+       (pending; 26 at ff_cold after=1e-05 amb_on=1 before=0)
    * - M9
      - An eight-bit forced-acquisition timer cuts PRBS7's seven ones at
        its fast corner.
@@ -540,16 +540,16 @@ datasheet gives the figures of the modes and section 14 what is not met.
      - The timer charges a MIM from pgate while slc is high and forces
        acquisition at its end, after 8.07 to 10.52 us (Ambient-Light
        Servo, section 2.4).
-     - row ambient_timer (met, 8.065e-06 s at ff_cold)
+     - row ambient_timer (met, 8.065e-06 s at ff_cold amb_on=1)
    * - M10
      - The sequencer's hold started when test rose, while the blanking can
        last past 100 us with a late ibias or ambient light.
      - medium
      - The sequencer takes ready through two flops and starts its 70-bit
        hold on ready with test high. ready falling clears the run.
-     - rows sequencer_modes_pass (met, 1 at tt),
-       sequencer_modes_errors (met, 0 at tt) and
-       sequencer_modes_bits (met, 32 at tt); seq_rtl cases
+     - rows sequencer_modes_pass (met, 1 at ff_cold amb_on=1 bias_start=0.000105 gain_range=1 vddd_split=1),
+       sequencer_modes_errors (met, 0 at tt amb_on=1 bias_start=0.000105 gain_range=1 vddd_split=1) and
+       sequencer_modes_bits (met, 32 at ff_cold amb_on=1 bias_start=0.000105 gain_range=1 vddd_split=1); seq_rtl cases
        ready_rises_late and ready_falls_mid_run (row logic_bench
        (met, 0 at tt))
 
@@ -599,8 +599,8 @@ clean-clone run of section 4 of the datasheet.
        supply and bias are good, so ready rises after thr is within 1 mV
        of its level at the five corners (gigrx Power-up Timing,
        section 2).
-     - rows data_from_ready_errors (met, 0 at ss_cold),
-       data_from_ready_duty (met, 0.1407 UI at ff_hot) and ready_after_ramp
+     - rows data_from_ready_errors (met, 0 at tt),
+       data_from_ready_duty (met, 0.1291 UI at ff_hot) and ready_after_ramp
        (met, 3.548e-05 s at ss_cold)
    * - R23
      - A lost bias read as a good supply, so ready stayed high and rx rose
@@ -611,10 +611,10 @@ clean-clone run of section 4 of the datasheet.
        the supply sense, and either one clears the timer, lifts thr and
        lowers ready. The supply sense's sink is 1 uA with a 1.2u/15u
        pull-up, so it trips at 0.83 to 1.00 V.
-     - rows bias_dropout_dark (met, 0 s at ss_cold),
-       bias_dropout_ready (met, 2.49e-07 s at ss_hot), ready_after_dropout
-       (met, 2.901e-05 s at ff_cold), supply_dip (met, 0 s at ss_cold) and
-       supply_dip_ready (met, 2.581e-07 s at ff_cold); planted fault timer_on_nbias,
+     - rows bias_dropout_dark (met, 0 s at tt),
+       bias_dropout_ready (met, 2.491e-07 s at ss_hot), ready_after_dropout
+       (met, 2.901e-05 s at ff_cold), supply_dip (met, 0 s at tt) and
+       supply_dip_ready (met, 2.58e-07 s at ff_cold); planted fault timer_on_nbias,
        aimed at ready_after_dropout
    * - R24
      - The level shifters held their last state without vddd, so a host
@@ -623,9 +623,10 @@ clean-clone run of section 4 of the datasheet.
      - Each gigrx_level senses vddd in the vdda domain and clears its latch
        while vddd is absent, and an NMOS gated by vddd in series with the
        input pull-down keeps a pin left high from setting it.
-     - rows vddd_absent_level (met, 0.0001909 at ff_cold),
-       vddd_absent_pins_on (met, 1 at ff_hot) and vddd_absent_current
-       (pending; 1.382e-06 A at ff_cold where measured)
+     - rows vddd_absent_level (pending; 0.0001841 at ff_cold where
+       measured), vddd_absent_pins_on (pending; 1 at ff_cold where measured)
+       and vddd_absent_current (pending; 1.382e-06 A at ff_cold where
+       measured)
    * - R25
      - The modes' review table named rows that existed in no
        configuration, and the README drew gigrx_ambient wired into pd.
@@ -645,11 +646,11 @@ clean-clone run of section 4 of the datasheet.
        default, where it passes no bias, its source is cut and acquired is
        held high.
      - every row of the specification with the clamp in place and amb at 0;
-       rows span_errors (met, 0 at ff_hot), span_duty (met, 0.1407 UI at ff_hot),
-       low_range_overload_duty (met, 0.1143 UI at ss_cold), clamp_loop
-       (met, 47.78 deg at ss_hot), ambient_high_range_errors
-       (pending; 0 at ff_cold where measured), servo_prbs_errors (met, 0 at ff_hot),
-       servo_prbs_duty (met, 0.01022 UI at ff_hot) and servo_noise (pending; 1.842e-08 A at ff_hot where measured)
+       rows span_errors (met, 0 at tt ambient=0 peak=6.5e-07), span_duty (met, 0.1291 UI at ff_hot ambient=0 peak=6.5e-07),
+       low_range_overload_duty (met, 0.1089 UI at ss_cold gain_range=1 peak=5e-05), clamp_loop
+       (met, 47.77 deg at ss_hot), ambient_high_range_errors
+       (pending; 0 at ff_hot where measured), servo_prbs_errors (met, 0 at tt amb_on=1),
+       servo_prbs_duty (met, 0.01071 UI at ff_hot amb_on=1) and servo_noise (pending; 1.355e-09 A at ff_hot where measured)
 
 9 Defects found in the built receiver
 =====================================

@@ -613,6 +613,12 @@ of the slicer alone, which is no committed bench).
 With any of the faster slicers tried (half width, or L of 0.25, 0.30 or
 0.35 um) 1 uA data after a 10 uA rise of the ambient light at ff_cold with
 amb high end with 26 errors in 64 bits, where the slower slicer gave none
-(signoff sim of ambient at ff_cold). The servo at ff_cold is the case that
+(signoff sim of ambient at ff_cold). A run of the same case that saved out,
+thr and the servo's nodes shows the cause in the servo: with either slicer
+rx stays high from the step at 49.5 us to about 134 us, broken only by the
+forced acquisitions every 9 to 11 us, so the servo takes up the rise only
+about 15 us before the decoded bits start at 149.5 us, and it is still
+settling there. With the slower slicer rx then follows the data; with the
+faster one it stays high through most of the window. The servo at ff_cold
 already fails under 20 uA from power-up, and ambient_step_rise stays open
 in signoff/pending with the servo's other ff_cold rows.

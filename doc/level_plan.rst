@@ -136,6 +136,12 @@ the replica's tail at ss_cold (54 mV). The first-stage gap stays within
 offset follows the core's, and the threshold sits at 0.49 to 0.50 of the
 1 uA swing at every corner.
 
+The slicer's input device on out is the tightest of the receiver: at
+1.5 uA at ss_cold, where out rises to 0.84 V and pulls the slicer's tail
+up with it, it keeps 51.9 mV above saturation under its shortened PMOS
+loads (headroom row, clean-clone run of commit 282006c; gigrx Design
+Failures, section 6.4).
+
 5 Levels of the modes
 =====================
 

@@ -54,7 +54,7 @@ is not met.
 ## 2 Results
 
 The figures below come from `signoff run signoff/gigrx.toml`, run by
-`.ci/run` at commit 3f3665e on a clean clone (its sign-off list is in section 2.1). In that run the
+`.ci/run` at commit 282006c on a clean clone (its sign-off list is in section 2.1). In that run the
 amplifier core gigrx_tia_core was simulated from its extracted layout
 (capacitance only) and every other block, the clamp and the disabled servo
 included, from its schematic netlist (build/signoff/gigrx/netlists/ shows
@@ -66,27 +66,26 @@ samples for the mismatch rows. Range and amb are low.
 | Row | Bench | tt | Worst (where) | Limit |
 |---|---|---|---|---|
 | transimpedance | tia_ac | 155.0 kohm | 99.1 kohm (ff_hot) | at least 85 kohm |
-| bandwidth | tia_ac | 5.48 MHz | 4.26 MHz (ss_hot) | at least 1.5 MHz (stretch 2.5 MHz at tt) |
-| peaking | tia_ac | 0.31 dB | 0.95 dB (ss_cold) | below 2 dB |
-| bandwidth gain | bw_gain | 1.422 | tt only | at least 1.4 |
-| phase margin | tia_loop | 60.3 deg | 54.6 deg (ss_cold) | at least 45 deg |
+| bandwidth | tia_ac | 5.56 MHz | 4.26 MHz (ss_hot) | at least 1.5 MHz (stretch 2.5 MHz at tt) |
+| peaking | tia_ac | 0.03 dB | 0.48 dB (ss_cold) | below 2 dB |
+| bandwidth gain | bw_gain | 1.329 (not met, pending) | tt only | at least 1.4 |
+| phase margin | tia_loop | 63.6 deg | 58.2 deg (ss_cold) | at least 45 deg |
 | replica phase margin | replica_loop | 70.4 deg | 64.4 deg (ff_cold) | at least 45 deg |
-| input noise at the decision point, 1 kHz to 2 MHz | tia_noise | 0.99 nA | 1.35 nA (ff_hot) | at most 1.5 nA (stretch 1.0 nA) |
+| input noise at the decision point, 1 kHz to 2 MHz | tia_noise | 0.98 nA | 1.35 nA (ff_hot) | at most 1.5 nA (stretch 1.0 nA) |
 | PRBS7 errors in 64 bits | prbs | 0 | 0 | 0 |
-| pulse-width error | prbs | 0.001 UI | 0.008 UI (ff_hot) | at most 0.15 UI |
-| pulse-width error, 10 mismatch samples | prbs | 0.008 UI | 0.020 UI (ff_hot) | at most 0.15 UI |
-| analog supply current | idle | 66.5 uA | tt only | at most 100 uA |
-| idle power | idle | 79.8 uW | tt only | 60 uW (stretch, missed) |
+| pulse-width error | prbs | 0.001 UI | 0.009 UI (ff_hot) | at most 0.15 UI |
+| pulse-width error, 10 mismatch samples | prbs | 0.006 UI | 0.017 UI (ff_hot) | at most 0.15 UI |
+| analog supply current | idle | 66.6 uA | tt only | at most 100 uA |
+| idle power | idle | 80.0 uW | tt only | 60 uW (stretch, missed) |
 | sequencer PASS, errors, bits | seq_channel | 1, 0, 32 | 1, 0, 32 | 1, 0, at least 32 |
-| model bandwidth error, dark and at 1 uA | model_fit | 4.4 % | 4.9 % (ff_hot) | at most 10 % |
-| headroom (project row) | headroom | 67 mV | 53 mV (ss_cold) | at least 50 mV |
-| delta/delta* (project row), high and low range | design | 0.98, 0.86 | 1.29 (ss_cold, high range) | 0.6 to 1.3 |
+| model bandwidth error, dark and at 1 uA | model_fit | 4.6 % | 4.9 % (ff_hot) | at most 10 % |
+| headroom (project row) | headroom | 67 mV | 52 mV (ss_cold) | at least 50 mV |
+| delta/delta* (project row), high and low range | design | 0.91, 0.80 | 1.20 (ss_cold, high range) | 0.6 to 1.3 |
 | rx high in the dark after power-up (project rows) | prbs | 0 | 0, also in 30 mismatch samples | 0 |
-| fitted lag of the delay stage (project row) | model_fit | 15.7 ns | 10.4 ns (ff_hot) to 22.4 ns (ss_cold) | 7 to 34 ns |
+| fitted lag of the delay stage (project row) | model_fit | 14.3 ns | 9.4 ns (ff_hot) to 20.5 ns (ss_cold) | 7 to 34 ns |
 
 The sequencer's own benches (seq_rtl, seq_reset) and its flow (seq_flow)
-have no failure, no unknown output and no routing violation. The faults of the receiver's configuration were still
-running when these figures were taken.
+have no failure, no unknown output and no routing violation.
 The drawn core passes its own configuration, `signoff run
 signoff/gigrx_tia_core.toml`, with SIGNOFF PASS: DRC and LVS are clean on
 the redrawn schematic, the core alone (core_ac) reaches 4.3 MHz at ss_hot
@@ -102,25 +101,25 @@ figures come from the same run unless named otherwise.
 | Row | Figure | Limit |
 |---|---|---|
 | low range transimpedance | 10.6 kohm (ff_hot) to 27.5 kohm (ss_cold) | at least 10 kohm (85 kohm over 8) |
-| low range bandwidth, peaking | at least 10.8 MHz, at most 1.56 dB | 1.5 MHz, 2 dB |
-| low range phase margin | at least 48.6 deg at four corners; no figure at ss_cold, whose operating point fails (pending) | 45 deg |
+| low range bandwidth, peaking | at least 11.0 MHz, at most 1.26 dB | 1.5 MHz, 2 dB |
+| low range phase margin | at least 50.1 deg (ff_cold) | 45 deg |
 | low range noise | at most 6.25 nA (ff_hot) | 8 times 1.5 nA |
-| switch on-resistance | at most 2.75 % of RF2 at 4 uA; the 8 uA point fails at ss_cold and ff_cold (pending) | 5 % |
-| high range span, 0.65 and 10 uA peaks | 0 errors, at most 0.141 UI (0.65 uA, ff_hot) | 0, 0.15 UI |
-| low range span, 6 and 50 uA peaks | 0 errors, at most 0.114 UI (50 uA, ss_cold) | 0, 0.15 UI |
+| switch on-resistance | at most 2.77 % of RF2 at 4 and 8 uA (ss_cold) | 5 % |
+| high range span, 0.65 and 10 uA peaks | 0 errors, at most 0.129 UI (0.65 uA, ff_hot) | 0, 0.15 UI |
+| low range span, 6 and 50 uA peaks | 0 errors, at most 0.109 UI (50 uA, ss_cold) | 0, 0.15 UI |
 | clamp loop phase margin | at least 47.8 deg (10 uA, ss_hot) | 45 deg |
 | range change, either way | 0 errors from 20 us after the step | 0 |
 | ready after a 5 us ramp | 21.8 to 35.5 us | 12 to 38 us |
-| 0.65 uA data from one bit after ready | 0 errors, at most 0.141 UI | 0, 0.15 UI |
+| 0.65 uA data from one bit after ready | 0 errors, at most 0.129 UI | 0, 0.15 UI |
 | ibias lost for 10 us, vdda dipped to 0.8 V | rx never high; ready falls within 249 ns and 258 ns | never high, 500 ns |
-| rx in the dark over a 1 ms ramp, ibias 100 us late, supply steps | never high; dark margin after the downward step at least 14.1 mV | never high, 10 mV |
-| vddd absent with the pins high | outputs inactive; vdda current 1.38 uA above idle at ff_cold (pending) | 1 uA |
+| rx in the dark over a 1 ms ramp, ibias 100 us late, supply steps | never high; dark margin after the downward step at least 20.0 mV | never high, 10 mV |
+| vddd absent with the pins high | outputs inactive at four corners; vdda current 1.38 uA above idle at ff_cold; no figure at ff_hot, whose transient stops (pending) | 1 uA |
 | sequencer with range and amb high, ibias late, vddd split, in one run | pass, 0 errors, 32 bits | pass, 0, 32 |
-| 20 uA of ambient from power-up, amb high | 0 errors, at most 0.123 UI in the high range (no figure at ss_cold and ss_hot, pending) and 0.080 UI in the low range | 0, 0.15 UI |
-| 10 uA rise or fall of the ambient, amb high | 0 errors from 100 us after the step | 0 |
-| 0.65 and 1 uA data in the dark, amb high | 0 errors, at most 0.148 UI | 0, 0.15 UI |
+| 20 uA of ambient from power-up, amb high | 0 errors, at most 0.111 UI in the high range (no figure at ss_cold, ss_hot and ff_cold, pending) and 0.075 UI in the low range | 0, 0.15 UI |
+| 10 uA rise or fall of the ambient, amb high | 0 errors from 100 us after the step, except 26 after the rise at ff_cold (pending) | 0 |
+| 0.65 and 1 uA data in the dark, amb high | 0 errors, at most 0.129 UI | 0, 0.15 UI |
 | forced-acquisition timer, servo supply | 8.07 to 10.52 us, at most 0.49 uA | at least 6 us, 3 uA with the clamp |
-| noise in the dark, amb high | at most 1.14 nA at four corners; 18.4 nA at ff_hot from a servo-on operating point (pending) | 1.5 nA |
+| noise in the dark, amb high | at most 1.36 nA at four corners; no figure at ss_cold, whose operating point fails (pending) | 1.5 nA |
 The open rows and items stand in
 signoff/pending. The span of each range swept past its ends, the
 photodiode capacitance and the operating points of the modes come from
