@@ -116,6 +116,30 @@ At the slow corners the saturated core gives the open loop a resonance near
 50 kHz, across which the phase climbs by half a turn. The bench reads the
 margin modulo a turn.
 
+The bench's two states are the largest peaks of each range held as DC,
+and the margin is lowest between them, just past the onset. The table
+gives the high range's margin over DC photocurrent at the slow corners,
+from runs of the clamp_loop bench with its states set to these currents
+at commit d41b421, with the core extracted. tt and the fast corners were
+not swept.
+
+=================  =====  =====  =====  =====  =====  =====  =====  =====
+DC (uA)            2.25   2.5    2.75   3      4      5      7      10
+=================  =====  =====  =====  =====  =====  =====  =====  =====
+ss_cold (deg)      26.5   19.5   18.8   19.8   27.3   33.8   42.0   48.5
+ss_hot (deg)       none   98.6   57.9   44.5   35.4   37.4   42.6   47.8
+=================  =====  =====  =====  =====  =====  =====  =====  =====
+
+"none" marks a loop gain below 1 at every frequency (0.47 at most). From
+2.25 to 7 uA at ss_cold and from 3 to 7 uA at ss_hot the margin is below
+45 deg, and at ss_cold from 2.25 to 4 uA it is below 30 deg, the failing
+case of the plan's review (gigrx Design Review Findings, item M6). pd
+rings after a step there: a 0.2 uA step at 3 uA DC at ss_cold rings with
+a period of about 210 ns, and 0.37 of the first swing is left one period
+later (a transient of the receiver at commit d41b421 with the core
+extracted, which is no committed bench). No row of the specification
+binds the clamp's own loop.
+
 5 Supply and noise in the dark
 ==============================
 

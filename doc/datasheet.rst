@@ -85,6 +85,7 @@ ibias                                 2 uA into the pin
 photodiode                            5 pF, 100 ohm in series
 data rate                             2 Mb/s, NRZ
 photocurrent peak                     1 uA nominal (range in section 8)
+photocurrent edges                    20 ns, 0 to 100 %, as in the benches
 dark time after the supply ramp       35 us before data or test
 ====================================  =======================================
 
@@ -254,13 +255,22 @@ ff_hot     25.7            17.7            32.9                131.4
 
 rx stays low in the dark over a 5 us and a 1 ms ramp, with ibias 100 us
 late, over supply steps from 1.08 to 1.32 V and back in 100 ns, through a
-10 us loss of ibias and through a dip of vdda to 0.8 V for 2 us, at every
-corner. ready falls within 30 to 234 ns of the loss of ibias and within
-125 to 259 ns of the start of the dip, and 64 bits of 0.65 uA PRBS7 that
+10 us loss of ibias and through a dip of vdda to 0.8 V in 200 ns for
+2 us, at every corner. ready falls within 30 to 234 ns of the loss of
+ibias and within 125 to 259 ns of the start of the dip, and 64 bits of 0.65 uA PRBS7 that
 start one bit after ready decode without error within 0.132 UI (rows
 bias_dropout_ready, supply_dip_ready and data_from_ready_duty at commit
 d144b71; section 13 gives them from the clean-clone run). The sequencer starts
 its hold when ready rises, so its self-test passes with ibias 100 us late.
+
+With a fall and a return of 100 ns in place of 200 ns, rx does rise
+briefly in the dark. At ff_hot it is high from 135 to 169 ns after the
+start of the dip and ready falls only at 158 ns, so 23 ns of the pulse
+are presented as valid data; at ss_hot it is high from 145 to 181 ns,
+after ready has fallen at 91 ns. These come from runs of the powerup_dip
+deck with its edges shortened to 100 ns at commit d41b421 (core
+extracted, other blocks from their schematics), which is no committed
+bench; the other corners were not run.
 
 The supply sense's trip moves with ibias, because its sink is mirrored
 from nbias, so on a 1 ms ramp of supplies and bias together ready rises at
@@ -291,25 +301,20 @@ sweep was not repeated. With amb high the servo removes the ambient light
 ==================
 
 The supply_ac bench applies a small signal on vdda and reads the gain to
-the decision, v(out) - v(thr), in the dark, with the same views and commit
-as section 8. The dark decision margin is thr - out at DC.
-
-=========  ==========  =========  =========  =========  ==========  ========
-Corner     Dark        Gain at    Gain at    Gain at    Gain at     Largest
-           margin      100 kHz    1 MHz      3 MHz      10 MHz      gain
-           (mV)
-=========  ==========  =========  =========  =========  ==========  ========
-tt         77.3        0.0014     0.036      0.26       1.02        1.08
-ss_cold    111.4       0.0039     0.058      0.41       1.09        1.11
-ss_hot     85.0        0.0025     0.053      0.35       1.02        1.08
-ff_cold    66.8        0.0008     0.021      0.16       1.03        1.11
-ff_hot     50.4        0.0022     0.017      0.15       0.86        1.03
-=========  ==========  =========  =========  =========  ==========  ========
-
-Ripple on vdda above about 3 MHz reaches the decision almost unattenuated,
-so at ff_hot 50 mV of ripple near 10 MHz can flip the slicer in the dark.
-The supply of the IP must be filtered to well under the dark margin above
-1 MHz.
+the decision, v(out) - v(thr), in the dark, and ``make characterise``
+runs it at the five corners. This section gave a table of its figures
+from the run of section 8 at commit 1cf84ae. That table is withdrawn: it
+predates the clamp and the servo and understates the gain of the
+receiver as built, so a supply filter sized from it would filter too
+little. The receiver as built was run at tt alone (``signoff sim`` of
+the bench at commit d41b421, core extracted, other blocks from their
+schematics): the gain is 0.0029 at 100 kHz, 0.052 at 1 MHz, 0.28 at
+3 MHz, 1.01 at 10 MHz and 1.07 at most, 2.1, 1.4 and 1.1 times the
+withdrawn figures at the first three, and the dark decision margin
+(thr - out) is 77.4 mV. The other corners have no figure from the
+receiver as built. Ripple on vdda near 10 MHz reaches the decision
+unattenuated, so the supply of the IP must be filtered to well under the
+dark decision margin above 1 MHz.
 
 10 Long records
 ===============
@@ -370,9 +375,11 @@ run.
 ----------------------
 
 With range high, gigrx_range switches RF2 (rhigh 1u by 15.7u) across RF
-through a transmission gate on the pd side, so the transimpedance falls by
-7.83 to 7.96 and the threshold in photocurrent rises by the same factor,
-since the replica is unchanged and both resistors are rhigh of one width.
+through a transmission gate on the pd side. RF falls by 7.83 to 7.96,
+since both resistors are rhigh of one width, while the transimpedance
+falls by 8.3 to 9.3 (228.9 to 27.5 kohm at ss_cold, 99.1 to 10.6 kohm at
+ff_hot, tables of sections 4 and 13.1). The replica is unchanged, so the
+threshold in photocurrent rises with the transimpedance ratio.
 CF (a 14 um MIM, 0.31 pF) sits across RF2 and so is switched with it. The
 design script solves the flat point at the low range's own loop gain and
 pole and prints delta_ratio for each range. range, test, inj and amb reach
@@ -413,9 +420,9 @@ ones. An NMOS pair with 0.5 uA tails compares pd with inr, the replica's
 input, and a ratio mirror of 1.4 (2.0 in the low range) turns the clamp
 device MC (4.5u/0.5u, a 36 times mirror of its gate diode) on once pd sits
 about 18 mV below inr, past the 1 uA operating point. Its loop closes
-through pd's 5 pF and crosses at 3.2 to 4.6 MHz in the high range, above
-the 2 MHz first planned, because a slower clamp let pd sag during every run
-of ones. The clamp draws 0.94 to 1.03 uA and leaks 7 nA into pd in the
+through pd's 5 pF and crosses at 3.2 to 4.6 MHz at 10 uA in the high
+range, above the 2 MHz first planned, because a slower clamp let pd sag
+during every run of ones. The clamp draws 0.94 to 1.03 uA and leaks 7 nA into pd in the
 dark at ff_hot. Its design and thresholds are in gigrx Overload Clamp.
 
 The table gives the clamp loop's phase margin, at 10 uA DC in the high
@@ -434,6 +441,16 @@ clamp loop, 50 uA, low (deg)       74.2      180       81.9      87.6      180
 A margin of 180 deg marks a loop whose gain stays below 1 at every
 frequency (at ss_cold the clamp is at its largest current, at ff_hot
 50 uA keeps the core linear).
+
+These margins hold at 10 and 50 uA only. Just past the clamp's onset in
+the high range the margin is below 45 deg: from 2.25 uA DC, the least
+current swept, to 7 uA at ss_cold, with 18.8 deg at its lowest and under
+30 deg up to 4 uA, and from 3 to 7 uA at ss_hot, with 35.4 deg at its
+lowest; tt and the fast corners were not swept. pd therefore
+rings after a step of the photocurrent in that region (gigrx Overload
+Clamp, section 4). No row of the specification binds the clamp's own
+loop, and 4 uA peaks, the swept point in that region, decoded at every
+corner in the sweep of section 13.4.
 
 13.3 Ambient-light servo
 ------------------------
@@ -515,6 +532,15 @@ the swept points the span was not searched, so a narrow hole between 1 and
 pulse-width error grows (0.208 UI at 30 uA at ff_cold in the high range,
 0.166 to 0.254 UI at 100 uA in the low range), because the clamp reaches
 its largest current and pd discharges over a run of ones.
+
+The benches drive the photocurrent with 20 ns edges (section 3), and the
+low end of the high range depends on them: slower edges shorten the
+ones further. At ff_hot, 0.65 uA peaks give 0.129 UI with 20 ns edges
+(clean-clone run), 0.134 UI with 40 ns and 0.142 UI with 60 ns, and
+0.147 UI with 60 ns when the core is simulated from its schematic (span
+bench with its pattern's edges changed, at commit d41b421, which is no
+committed bench). With edges slower than 60 ns the least decoded peak at
+ff_hot may lie above 0.65 uA; they were not run.
 
 13.5 Power-up and sequencer with the modes
 ------------------------------------------
@@ -602,3 +628,5 @@ stands in signoff/pending.
 * Only the amplifier core is drawn and extracted. The other cells are
   simulated from their schematics with estimated wire loads.
 * The routed sequencer was not simulated at gate level and has no LVS.
+* The supply rejection of the receiver as built was measured at tt alone
+  (section 9).

@@ -382,10 +382,11 @@ Lesser findings of the same reading and what was done with each:
   rows. It is now given as 1.04 nA (gigrx Noise Budget, section 3.3).
 * The corner crossings predated the layout. They were run again on the
   extracted core (gigrx Crossings of the Corners).
-* The gain from vdda to out - thr is 0.26 at 3 MHz at tt, against a dark
-  margin of 50 to 111 mV. It is measured by the supply_ac bench and stated
-  in the datasheet, with the filtering that the supply needs. No row holds
-  it.
+* The gain from vdda to out - thr was 0.26 at 3 MHz at tt, against a dark
+  margin of 50 to 111 mV, before the clamp and the servo were added. The
+  supply_ac bench measures it, and the datasheet gives it for the receiver
+  as built at tt alone, with the filtering that the supply needs. No row
+  holds it.
 * The sequencer's 16 MHz clock is stated in the README and the datasheet.
 * The headroom bench failed once because ngspice wrote a note into a
   figure's line. The command benches now read figures from ngspice's
@@ -513,9 +514,12 @@ datasheet gives the figures of the modes and section 14 what is not met.
        own gate. Its loop crosses at 3.2 to 4.6 MHz in the high range and
        below 2.8 MHz in the low range (gigrx Overload Clamp, section 4),
        above the 2 MHz first planned, because a slower clamp let pd sag
-       during every run of ones.
-     - row clamp_loop (met, 47.77 deg at ss_hot), with the planted fault
-       clamp_gate_diode_narrow
+       during every run of ones. These figures are at 10 and 50 uA. Just
+       past the onset the margin is below 45 deg at ss_cold and ss_hot,
+       and below 30 deg, this failing case, at ss_cold from 2.25 to 4 uA
+       (gigrx Overload Clamp, section 4); no row binds it.
+     - row clamp_loop at 10 and 50 uA (met, 47.77 deg at ss_hot), with
+       the planted fault clamp_gate_diode_narrow
    * - M7
      - Acquisition on the blanked rx reads every bit as zero and removes
        the data's mean as well.
@@ -672,3 +676,10 @@ built and the row that covers it.
      - high
      - Range PMOS narrowed, servo string switched off out, C_D resized on the receiver's loop; 1.33 remains, a lag's ceiling.
      - row bandwidth_gain (pending)
+   * - R28
+     - Datasheet overstated dip immunity, range gain ratio, supply
+       rejection, edge tolerance and clamp margin.
+     - medium
+     - Conditions stated, supply table replaced by tt figures, margins near
+       onset given.
+     - no row; datasheet sections 3, 7, 9, 13

@@ -48,7 +48,7 @@ its 16 MHz clock (8 clocks a bit) whenever test is used.
 
 The datasheet (doc/datasheet.rst) gives the electrical characteristics at
 the five corners, the delay stage's measured character, the test mode, the
-start-up, the decoded range of photocurrent, the supply rejection and what
+start-up, the decoded range of photocurrent, the supply rejection (at tt alone) and what
 is not met.
 
 ## 2 Results
@@ -107,11 +107,11 @@ figures come from the same run unless named otherwise.
 | switch on-resistance | at most 2.77 % of RF2 at 4 and 8 uA (ss_cold) | 5 % |
 | high range span, 0.65 and 10 uA peaks | 0 errors, at most 0.129 UI (0.65 uA, ff_hot) | 0, 0.15 UI |
 | low range span, 6 and 50 uA peaks | 0 errors, at most 0.109 UI (50 uA, ss_cold) | 0, 0.15 UI |
-| clamp loop phase margin | at least 47.8 deg (10 uA, ss_hot) | 45 deg |
+| clamp loop phase margin, at 10 and 50 uA | at least 47.8 deg (10 uA, ss_hot); just past the onset 18.8 deg at ss_cold and 35.4 deg at ss_hot, where pd rings after a step and no row binds (datasheet section 13.2) | 45 deg |
 | range change, either way | 0 errors from 20 us after the step | 0 |
 | ready after a 5 us ramp | 21.8 to 35.5 us | 12 to 38 us |
 | 0.65 uA data from one bit after ready | 0 errors, at most 0.129 UI | 0, 0.15 UI |
-| ibias lost for 10 us, vdda dipped to 0.8 V | rx never high; ready falls within 249 ns and 258 ns | never high, 500 ns |
+| ibias lost for 10 us, vdda dipped to 0.8 V in 200 ns | rx never high; ready falls within 249 ns and 258 ns; a 100 ns fall gives a short rx pulse at ff_hot and ss_hot (datasheet section 7) | never high, 500 ns |
 | rx in the dark over a 1 ms ramp, ibias 100 us late, supply steps | never high; dark margin after the downward step at least 20.0 mV | never high, 10 mV |
 | vddd absent with the pins high | outputs inactive at four corners; vdda current 1.38 uA above idle at ff_cold; no figure at ff_hot, whose transient stops (pending) | 1 uA |
 | sequencer with range and amb high, ibias late, vddd split, in one run | pass, 0 errors, 32 bits | pass, 0, 32 |
@@ -214,7 +214,7 @@ and channel rows are listed below.
 | range_change | range toggled 20 us before the decoded bits | errors, bits |
 | split_supply, supply_order | range and test with vddd at the other end of its range from vdda; either supply first | full_level, ron_ratio, waiting and settled levels |
 | powerup_ramp, powerup_late, powerup_step | dark power-up over a 1 ms ramp, with ibias 100 us late, and supply steps from 1.08 to 1.32 V and back | dark_high_s, ready_s, thr_step_v, step_down_margin_v |
-| powerup_dropout, powerup_dip | ibias at 0 for 10 us, and vdda dipped to 0.8 V for 2 us, after power-up in the dark | dark_high_s, ready_fall_s, ready_return_s |
+| powerup_dropout, powerup_dip | ibias at 0 for 10 us, and vdda dipped to 0.8 V in 200 ns for 2 us, after power-up in the dark | dark_high_s, ready_fall_s, ready_return_s |
 | powerup_vddd | vddd removed with range, test, inj and amb high | absent_level, pins_on_level, current_excess_a |
 | prbs_ready | a dark run finds ready, then 64 bits of 0.65 uA PRBS7 start one bit after it | errors, bits, duty_error_ui |
 | core_ac (gigrx_tia_core.toml) | AC of the drawn core alone, extracted, with the photodiode, bench bias and VREF and the slicer's input as load | bw_hz, zt_ohm, peaking_db |
