@@ -116,8 +116,9 @@ At the slow corners the saturated core gives the open loop a resonance near
 50 kHz, across which the phase climbs by half a turn. The bench reads the
 margin modulo a turn.
 
-The bench's two states are the largest peaks of each range held as DC,
-and the margin is lowest between them, just past the onset. The table
+The bench's two states are the largest peaks of each range held as DC.
+In the high range the margin is lower below 10 uA, just past the onset,
+where the bench does not look. The table
 gives the high range's margin over DC photocurrent at the slow corners,
 from runs of the clamp_loop bench with its states set to these currents
 at commit d41b421, with the core extracted. tt and the fast corners were

@@ -257,20 +257,21 @@ rx stays low in the dark over a 5 us and a 1 ms ramp, with ibias 100 us
 late, over supply steps from 1.08 to 1.32 V and back in 100 ns, through a
 10 us loss of ibias and through a dip of vdda to 0.8 V in 200 ns for
 2 us, at every corner. ready falls within 30 to 234 ns of the loss of
-ibias and within 125 to 259 ns of the start of the dip, and 64 bits of 0.65 uA PRBS7 that
-start one bit after ready decode without error within 0.132 UI (rows
-bias_dropout_ready, supply_dip_ready and data_from_ready_duty at commit
-d144b71; section 13 gives them from the clean-clone run). The sequencer starts
-its hold when ready rises, so its self-test passes with ibias 100 us late.
+ibias and within 125 to 259 ns of the start of the dip, and 64 bits of
+0.65 uA PRBS7 that start one bit after ready decode without error within
+0.132 UI (rows bias_dropout_ready, supply_dip_ready and
+data_from_ready_duty at commit d144b71; section 13 gives them from the
+clean-clone run). The sequencer starts its hold when ready rises, so its
+self-test passes with ibias 100 us late.
 
 With a fall and a return of 100 ns in place of 200 ns, rx does rise
 briefly in the dark. At ff_hot it is high from 135 to 169 ns after the
 start of the dip and ready falls only at 158 ns, so 23 ns of the pulse
 are presented as valid data; at ss_hot it is high from 145 to 181 ns,
 after ready has fallen at 91 ns. These come from runs of the powerup_dip
-deck with its edges shortened to 100 ns at commit d41b421 (core
-extracted, other blocks from their schematics), which is no committed
-bench; the other corners were not run.
+deck with its edges shortened to 100 ns and its time step to 2 ns, at
+commit d41b421 (core extracted, other blocks from their schematics),
+which is no committed bench; the other corners were not run.
 
 The supply sense's trip moves with ibias, because its sink is mirrored
 from nbias, so on a 1 ms ramp of supplies and bias together ready rises at
@@ -422,8 +423,8 @@ device MC (4.5u/0.5u, a 36 times mirror of its gate diode) on once pd sits
 about 18 mV below inr, past the 1 uA operating point. Its loop closes
 through pd's 5 pF and crosses at 3.2 to 4.6 MHz at 10 uA in the high
 range, above the 2 MHz first planned, because a slower clamp let pd sag
-during every run of ones. The clamp draws 0.94 to 1.03 uA and leaks 7 nA into pd in the
-dark at ff_hot. Its design and thresholds are in gigrx Overload Clamp.
+during every run of ones. The clamp draws 0.94 to 1.03 uA and leaks
+7 nA into pd in the dark at ff_hot. Its design and thresholds are in gigrx Overload Clamp.
 
 The table gives the clamp loop's phase margin, at 10 uA DC in the high
 range and 50 uA DC in the low range, and the span rows at the high range's
@@ -446,9 +447,9 @@ These margins hold at 10 and 50 uA only. Just past the clamp's onset in
 the high range the margin is below 45 deg: from 2.25 uA DC, the least
 current swept, to 7 uA at ss_cold, with 18.8 deg at its lowest and under
 30 deg up to 4 uA, and from 3 to 7 uA at ss_hot, with 35.4 deg at its
-lowest; tt and the fast corners were not swept. pd therefore
-rings after a step of the photocurrent in that region (gigrx Overload
-Clamp, section 4). No row of the specification binds the clamp's own
+lowest; tt and the fast corners were not swept. pd therefore rings
+after a step of the photocurrent in that region (gigrx Overload Clamp,
+section 4). No row of the specification binds the clamp's own
 loop, and 4 uA peaks, the swept point in that region, decoded at every
 corner in the sweep of section 13.4.
 

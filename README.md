@@ -48,8 +48,8 @@ its 16 MHz clock (8 clocks a bit) whenever test is used.
 
 The datasheet (doc/datasheet.rst) gives the electrical characteristics at
 the five corners, the delay stage's measured character, the test mode, the
-start-up, the decoded range of photocurrent, the supply rejection (at tt alone) and what
-is not met.
+start-up, the decoded range of photocurrent, the supply rejection (at tt
+alone) and what is not met.
 
 ## 2 Results
 
